@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# read_tone.py  figures of a whole-filter tone run
+# ----------------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from chfilter import readout, response  # noqa: E402
+
+# bench       tone (Hz)  input (V diff peak)  record
+BENCHES = {
+    "response": (200e3,    0.2,  "response.dat"),
+    "stopband": (1.2e6,    0.6,  "stopband.dat"),
+}
+TONE_START = 1.5e-6
+SETTLE_SAMPLES = 60
+READ_SAMPLES = 40
+
+
+def main(bench):
+    frequency, amplitude, name = BENCHES[bench]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    record = readout.Record(folder / name, vdd)
+    start = TONE_START + SETTLE_SAMPLES * readout.SAMPLE_PERIOD
+    measured, ideal, edges = readout.gain_error(record, frequency, amplitude, start, READ_SAMPLES)
+    error = abs(20 * math.log10(abs(measured)) - 20 * math.log10(abs(ideal)))
+    stop = edges[-1]
+    begin = stop - READ_SAMPLES * readout.SAMPLE_PERIOD
+    if bench == "response":
+        print(f"passband_error_db = {error:.4f}")
+        print(f"gain_db = {20*math.log10(abs(measured)):.4f}")
+        print(f"ivdd_ma = {record.mean_current('ivdd', begin, stop)*1e3:.4f}")
+        print(f"ivddh_ma = {record.mean_current('ivddh', begin, stop)*1e3:.4f}")
+    else:
+        print(f"error_db = {error:.4f}")
+        print(f"attenuation_db = {-20*math.log10(abs(measured)):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1])
+    except (KeyError, IndexError, ValueError) as error:
+        print(f"read_tone: {error}", file=sys.stderr)
+        sys.exit(1)

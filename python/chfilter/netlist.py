@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------------
+# netlist.py  types out the FIR cell and summer netlists
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+from .counts import IMPLEMENTED, SUMMER_IMPLEMENTED, UNIT
+
+CMIM_DENSITY = 1.5e-3         # F/m2
+BOTTOM_PLATE = 0.05           # share of C, estimate
+TOP_PLATE = 0.02
+SWITCH_LENGTH = 0.45e-6
+SWITCH_W_PER_F = 2.0e6        # 2 um of switch per pF switched
+SWITCH_W_MIN = 1.0e-6
+SWITCH_W_MAX = 16.0e-6
+DIFFUSION = 0.34e-6           # source and drain extension beside the gate
+GATE_PER_W = 2.2e-9           # hv gate and overlap capacitance, F/m
+DRIVER_LOAD = 0.3e-12         # load of one phase_driver at k=1
+VG_WIRE = 20e-15
+OUT_WIRE = 30e-15
+PLATE_WIRE = 5e-15
+
+# OTA width multiplier per block, from the settling gm of the sizing table
+OTA_SCALE = {"cell1": 1.0, "cell3": 1.4, "cell4": 1.9, "cell2": 2.6,
+             "cell5": 2.0, "summer": 1.3}
+
+OTHER = {"p": "n", "n": "p"}
+
+
+class Block:
+    """Accumulates the devices of one cell and the gate load of each phase."""
+
+    def __init__(self, name):
+        self.name = name
+        self.lines = []
+        self.gate_load = {}
+        self.count = 0
+
+    def section(self, title):
+        self.lines += ["", f"* {title}"]
+
+    def switch(self, node_a, node_b, phase, capacitance, note=""):
+        width = min(max(SWITCH_W_PER_F * capacitance, SWITCH_W_MIN), SWITCH_W_MAX)
+        width = round(width * 1e7) / 1e7
+        self.count += 1
+        area = width * DIFFUSION
+        perimeter = 2 * (width + DIFFUSION)
+        self.lines.append(
+            f"XS{self.count} {node_a} {phase} {node_b} vss sg13_hv_nmos "
+            f"w={width*1e6:.2f}u l={SWITCH_LENGTH*1e6:.2f}u ng=1 "
+            f"as={area*1e12:.4f}p ad={area*1e12:.4f}p ps={perimeter*1e6:.3f}u pd={perimeter*1e6:.3f}u"
+            + (f"  $ {note}" if note else ""))
+        self.gate_load[phase] = self.gate_load.get(phase, 0.0) + width * GATE_PER_W
+
+    def capacitor(self, name, plus, minus, value):
+        side = math.sqrt(value / CMIM_DENSITY)
+        self.lines.append(
+            f"XC{name} {plus} {minus} cap_cmim w={side*1e6:.3f}u l={side*1e6:.3f}u")
+        self.lines.append(f"CB{name} {minus} vss {BOTTOM_PLATE*value*1e15:.2f}f  $ plate estimate")
+        self.lines.append(f"CT{name} {plus} vss {TOP_PLATE*value*1e15:.2f}f  $ plate estimate")
+
+
+def sampling_branch(block, cap, value, source, polarity, sample, dump):
+    """A capacitor pair that samples a differential source and dumps it.
+
+    The driven plate of side p takes source p when the polarity is +1, and
+    source n when it is -1, which sets the sign of the branch.
+    """
+    block.section(f"{cap} sampling branch, {value*1e15:.0f} fF per side")
+    for side in "pn":
+        taken = side if polarity > 0 else OTHER[side]
+        top, bottom = f"{cap.lower()}t{side}", f"{cap.lower()}b{side}"
+        block.capacitor(f"{cap}{side}", top, bottom, value)
+        block.switch(bottom, f"{source}{taken}", sample, value)
+        block.switch(top, "vcmi", sample, value)
+        for phase in dump:
+            block.switch(top, f"vg{side}", phase, value)
+    for phase in dump:
+        block.switch(f"{cap.lower()}bp", f"{cap.lower()}bn", phase, value, "differential ground")
+
+
+def storage_branch(block, cap, value, feedback, dump):
+    """A feedback capacitor that later dumps its charge into the virtual ground.
+
+    Its top plate stays on the virtual ground, so it only moves charge while
+    its bottom plate is switched.
+    """
+    block.section(f"{cap} storage, {value*1e15:.0f} fF per side")
+    for side in "pn":
+        bottom = f"{cap.lower()}b{side}"
+        block.capacitor(f"{cap}{side}", f"vg{side}", bottom, value)
+        for phase in feedback:
+            block.switch(bottom, f"out{OTHER[side]}", phase, value)
+    for phase in dump:
+        block.switch(f"{cap.lower()}bp", f"{cap.lower()}bn", phase, value, "differential ground")
+
+
+def polarity(cell, cap):
+    # Each dump inverts, so a positive coefficient samples the opposite side.
+    return -cell.sign(cap)
+
+
+def drivers(block, ota_scale, extra_lines=()):
+    block.section("phase drivers")
+    for index in range(1, 5):
+        load = block.gate_load.get(f"h{index}", 0.0)
+        strength = max(1, math.ceil(load / DRIVER_LOAD))
+        block.lines.append(f"XD{index} ph{index} h{index} vdd vddh vss phase_driver k={strength}"
+                           f"  $ {load*1e15:.0f} fF of gates")
+    block.lines.append("XDR cmrst hr vdd vddh vss phase_driver k=1")
+    block.lines += list(extra_lines)
+    block.section("amplifier")
+    block.lines.append(f"XA vgp vgn outp outn ibias vcmi vcmo h1 h3 hr en vdd vss ota k={ota_scale}")
+    block.section("common-mode reset of the virtual grounds")
+    block.switch("vgp", "vcmi", "hr", 1e-12)
+    block.switch("vgn", "vcmi", "hr", 1e-12)
+    block.section("wire load estimates")
+    for node, value in (("vgp", VG_WIRE), ("vgn", VG_WIRE), ("outp", OUT_WIRE), ("outn", OUT_WIRE)):
+        block.lines.append(f"CW{node} {node} vss {value*1e15:.0f}f  $ estimate")
+
+
+def numerator(name, file_name):
+    cell, unit = IMPLEMENTED[name], UNIT[name]
+    c = {cap: count * unit for cap, count in cell.units.items()}
+    block = Block(file_name)
+    sampling_branch(block, "C10", c["C10"], "in", polarity(cell, "C10"), "h1", ["h4"])
+    storage_branch(block, "C11", c["C11"], ["h4"], ["h3"])
+    storage_branch(block, "C12", c["C12"], ["h3"], ["h2"])
+    storage_branch(block, "C13", c["C13"], ["h2"], ["h1"])
+    sampling_branch(block, "C20", c["C20"], "out", polarity(cell, "C20"), "h4", ["h1"])
+    sampling_branch(block, "C21", c["C21"], "out", polarity(cell, "C21"), "h3", ["h1"])
+    storage_branch(block, "C22", c["C22"], ["h1"], ["h2"])
+    drivers(block, OTA_SCALE[name])
+    ports = "inp inn outp outn ph1 ph2 ph3 ph4 cmrst ibias vcmi vcmo en vdd vddh vss"
+    return block, ports
+
+
+def denominator():
+    cell, unit = IMPLEMENTED["cell5"], UNIT["cell5"]
+    c = {cap: count * unit for cap, count in cell.units.items()}
+    block = Block("den_cell")
+    sampling_branch(block, "C10", c["C10"], "in", polarity(cell, "C10"), "h3", ["h4"])
+    storage_branch(block, "C12", c["C12"], ["h4"], ["h2"])
+    storage_branch(block, "C13", c["C13"], ["h2"], ["h1"])
+    # Fixed C21 sits at 96 % so that the bank spans -4 % to +4 %.
+    sampling_branch(block, "C21", 0.96 * c["C21"], "out", polarity(cell, "C21"), "h4", ["h1"])
+    block.section("C21 trim bank")
+    for side in "pn":
+        block.lines.append(f"XT{side} c21t{side} c21b{side} g0 g1 g2 g3 vss trim_bank c21={c['C21']:.4g}")
+    storage_branch(block, "C22", c["C22"], ["h1"], ["h2"])
+    block.section("output rest while idle")
+    block.switch("outp", "outn", "h3", 1e-12)
+    trim = [f"XG{bit} trim{bit} g{bit} vdd vddh vss phase_driver k=1" for bit in range(4)]
+    drivers(block, OTA_SCALE["cell5"], trim)
+    ports = "inp inn outp outn ph1 ph2 ph3 ph4 cmrst trim0 trim1 trim2 trim3 ibias vcmi vcmo en vdd vddh vss"
+    return block, ports
+
+
+def summer():
+    unit = UNIT["summer"]
+    c = {cap: count * unit for cap, count in SUMMER_IMPLEMENTED.items()}
+    block = Block("summer")
+    sampling_branch(block, "Cn", c["Cn"], "x", -1, "h1", ["h2", "h3"])
+    sampling_branch(block, "Cd", c["Cd"], "d", +1, "h1", ["h2", "h3"])
+    block.section(f"Cf feedback, {c['Cf']*1e15:.0f} fF per side")
+    for side in "pn":
+        block.capacitor(f"Cf{side}", f"vg{side}", f"cfb{side}", c["Cf"])
+        for phase in ("h2", "h3"):
+            block.switch(f"cfb{side}", f"out{OTHER[side]}", phase, c["Cf"])
+    block.switch("cfbp", "cfbn", "h1", c["Cf"], "differential ground")
+    block.section("reset while sampling")
+    block.switch("vgp", "vcmi", "h1", c["Cf"])
+    block.switch("vgn", "vcmi", "h1", c["Cf"])
+    block.switch("outp", "outn", "h1", c["Cf"])
+    drivers(block, OTA_SCALE["summer"])
+    ports = "xp xn dp dn outp outn ph1 ph2 ph3 ph4 cmrst ibias vcmi vcmo en vdd vddh vss"
+    return block, ports
+
+
+def render(block, ports, description):
+    rule = "*" + "-" * 77
+    head = [rule, f"* {block.name}.spice  {description}", rule,
+            "* Generated by python/chfilter/netlist.py from the unit counts; do not edit.",
+            "", f".subckt {block.name} {ports}"]
+    return "\n".join(head + block.lines + [".ends", ""])
+
+
+def build():
+    blocks = []
+    for index, name in ((1, "cell1"), (2, "cell2"), (3, "cell3"), (4, "cell4")):
+        block, ports = numerator(name, f"fir_cell{index}")
+        blocks.append((block, ports, f"numerator FIR cell {index}"))
+    block, ports = denominator()
+    blocks.append((block, ports, "denominator FIR cell with C21 trim"))
+    block, ports = summer()
+    blocks.append((block, ports, "output summer of the pole loop"))
+    return blocks
+
+
+def main(argv=sys.argv[1:]):
+    folder = Path(argv[0] if argv else "cells")
+    for block, ports, description in build():
+        (folder / f"{block.name}.spice").write_text(render(block, ports, description))
+        print(f"{block.name}: {block.count} switches")
+
+
+if __name__ == "__main__":
+    main()

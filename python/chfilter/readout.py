@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# readout.py  figures of the whole-filter tone benches
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from . import response, tone
+
+SAMPLE_PERIOD = 1.0 / response.SAMPLE_RATE
+HOLD_DELAY = 5e-9             # read the next stage's held value after the strobe
+
+
+class Record:
+    """Output samples and rail currents of one whole-filter run."""
+
+    COLUMNS = ("time", "sample", "ready", "loadp", "loadn", "ivdd", "ivddh")
+
+    def __init__(self, path, vdd):
+        table = tone.read_columns(path, len(self.COLUMNS))
+        self.data = dict(zip(self.COLUMNS, table.T))
+        self.vdd = vdd
+        self.edges = tone.falling_edges(self.data["time"], self.data["sample"], vdd / 2)
+        if len(self.edges) < 2:
+            raise tone.RecordError("the sample strobe never toggled")
+        spacing = np.diff(self.edges)
+        if np.max(np.abs(spacing - SAMPLE_PERIOD)) > 1e-9:
+            raise tone.RecordError("sample strobe period is not 250 ns")
+
+    def window(self, start, count):
+        """The first count strobe edges after start."""
+        edges = self.edges[self.edges > start][:count]
+        if len(edges) < count:
+            raise tone.RecordError(f"{len(edges)} output samples after {start:.3g} s, {count} needed")
+        return edges
+
+    def output(self, edges):
+        difference = self.data["loadp"] - self.data["loadn"]
+        return tone.sample_at(self.data["time"], difference, edges + HOLD_DELAY)
+
+    def mean_current(self, name, start, stop):
+        """Average current drawn from a rail between two instants, in A."""
+        time, current = self.data["time"], -self.data[name]
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise tone.RecordError(f"no {name} points between {start} and {stop}")
+        t, i = time[inside], current[inside]
+        return float(np.trapz(i, t) / (t[-1] - t[0]))
+
+
+def gain_error(record, frequency, amplitude, start, count):
+    """Measured response at a tone against the ideal, as a complex ratio."""
+    edges = record.window(start, count)
+    measured = tone.tone(record.output(edges), frequency, response.SAMPLE_RATE) / amplitude
+    return measured, complex(response.ideal(frequency)), edges

@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------------
+# test_tone.py  coherent tone reader on signals with known answers
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from chfilter import tone
+
+FS = 4e6
+
+
+def cosine(amplitude, phase, frequency=200e3, count=40):
+    n = np.arange(count)
+    return amplitude * np.cos(2 * np.pi * frequency * n / FS + phase)
+
+
+def test_amplitude_and_phase():
+    value = tone.tone(cosine(0.3, 0.7), 200e3, FS)
+    assert abs(value) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_factor_of_two_is_seen():
+    small = abs(tone.tone(cosine(0.15, 0.0), 200e3, FS))
+    large = abs(tone.tone(cosine(0.30, 0.0), 200e3, FS))
+    assert large / small == pytest.approx(2.0, rel=1e-9)
+
+
+def test_swapped_sign_is_seen():
+    plain = tone.tone(cosine(0.2, 0.3), 200e3, FS)
+    swapped = tone.tone(-cosine(0.2, 0.3), 200e3, FS)
+    assert abs(np.angle(swapped / plain)) == pytest.approx(np.pi, abs=1e-9)
+
+
+def test_other_tones_do_not_leak():
+    mixed = cosine(0.2, 0.1) + cosine(0.05, 1.0, frequency=800e3)
+    assert abs(tone.tone(mixed, 200e3, FS)) == pytest.approx(0.2, rel=1e-9)
+    assert abs(tone.tone(mixed, 800e3, FS)) == pytest.approx(0.05, rel=1e-9)
+
+
+def test_partial_period_fails():
+    with pytest.raises(tone.RecordError):
+        tone.tone(cosine(0.2, 0.0, count=30), 200e3, FS)
+
+
+def test_garbled_samples_fail():
+    samples = cosine(0.2, 0.0)
+    samples[5] = np.nan
+    with pytest.raises(tone.RecordError):
+        tone.tone(samples, 200e3, FS)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(tone.RecordError):
+        tone.read_columns(tmp_path / "none.dat", 3)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("0 1 2\n1e-9 1 2\n2e-9 x 2\n")
+    with pytest.raises(tone.RecordError):
+        tone.read_columns(path, 3)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("0 1 2\n1e-9 1\n")
+    with pytest.raises(tone.RecordError):
+        tone.read_columns(path, 3)
+
+
+def test_falling_edges_are_not_rising_edges():
+    time = np.linspace(0, 1e-6, 1001)
+    strobe = np.where((time % 250e-9) < 100e-9, 1.2, 0.0)
+    falls = tone.falling_edges(time, strobe, 0.6)
+    assert falls[0] == pytest.approx(100e-9, abs=1.5e-9)
+    assert np.diff(falls) == pytest.approx(250e-9, abs=1.5e-9)
