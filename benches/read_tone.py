@@ -15,6 +15,7 @@ from chfilter import readout, response  # noqa: E402
 BENCHES = {
     "response": (200e3,    0.2,  "response.dat"),
     "stopband": (1.2e6,    0.6,  "stopband.dat"),
+    "edge":     (800e3,    0.2,  "edge.dat"),
 }
 TONE_START = 1.5e-6
 SETTLE_SAMPLES = 60
@@ -27,7 +28,7 @@ def main(bench):
     vdd = float(os.environ["SIGNOFF_VDD"])
     record = readout.Record(folder / name, vdd)
     start = TONE_START + SETTLE_SAMPLES * readout.SAMPLE_PERIOD
-    measured, ideal, edges = readout.gain_error(record, frequency, amplitude, start, READ_SAMPLES)
+    measured, ideal, edges = readout.gain_error(record, frequency, amplitude, TONE_START, start, READ_SAMPLES)
     error = abs(20 * math.log10(abs(measured)) - 20 * math.log10(abs(ideal)))
     stop = edges[-1]
     begin = stop - READ_SAMPLES * readout.SAMPLE_PERIOD
@@ -36,6 +37,10 @@ def main(bench):
         print(f"gain_db = {20*math.log10(abs(measured)):.4f}")
         print(f"ivdd_ma = {record.mean_current('ivdd', begin, stop)*1e3:.4f}")
         print(f"ivddh_ma = {record.mean_current('ivddh', begin, stop)*1e3:.4f}")
+    elif bench == "edge":
+        print(f"pretrim_error_db = {error:.4f}")
+        print(f"gain_db = {20*math.log10(abs(measured)):.4f}")
+        print(f"phase_error_deg = {math.degrees(math.atan2((measured/ideal).imag, (measured/ideal).real)):.3f}")
     else:
         print(f"error_db = {error:.4f}")
         print(f"attenuation_db = {-20*math.log10(abs(measured)):.3f}")

@@ -20,12 +20,12 @@ Channel filter passband response
 .param tstart  = 1.5u
 .param tonset  = 2u
 
-* supplies
-Vdd  vdd  0 {vdd}
-Vddh vddh 0 {vddh}
+* supplies, ramped because the run starts from zero charge
+Vdd  vdd  0 pwl(0 0 50n {vdd})
+Vddh vddh 0 pwl(0 0 50n {vddh})
 
 * 16 MHz clock and enable through 100 ohm
-Vclk clks 0 pulse(0 {vdd} 20n 0.5n 0.5n 30.75n 62.5n)
+Vclk clks 0 pulse(0 {vdd} 82.5n 0.5n 0.5n 30.75n 62.5n)
 Rclk clks clk 100
 Ven  ens  0 pwl(0 0 100n 0 100.5n {vdd})
 Ren  ens  en 100
@@ -60,7 +60,7 @@ Cln loadn 0 1p
 .control
 set wr_singlescale
 save v(loadp) v(loadn) v(sample) v(ready) i(vdd) i(vddh)
-tran 2n 26.6u
+tran 2n 26.6u uic
 wrdata response.dat v(sample) v(ready) v(loadp) v(loadn) i(vdd) i(vddh)
 .endc
 .end

@@ -10,17 +10,24 @@ XL clk en ph1 ph2 ph3 ph4 cmrst bias_en ready sample vdd vss phase_gen
 * bias and common-mode references
 XB iref bias_en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd vss bias_gen
 
+* shared switch drivers of the numerator cells and the summer
+XD1 ph1 h1 vdd vddh vss phase_driver k=7
+XD2 ph2 h2 vdd vddh vss phase_driver k=3
+XD3 ph3 h3 vdd vddh vss phase_driver k=4
+XD4 ph4 h4 vdd vddh vss phase_driver k=3
+XDR cmrst hr vdd vddh vss phase_driver k=2
+
 * numerator cascade in the order 1, 3, 4, 2 for the least internal swing
-X1 inp inn a1p a1n ph1 ph2 ph3 ph4 cmrst ib1 vcmi vcmo bias_en vdd vddh vss fir_cell1
-X3 a1p a1n a3p a3n ph1 ph2 ph3 ph4 cmrst ib2 vcmi vcmo bias_en vdd vddh vss fir_cell3
-X4 a3p a3n a4p a4n ph1 ph2 ph3 ph4 cmrst ib3 vcmi vcmo bias_en vdd vddh vss fir_cell4
-X2 a4p a4n a2p a2n ph1 ph2 ph3 ph4 cmrst ib4 vcmi vcmo bias_en vdd vddh vss fir_cell2
+X1 inp inn a1p a1n h1 h2 h3 h4 hr ib1 vcmi vcmo bias_en vdd vss fir_cell1
+X3 a1p a1n a3p a3n h1 h2 h3 h4 hr ib2 vcmi vcmo bias_en vdd vss fir_cell3
+X4 a3p a3n a4p a4n h1 h2 h3 h4 hr ib3 vcmi vcmo bias_en vdd vss fir_cell4
+X2 a4p a4n a2p a2n h1 h2 h3 h4 hr ib4 vcmi vcmo bias_en vdd vss fir_cell2
 
 * pole loop
-XS a2p a2n dp dn outp outn ph1 ph2 ph3 ph4 cmrst ib5 vcmi vcmo bias_en vdd vddh vss summer
+XS a2p a2n dp dn outp outn h1 h2 h3 h4 hr ib5 vcmi vcmo bias_en vdd vss summer
 XP outp outn dp dn ph1 ph2 ph3 ph4 cmrst trim0 trim1 trim2 trim3 ib6 vcmi vcmo bias_en vdd vddh vss den_cell
 
-* wire load estimates between blocks
+* wire load estimates between blocks, phase lines included
 CW1p a1p vss 40f
 CW1n a1n vss 40f
 CW3p a3p vss 40f
@@ -31,4 +38,9 @@ CW2p a2p vss 40f
 CW2n a2n vss 40f
 CWdp dp vss 40f
 CWdn dn vss 40f
+CWh1 h1 vss 150f
+CWh2 h2 vss 150f
+CWh3 h3 vss 150f
+CWh4 h4 vss 150f
+CWhr hr vss 150f
 .ends

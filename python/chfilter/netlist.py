@@ -8,6 +8,7 @@ from pathlib import Path
 from .counts import IMPLEMENTED, SUMMER_IMPLEMENTED, UNIT
 
 CMIM_DENSITY = 1.5e-3         # F/m2
+CMIM_EDGE = 40e-12            # F/m of perimeter, from the kit model
 BOTTOM_PLATE = 0.05           # share of C, estimate
 TOP_PLATE = 0.02
 SWITCH_LENGTH = 0.45e-6
@@ -15,7 +16,7 @@ SWITCH_W_PER_F = 2.0e6        # 2 um of switch per pF switched
 SWITCH_W_MIN = 1.0e-6
 SWITCH_W_MAX = 16.0e-6
 DIFFUSION = 0.34e-6           # source and drain extension beside the gate
-GATE_PER_W = 2.2e-9           # hv gate and overlap capacitance, F/m
+GATE_PER_W = 2.5e-9           # hv gate capacitance when on, F/m
 DRIVER_LOAD = 0.3e-12         # load of one phase_driver at k=1
 VG_WIRE = 20e-15
 OUT_WIRE = 30e-15
@@ -54,7 +55,8 @@ class Block:
         self.gate_load[phase] = self.gate_load.get(phase, 0.0) + width * GATE_PER_W
 
     def capacitor(self, name, plus, minus, value):
-        side = math.sqrt(value / CMIM_DENSITY)
+        # Square plate whose area and edge terms add up to the value.
+        side = (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_DENSITY * value)) / (2 * CMIM_DENSITY)
         self.lines.append(
             f"XC{name} {plus} {minus} cap_cmim w={side*1e6:.3f}u l={side*1e6:.3f}u")
         self.lines.append(f"CB{name} {minus} vss {BOTTOM_PLATE*value*1e15:.2f}f  $ plate estimate")
@@ -101,7 +103,8 @@ def polarity(cell, cap):
     return -cell.sign(cap)
 
 
-def drivers(block, ota_scale, extra_lines=()):
+def drivers(block):
+    """Local phase drivers, sized by the gate load of each line."""
     block.section("phase drivers")
     for index in range(1, 5):
         load = block.gate_load.get(f"h{index}", 0.0)
@@ -109,7 +112,9 @@ def drivers(block, ota_scale, extra_lines=()):
         block.lines.append(f"XD{index} ph{index} h{index} vdd vddh vss phase_driver k={strength}"
                            f"  $ {load*1e15:.0f} fF of gates")
     block.lines.append("XDR cmrst hr vdd vddh vss phase_driver k=1")
-    block.lines += list(extra_lines)
+
+
+def amplifier(block, ota_scale):
     block.section("amplifier")
     block.lines.append(f"XA vgp vgn outp outn ibias vcmi vcmo h1 h3 hr en vdd vss ota k={ota_scale}")
     block.section("common-mode reset of the virtual grounds")
@@ -131,8 +136,8 @@ def numerator(name, file_name):
     sampling_branch(block, "C20", c["C20"], "out", polarity(cell, "C20"), "h4", ["h1"])
     sampling_branch(block, "C21", c["C21"], "out", polarity(cell, "C21"), "h3", ["h1"])
     storage_branch(block, "C22", c["C22"], ["h1"], ["h2"])
-    drivers(block, OTA_SCALE[name])
-    ports = "inp inn outp outn ph1 ph2 ph3 ph4 cmrst ibias vcmi vcmo en vdd vddh vss"
+    amplifier(block, OTA_SCALE[name])
+    ports = "inp inn outp outn h1 h2 h3 h4 hr ibias vcmi vcmo en vdd vss"
     return block, ports
 
 
@@ -151,8 +156,10 @@ def denominator():
     storage_branch(block, "C22", c["C22"], ["h1"], ["h2"])
     block.section("output rest while idle")
     block.switch("outp", "outn", "h3", 1e-12)
-    trim = [f"XG{bit} trim{bit} g{bit} vdd vddh vss phase_driver k=1" for bit in range(4)]
-    drivers(block, OTA_SCALE["cell5"], trim)
+    amplifier(block, OTA_SCALE["cell5"])
+    drivers(block)
+    block.section("trim bit drivers")
+    block.lines += [f"XG{bit} trim{bit} g{bit} vdd vddh vss phase_driver k=1" for bit in range(4)]
     ports = "inp inn outp outn ph1 ph2 ph3 ph4 cmrst trim0 trim1 trim2 trim3 ibias vcmi vcmo en vdd vddh vss"
     return block, ports
 
@@ -173,8 +180,8 @@ def summer():
     block.switch("vgp", "vcmi", "h1", c["Cf"])
     block.switch("vgn", "vcmi", "h1", c["Cf"])
     block.switch("outp", "outn", "h1", c["Cf"])
-    drivers(block, OTA_SCALE["summer"])
-    ports = "xp xn dp dn outp outn ph1 ph2 ph3 ph4 cmrst ibias vcmi vcmo en vdd vddh vss"
+    amplifier(block, OTA_SCALE["summer"])
+    ports = "xp xn dp dn outp outn h1 h2 h3 h4 hr ibias vcmi vcmo en vdd vss"
     return block, ports
 
 
@@ -198,11 +205,24 @@ def build():
     return blocks
 
 
+def shared_load(blocks):
+    """Gate load that the shared drivers of the top level see, per line."""
+    total = {}
+    for block, _, _ in blocks:
+        if block.name == "den_cell":
+            continue
+        for line, load in block.gate_load.items():
+            total[line] = total.get(line, 0.0) + load
+    return total
+
+
 def main(argv=sys.argv[1:]):
     folder = Path(argv[0] if argv else "cells")
     for block, ports, description in build():
         (folder / f"{block.name}.spice").write_text(render(block, ports, description))
         print(f"{block.name}: {block.count} switches")
+    for line, load in sorted(shared_load(build()).items()):
+        print(f"shared {line}: {load*1e15:.0f} fF, k={max(1, math.ceil(load / DRIVER_LOAD))}")
 
 
 if __name__ == "__main__":

@@ -43,11 +43,17 @@ class Record:
         if inside.sum() < 2:
             raise tone.RecordError(f"no {name} points between {start} and {stop}")
         t, i = time[inside], current[inside]
-        return float(np.trapz(i, t) / (t[-1] - t[0]))
+        return float(np.trapezoid(i, t) / (t[-1] - t[0]))
 
 
-def gain_error(record, frequency, amplitude, start, count):
-    """Measured response at a tone against the ideal, as a complex ratio."""
+def input_phasor(amplitude, frequency, onset, instant):
+    """Phasor of the bench tone A sin(2 pi f (t - onset)) seen at an instant."""
+    return amplitude * np.exp(1j * (2 * np.pi * frequency * (instant - onset) - np.pi / 2))
+
+
+def gain_error(record, frequency, amplitude, onset, start, count):
+    """Measured and ideal response at a tone, both as complex gains."""
     edges = record.window(start, count)
-    measured = tone.tone(record.output(edges), frequency, response.SAMPLE_RATE) / amplitude
+    output = tone.tone(record.output(edges), frequency, response.SAMPLE_RATE)
+    measured = output / input_phasor(amplitude, frequency, onset, edges[0])
     return measured, complex(response.ideal(frequency)), edges

@@ -1,0 +1,65 @@
+Channel filter power-down current
+*-----------------------------------------------------------------------------
+* powerdown.sp  rail and reference currents with en low, clock running
+*-----------------------------------------------------------------------------
+
+* hierarchy above the leaf cells
+.include $ROOT/build/logic/phase_gen.spice
+.include $ROOT/cells/fir_cell1.spice
+.include $ROOT/cells/fir_cell2.spice
+.include $ROOT/cells/fir_cell3.spice
+.include $ROOT/cells/fir_cell4.spice
+.include $ROOT/cells/den_cell.spice
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/channel_filter.spice
+
+* supplies, ramped because the run starts from zero charge
+Vdd  vdd  0 pwl(0 0 50n {vdd})
+Vddh vddh 0 pwl(0 0 50n {vddh})
+
+* 16 MHz clock through 100 ohm, en held low
+Vclk clks 0 pulse(0 {vdd} 82.5n 0.5n 0.5n 30.75n 62.5n)
+Rclk clks clk 100
+Ren  en 0 100
+
+* trim code 8
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 {vdd}
+
+* reference current from a PMOS mirror on its own vdd feed
+Vmir vmir 0 pwl(0 0 50n {vdd})
+Iref mref 0 10u
+XMR1 mref mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMR2 irefm mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Viref irefm iref 0
+
+* inputs at common mode through 1 kohm
+Vcm  cm 0 0.6
+Rsp  cm inp 1k
+Rsn  cm inn 1k
+
+XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
+
+.options method=gear reltol=1e-4
+.control
+save i(vdd) i(vddh) i(viref) v(iref) v(ready)
+tran 2n 2u uic
+meas tran ivdd  avg i(vdd)   from=1u to=2u
+meas tran ivddh avg i(vddh)  from=1u to=2u
+meas tran iiref avg i(viref) from=1u to=2u
+meas tran vref_max max v(iref) from=1u to=2u
+meas tran vref_min min v(iref) from=1u to=2u
+let total = (iiref - ivdd - ivddh) * 1e6
+let core = -ivdd * 1e6
+let driver = -ivddh * 1e6
+let reference = iiref * 1e6
+echo "total_ua = $&total"
+echo "vdd_ua = $&core"
+echo "vddh_ua = $&driver"
+echo "iref_ua = $&reference"
+echo "iref_pin_max_v = $&vref_max"
+echo "iref_pin_min_v = $&vref_min"
+.endc
+.end

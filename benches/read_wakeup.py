@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# read_wakeup.py  wake-up time of the two enable runs
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from chfilter import tone, wakeup  # noqa: E402
+
+# record            enable step (s)
+RUNS = {"wake_after.dat": 271e-9, "wake_before.dat": 269e-9}
+COLUMNS = 13
+
+
+def read(path, vdd, enable_at):
+    data = tone.read_columns(path, COLUMNS)
+    time, ph1, ph2, ph3, ph4, outp, outn, denp, denn, iref, ivdd, ivddh, imirror = data.T
+    common_modes = [(outp + outn) / 2, (denp + denn) / 2]
+    supply = -(ivdd + ivddh + imirror)
+    wake = wakeup.wake_time(time, [ph1, ph2, ph3, ph4], common_modes, supply, vdd, enable_at)
+    return wake, iref.min(), iref.max()
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    results = {name: read(folder / name, vdd, step) for name, step in RUNS.items()}
+    for name, (wake, _, _) in results.items():
+        print(f"{Path(name).stem}_ns = {wake*1e9:.1f}")
+    print(f"wake_ns = {max(r[0] for r in results.values())*1e9:.1f}")
+    print(f"iref_pin_min_v = {min(r[1] for r in results.values()):.4f}")
+    print(f"iref_pin_max_v = {max(r[2] for r in results.values()):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, ValueError) as error:
+        print(f"read_wakeup: {error}", file=sys.stderr)
+        sys.exit(1)

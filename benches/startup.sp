@@ -1,0 +1,91 @@
+Channel filter start-up with the supplies ramped in each order
+*-----------------------------------------------------------------------------
+* startup.sp  supply ramp orders, with en following vdd
+*-----------------------------------------------------------------------------
+
+* hierarchy above the leaf cells
+.include $ROOT/build/logic/phase_gen.spice
+.include $ROOT/cells/fir_cell1.spice
+.include $ROOT/cells/fir_cell2.spice
+.include $ROOT/cells/fir_cell3.spice
+.include $ROOT/cells/fir_cell4.spice
+.include $ROOT/cells/den_cell.spice
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/channel_filter.spice
+
+* ramp starts, moved between the three runs
+.param tcore   = 0.1u
+.param tdriver = 0.6u
+.param tramp   = 0.2u
+
+* supplies
+Vdd  vdd  0 pwl(0 0 {tcore} 0 {tcore+tramp} {vdd})
+Vddh vddh 0 pwl(0 0 {tdriver} 0 {tdriver+tramp} {vddh})
+
+* clock and enable follow the core rail, each through 100 ohm
+Vclk clk0 0 pulse(0 1 20n 0.5n 0.5n 30.75n 62.5n)
+Bclk clks 0 V = v(clk0) * v(vdd)
+Rclk clks clk 100
+Ren  vdd en 100
+
+* trim code 8 from the core rail
+Rt0 trim0 0 100
+Rt1 trim1 0 100
+Rt2 trim2 0 100
+Rt3 vdd trim3 100
+
+* reference current from a PMOS mirror on the core rail
+Iref mref 0 10u
+XMR1 mref mref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMR2 iref mref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* inputs at common mode through 1 kohm
+Vcm  cm 0 0.6
+Rsp  cm inp 1k
+Rsn  cm inn 1k
+
+XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
+
+.options method=gear reltol=1e-4
+.control
+save v(ready) v(outp) v(outn) v(xf.dp) v(xf.dn) v(xf.vcmo) i(vdd) i(vddh)
+tran 2n 3u uic
+meas tran ready_v  avg v(ready)                  from=2.75u to=3u
+let outcm = (v(outp)+v(outn))/2
+let dencm = (v(xf.dp)+v(xf.dn))/2
+meas tran out_cm   avg outcm                     from=2.75u to=3u
+meas tran den_cm   avg dencm                     from=2.75u to=3u
+meas tran vcmo_v   avg v(xf.vcmo)                from=2.75u to=3u
+meas tran core_i   avg i(vdd)                    from=2.75u to=3u
+meas tran driver_i avg i(vddh)                   from=2.75u to=3u
+echo "core_first $&ready_v $&out_cm $&den_cm $&vcmo_v $&core_i $&driver_i" >> startup_runs.txt
+
+alterparam tcore = 0.6u
+alterparam tdriver = 0.1u
+reset
+tran 2n 3u uic
+meas tran ready_v  avg v(ready)                  from=2.75u to=3u
+let outcm = (v(outp)+v(outn))/2
+let dencm = (v(xf.dp)+v(xf.dn))/2
+meas tran out_cm   avg outcm                     from=2.75u to=3u
+meas tran den_cm   avg dencm                     from=2.75u to=3u
+meas tran vcmo_v   avg v(xf.vcmo)                from=2.75u to=3u
+meas tran core_i   avg i(vdd)                    from=2.75u to=3u
+meas tran driver_i avg i(vddh)                   from=2.75u to=3u
+echo "driver_first $&ready_v $&out_cm $&den_cm $&vcmo_v $&core_i $&driver_i" >> startup_runs.txt
+
+alterparam tcore = 0.1u
+alterparam tdriver = 0.1u
+reset
+tran 2n 3u uic
+meas tran ready_v  avg v(ready)                  from=2.75u to=3u
+let outcm = (v(outp)+v(outn))/2
+let dencm = (v(xf.dp)+v(xf.dn))/2
+meas tran out_cm   avg outcm                     from=2.75u to=3u
+meas tran den_cm   avg dencm                     from=2.75u to=3u
+meas tran vcmo_v   avg v(xf.vcmo)                from=2.75u to=3u
+meas tran core_i   avg i(vdd)                    from=2.75u to=3u
+meas tran driver_i avg i(vddh)                   from=2.75u to=3u
+echo "together $&ready_v $&out_cm $&den_cm $&vcmo_v $&core_i $&driver_i" >> startup_runs.txt
+.endc
+.end

@@ -1,0 +1,60 @@
+Channel filter wake-up from enable
+*-----------------------------------------------------------------------------
+* wakeup.sp  en stepped just after and just before a clock edge
+*-----------------------------------------------------------------------------
+
+* hierarchy above the leaf cells
+.include $ROOT/build/logic/phase_gen.spice
+.include $ROOT/cells/fir_cell1.spice
+.include $ROOT/cells/fir_cell2.spice
+.include $ROOT/cells/fir_cell3.spice
+.include $ROOT/cells/fir_cell4.spice
+.include $ROOT/cells/den_cell.spice
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/channel_filter.spice
+
+* enable step, moved between the two runs
+.param tenable = 271n
+
+* supplies, ramped because the run starts from zero charge
+Vdd  vdd  0 pwl(0 0 50n {vdd})
+Vddh vddh 0 pwl(0 0 50n {vddh})
+
+* 16 MHz clock through 100 ohm, rising edges at 20 ns + k 62.5 ns from the first
+Vclk clks 0 pulse(0 {vdd} 82.5n 0.5n 0.5n 30.75n 62.5n)
+Rclk clks clk 100
+Ven  ens  0 pwl(0 0 {tenable} 0 {tenable+0.5n} {vdd})
+Ren  ens  en 100
+
+* trim code 8
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 {vdd}
+
+* reference current from a PMOS mirror on its own vdd feed
+Vmir vmir 0 pwl(0 0 50n {vdd})
+Iref mref 0 10u
+XMR1 mref mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMR2 irefm mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Viref irefm iref 0
+
+* inputs at common mode through 1 kohm
+Vcm  cm 0 0.6
+Rsp  cm inp 1k
+Rsn  cm inn 1k
+
+XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+save v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
+tran 2n 2.6u uic
+wrdata wake_after.dat v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
+alterparam tenable = 269n
+reset
+tran 2n 2.6u uic
+wrdata wake_before.dat v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
+.endc
+.end

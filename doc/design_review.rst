@@ -1,0 +1,147 @@
+=======================================
+Channel-select filter: design review
+=======================================
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan, and who worked concrete cases through it by
+hand. A second reading of the plan raised four more cases (S1 to S4). Each
+finding below held for the plan as it stood, and the plan was changed. No
+limit of the specification was eased.
+
+1 Findings
+==========
+
+The table lists each finding, its severity, the fix and the test or run that
+covers it. Status says whether that coverage exists in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - high
+     - With the typed-in feedback factors (1/9 for cell 3's C12 into C13),
+       70 dB of gain and 0.05 % settling, the edge gain is -0.30 dB at code
+       8, and the trim moves the edge gain by less than 0.08 dB, so nothing
+       is left for extraction or mismatch.
+     - Keep the three ratios of each cell exactly and rescale C13 and the
+       pairs C10 with C22, C11 with C20 and C12 with C21 for a feedback
+       factor of at least 0.4. Budget 76 dB, 0.02 % settling and 0.2 dB
+       before trim.
+     - ``test_every_transfer_has_beta_of_0_4``, ``test_implemented_keeps_each_ratio``,
+       edge bench (pre-trim error) at every corner, OTA gain bench
+     - covered, edge row with the model pending
+   * - R2
+     - high
+     - Cell 5 sampling Y while the summer settles cascades three settlings,
+       and a summer that lags one phase makes the loop
+       1 - 0.538 z^-2 + 0.769 z^-3 with a pole at -1.11.
+     - The summer samples in phase 1 and transfers in phases 2 and 3, and
+       cell 5 samples Y at the end of phase 3. The ideal is derived from this
+       schedule.
+     - ``test_loop_denominator_and_poles``, response bench
+     - covered
+   * - R3
+     - high
+     - At 0.6 Vpp differential out, cell 2's output and cell 3's chain nodes
+       reach 0.266 V per side in the order 1, 2, 3, 4.
+     - Order the cells 1, 3, 4, 2 and scale storage capacitors so that no
+       chain node exceeds 0.25 V per side. Hold gain and THD over
+       +/-0.3 V per side.
+     - ``test_swing_of_every_node``, ``test_order_1234_swings_higher``, OTA gain
+       bench; THD from the model
+     - covered except THD (model not built)
+   * - R4
+     - high
+     - 130 pF per side of kT/C capacitance plus 140 uVrms of OTA noise gives
+       up to 289 uVrms, and OTAs sized for 30 MHz loops take 5.8 to 8.6 mA.
+     - 200 uVrms of kT/C (about 210 pF per side), 120 uVrms of OTA noise,
+       input pairs at gm/Id of 20 or more. A sizing script closes noise,
+       settling and current together.
+     - ``test_committed_units_meet_ktc_budget``, noise bench, response bench
+       currents
+     - sizing covered, noise bench pending
+   * - R5
+     - high
+     - A 45 us whole-filter run is estimated at 30 to 120 CPU minutes.
+     - Measure CPU seconds per simulated microsecond first and plan bench
+       lengths from it.
+     - first timed run, recorded in the design failures note
+     - covered
+   * - R6
+     - high
+     - With en low and the clock running, synchroniser flip-flops and the
+       clock gate take 0.85 uA at fast_hot.
+     - The kit clock gate comes first, latched by the raw en, and every
+       flip-flop sits behind it in reset.
+     - powerdown bench with the clock running
+     - covered
+   * - R7
+     - high
+     - In a .ac or .noise deck the operating point fails and ngspice falls
+       back to a transient one with a wrong bias.
+     - Turn the fallback off, give capacitor-only nodes a bench-only DC path
+       and check the operating point before printing.
+     - stability and noise benches
+     - pending with those benches
+   * - R8
+     - medium
+     - An ideal 10 uA source into the opened iref pin drives it far past the
+       rails in power-down.
+     - The bench feeds iref from a PMOS mirror on vdd. The pin stays between
+       the rails.
+     - powerdown and wakeup benches print the iref pin voltage
+     - covered
+   * - R9
+     - medium
+     - With en just after a clock edge, release comes at 687.5 ns and
+       settling at 962.5 ns, and a step just before an edge hides 62.5 ns.
+     - Count release from the bias enable and step en on both sides of an
+       edge, keeping the later result.
+     - wakeup bench, logic bench
+     - covered
+   * - S1
+     - medium
+     - The error that the summer makes is multiplied by 1/(1 + F), which is
+       0.81 near DC, 1.44 at 0.13 fs and 4.55 at 0.2 fs. A tone at fs/15 puts
+       its third harmonic on the passband edge, where a -60 dBc error reads
+       about -47 dBc. The planned THD tones (near DC and 0.13 fs) miss it.
+     - The THD bench adds a tone at fs/15 and a sweep over the passband, and
+       reports the worst result at each corner.
+     - model bench
+     - not built (model)
+   * - S2
+     - medium
+     - The output is valid once in four clock cycles, and after a wake-up
+       phase 1 may fall on any of them. No port told the next stage which.
+     - The phase generator drives a sample output, high during phase 3 once
+       ready, with the output valid at its falling edge. Bench loads and the
+       output reading use only that strobe.
+     - logic bench (strobe checks), every whole-filter bench
+     - covered
+   * - S3
+     - medium
+     - Loop crossover follows beta over load, which changes with the phase.
+       A phase with lower beta but much lower load can have the least phase
+       margin, and a bench that checks only the highest-beta phase misses it.
+     - The stability bench runs the differential and common-mode loops of
+       every OTA in every phase with that phase's feedback, input and load
+       capacitance, and reports the least margin.
+     - stability bench
+     - pending with that bench
+   * - S4
+     - medium
+     - The trim reads absolute phase at 800 kHz, which moves 1.4 degrees per
+       percent of C21, so 15 ns of tester path delay is trimmed as a 3 %
+       error and costs 0.34 dB at 700 kHz.
+     - The procedure also measures the fs/20 tone, whose phase hardly
+       depends on the code, and subtracts four times its phase error from
+       the edge phase. Its tests include an unknown path delay.
+     - trim procedure tests
+     - not built (trim)
