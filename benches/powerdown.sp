@@ -42,7 +42,7 @@ Rsn  cm inn 1k
 
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 save i(vdd) i(vddh) i(viref) v(iref) v(ready)
 tran 2n 2u uic

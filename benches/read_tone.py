@@ -11,27 +11,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from chfilter import readout, response  # noqa: E402
 
-# bench       tone (Hz)  input (V diff peak)  record
+# The fs/20 tone settles to 0.001 dB in 30 samples after its onset, while
+# tones near the poles need 60.
+# bench       tone (Hz)  input (V diff peak)  settle  read  record
 BENCHES = {
-    "response": (200e3,    0.2,  "response.dat"),
-    "stopband": (1.2e6,    0.6,  "stopband.dat"),
-    "edge":     (800e3,    0.2,  "edge.dat"),
+    "response": (200e3,    0.2,                 30,     20,   "response.dat"),
+    "edge":     (800e3,    0.2,                 60,     20,   "edge.dat"),
+    "stopband": (1.2e6,    0.6,                 60,     40,   "stopband.dat"),
 }
 TONE_START = 1.5e-6
-SETTLE_SAMPLES = 60
-READ_SAMPLES = 40
 
 
 def main(bench):
-    frequency, amplitude, name = BENCHES[bench]
+    frequency, amplitude, settle, count, name = BENCHES[bench]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     record = readout.Record(folder / name, vdd)
-    start = TONE_START + SETTLE_SAMPLES * readout.SAMPLE_PERIOD
-    measured, ideal, edges = readout.gain_error(record, frequency, amplitude, TONE_START, start, READ_SAMPLES)
+    start = TONE_START + settle * readout.SAMPLE_PERIOD
+    measured, ideal, edges = readout.gain_error(record, frequency, amplitude, TONE_START, start, count)
     error = abs(20 * math.log10(abs(measured)) - 20 * math.log10(abs(ideal)))
     stop = edges[-1]
-    begin = stop - READ_SAMPLES * readout.SAMPLE_PERIOD
+    begin = stop - count * readout.SAMPLE_PERIOD
     if bench == "response":
         print(f"passband_error_db = {error:.4f}")
         print(f"gain_db = {20*math.log10(abs(measured)):.4f}")

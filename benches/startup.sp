@@ -46,7 +46,7 @@ Rsn  cm inn 1k
 
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 save v(ready) v(outp) v(outn) v(xf.dp) v(xf.dn) v(xf.vcmo) i(vdd) i(vddh)
 tran 2n 3u uic

@@ -50,13 +50,14 @@ Rsn srcn inn 1k
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
 * next stage, 1 pF per side taken on the sample strobe
-Slp outp loadp sample 0 strobe
-Sln outn loadn sample 0 strobe
+* A smooth 200 ohm conductance stands in for its switch, because the
+* hysteresis of an ideal switch stalls the time step on slow strobe edges.
+Bslp outp loadp I = (v(outp) - v(loadp)) * 5m / (1 + exp(-40 * (v(sample) - vdd / 2)))
+Bsln outn loadn I = (v(outn) - v(loadn)) * 5m / (1 + exp(-40 * (v(sample) - vdd / 2)))
 Clp loadp 0 1p
 Cln loadn 0 1p
-.model strobe sw vt={vdd/2} vh=0.05 ron=200 roff=1e12
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 set wr_singlescale
 save v(loadp) v(loadn) v(sample) v(ready) i(vdd) i(vddh)

@@ -53,14 +53,15 @@ SUMMER = {"Cn": 1, "Cd": 1, "Cf": 1}
 # Implemented counts per side
 # Each cell keeps its three ratios exactly. C13 and the pairs C10/C22,
 # C11/C20 and C12/C21 are rescaled for a feedback factor of 0.4 or more in
-# every transfer with 0.25 pF of virtual-ground parasitic, and for swing.
+# every transfer with the plate and switch parasitics of sizing.betas, and
+# for swing.
 # These are the least-area counts that sizing.choose_counts finds.
 IMPLEMENTED = {
     "cell1": _cell("cell1", 5, 5, 5, 5, 1, 4, 8, crossed=("C10", "C20")),
     "cell2": _cell("cell2", 3, 3, 3, 3, 3, 5, 9),
     "cell3": _cell("cell3", 4, 4, 8, 6, 4, 9, 16),
     "cell4": _cell("cell4", 2, 2, 3, 3, 2, 2, 6),
-    "cell5": _cell("cell5", 10, None, 10, 7, None, 7, 13, crossed=("C21",)),
+    "cell5": _cell("cell5", 10, None, 10, 8, None, 7, 13, crossed=("C21",)),
 }
 
 # Summer counts, scaled from Cn = Cd = Cf = 1
@@ -70,9 +71,9 @@ SUMMER_IMPLEMENTED = {"Cn": 4, "Cd": 4, "Cf": 4}
 UNIT = {
     "cell1": 0.86e-12,
     "cell3": 0.58e-12,
-    "cell4": 2.11e-12,
-    "cell2": 1.99e-12,
-    "cell5": 0.91e-12,
+    "cell4": 2.13e-12,
+    "cell2": 2.01e-12,
+    "cell5": 0.90e-12,
     "summer": 1.76e-12,
 }
 

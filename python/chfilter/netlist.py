@@ -9,8 +9,10 @@ from .counts import IMPLEMENTED, SUMMER_IMPLEMENTED, UNIT
 
 CMIM_DENSITY = 1.5e-3         # F/m2
 CMIM_EDGE = 40e-12            # F/m of perimeter, from the kit model
-BOTTOM_PLATE = 0.05           # share of C, estimate
-TOP_PLATE = 0.02
+# Plate estimates: Metal5 to substrate is 7.1 aF/um2 in the kit's extraction
+# rules, 0.5 % of the MIM density, doubled here for fringe and routing.
+BOTTOM_PLATE = 0.01           # share of C, estimate
+TOP_PLATE = 0.005
 SWITCH_LENGTH = 0.45e-6
 SWITCH_W_PER_F = 2.0e6        # 2 um of switch per pF switched
 SWITCH_W_MIN = 1.0e-6

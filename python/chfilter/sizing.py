@@ -7,6 +7,7 @@ from fractions import Fraction
 
 import numpy as np
 
+from . import netlist
 from .counts import NAMES, SUMMER, TYPED, Cell
 from .response import PASSBAND_EDGE, SAMPLE_RATE, feedback_poly, numerator_poly
 
@@ -15,7 +16,9 @@ NOISE_TEMP = 273.15 + 85
 OUTPUT_PEAK = 0.15            # per side at 0.6 Vpp differential
 SWING_LIMIT = 0.25            # per side, highest node allowed
 BETA_MIN = 0.4
-VG_PARASITIC = 0.25e-12       # per side, switches, OTA input and plates
+VG_PARASITIC = 0.1e-12        # per side, OTA input pair
+STORAGE = {"C11", "C12", "C13", "C22", "Cf"}
+SWITCH_JUNCTION = 0.5e-9      # drain capacitance of an off hv switch, F/m
 SETTLE_TAU = 45e-9 / 8.5      # 0.02 % inside a 45 ns window
 GM_PER_ID = 20.0
 KTC_BUDGET = 200e-6
@@ -121,11 +124,27 @@ def transfers(cell):
     }
 
 
+def plate_parasitic(capacitors):
+    """Plates, held capacitors and switch junctions on a virtual ground (F).
+
+    A held capacitor keeps its top plate on the virtual ground with its
+    bottom plate floating, so its bottom-plate capacitance hangs there too.
+    """
+    total = netlist.VG_WIRE
+    for cap, value in capacitors.items():
+        share = netlist.TOP_PLATE + (netlist.BOTTOM_PLATE if cap in STORAGE else 0.0)
+        width = min(max(netlist.SWITCH_W_PER_F * value, netlist.SWITCH_W_MIN), netlist.SWITCH_W_MAX)
+        total += share * value + width * SWITCH_JUNCTION
+    return total
+
+
 def betas(cell, unit, parasitic=VG_PARASITIC):
+    """Feedback factor of each transfer with the OTA input and plate parasitics."""
     units = cell.units
+    stray = parasitic + plate_parasitic({cap: count * unit for cap, count in units.items()})
     out = {}
     for phase, (feedback, inputs) in transfers(cell).items():
-        total = units[feedback] + sum(units[c] for c in inputs) + parasitic / unit
+        total = units[feedback] + sum(units[c] for c in inputs) + stray / unit
         out[phase] = units[feedback] / total
     return out
 
@@ -220,17 +239,19 @@ def candidates(typed, limit=8, c13_max=40):
                 yield Cell(typed.name, units, typed.crossed)
 
 
-def choose_counts(typed=TYPED, order=("cell1", "cell3", "cell4", "cell2"),
-                  unit_guess=0.8e-12):
+def choose_counts(typed=TYPED, order=("cell1", "cell3", "cell4", "cell2"), units=None):
     """Least total units per cell with every beta and node inside its limit.
 
     Swing is checked with the other cells at their typed counts, which is
     exact because a cell's internal nodes depend only on its own counts and
     on the cells before it, whose outputs do not change with scaling.
     """
+    from .counts import UNIT
+    units = units or UNIT
     chosen = {}
     for name in list(order) + ["cell5"]:
         best = None
+        unit_guess = units[name]
         for cell in candidates(typed[name]):
             if min(betas(cell, unit_guess).values()) < BETA_MIN:
                 continue
