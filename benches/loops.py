@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from chfilter import loops, noise  # noqa: E402
+from chfilter import loops, margin, noise, tone  # noqa: E402
 
 LOOP_DECK = ROOT / "benches" / "ota_loop.sp"
 NOISE_DECK = ROOT / "benches" / "ota_noise.sp"
@@ -27,7 +27,10 @@ def deck(template, values):
     """Copy of a block deck with the signoff models and its parameters set."""
     lines = template.read_text().splitlines()
     found = set()
-    out = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    # The bias generator feeds the OTA in these decks but is not the cell
+    # under test, so it comes from its schematic.
+    out = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+           f".include {ROOT / 'cells' / 'bias_gen.spice'}"]
     for line in lines[1:]:
         match = re.match(r"^\.param\s+(\w+)\s*=", line)
         if match and match.group(1) in values:
@@ -46,9 +49,13 @@ def simulate(name, text, folder):
     path = folder / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    # A failed operating point silently turns into a transient one.
+    if "transient op" in log.lower() or "gmin stepping failed" in log.lower():
+        raise BenchError(f"{name}: the operating point fell back to a transient")
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
@@ -63,16 +70,33 @@ def need(figures, name, run):
     return figures[name]
 
 
+# Operating point against the settled transient (R7)
+CURRENT_RATIO = (0.98, 1.02)
+CM_SHIFT = 0.01
+
+
 def run_loops(folder):
+    """Differential and common-mode margin of every loop, with crossovers."""
     results = []
     for loop in loops.loops():
         run = f"{loop.block}_{loop.phase}"
-        values = {"cf": loop.cf, "cin": loop.cin, "cl": loop.cl, "k": loops.ota_scale(loop.block)}
-        figures = simulate(run, deck(LOOP_DECK, values), folder)
-        cm = need(figures, "cm_pm_deg", run)
-        dm = need(figures, "dm_pm_deg", run) if loop.differential else None
-        ugf = need(figures, "dm_ugf_mhz", run) * 1e6 if loop.differential else None
-        results.append((loop, dm, cm, ugf))
+        values = {"cf": loop.cf, "cin": loop.cin, "cl": loop.cl,
+                  "k": loops.ota_scale(loop.block), "short": 0 if loop.differential else 1}
+        place = folder / run
+        figures = simulate(run, deck(LOOP_DECK, values), place)
+        ratio = need(figures, "op_current_ratio", run)
+        shift = need(figures, "op_cm_shift_v", run)
+        if not CURRENT_RATIO[0] <= ratio <= CURRENT_RATIO[1] or shift > CM_SHIFT:
+            raise BenchError(f"{run}: operating point off the transient (current x{ratio:.3f}, "
+                             f"output {shift*1e3:.1f} mV)")
+        try:
+            _, cm = margin.crossover(*margin.read_loop(place / "loop_cm.dat"))
+            dm, crossing = None, None
+            if loop.differential:
+                crossing, dm = margin.crossover(*margin.read_loop(place / "loop_dm.dat"))
+        except tone.RecordError as error:
+            raise BenchError(f"{run}: {error}") from None
+        results.append((loop, dm, cm, crossing))
     return results
 
 

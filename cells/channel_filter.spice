@@ -11,8 +11,8 @@ XL clk en ph1 ph2 ph3 ph4 cmrst bias_en ready sample vdd vss phase_gen
 XB iref bias_en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd vss bias_gen
 
 * shared switch drivers of the numerator cells and the summer
-XD1 ph1 h1 vdd vddh vss phase_driver k=7
-XD2 ph2 h2 vdd vddh vss phase_driver k=3
+XD1 ph1 h1 vdd vddh vss phase_driver k=8
+XD2 ph2 h2 vdd vddh vss phase_driver k=5
 XD3 ph3 h3 vdd vddh vss phase_driver k=4
 XD4 ph4 h4 vdd vddh vss phase_driver k=3
 XDR cmrst hr vdd vddh vss phase_driver k=2

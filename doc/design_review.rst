@@ -66,7 +66,7 @@ covers it. Status says whether that coverage exists in this revision.
        settling and current together.
      - ``test_committed_units_meet_ktc_budget``, noise bench, response bench
        currents
-     - sizing covered, noise bench pending
+     - covered
    * - R5
      - high
      - A 45 us whole-filter run is estimated at 30 to 120 CPU minutes.
@@ -89,7 +89,7 @@ covers it. Status says whether that coverage exists in this revision.
      - Turn the fallback off, give capacitor-only nodes a bench-only DC path
        and check the operating point before printing.
      - stability and noise benches
-     - pending with those benches
+     - covered
    * - R8
      - medium
      - An ideal 10 uA source into the opened iref pin drives it far past the
@@ -133,8 +133,9 @@ covers it. Status says whether that coverage exists in this revision.
      - The stability bench runs the differential and common-mode loops of
        every OTA in every phase with that phase's feedback, input and load
        capacitance, and reports the least margin.
-     - stability bench
-     - pending with that bench
+     - stability bench (at typical the least margin sits in cell 4's
+       C12-to-C13 transfer, not in its highest-beta phase)
+     - covered
    * - S4
      - medium
      - The trim reads absolute phase at 800 kHz, which moves 1.4 degrees per
@@ -143,5 +144,6 @@ covers it. Status says whether that coverage exists in this revision.
      - The procedure also measures the fs/20 tone, whose phase hardly
        depends on the code, and subtracts four times its phase error from
        the edge phase. Its tests include an unknown path delay.
-     - trim procedure tests
-     - not built (trim)
+     - ``test_trim.py`` (delays of 0, 15 and 40 ns give the same code, and
+       the uncorrected search is shown to pick another)
+     - covered on the procedure, its run on the model pending

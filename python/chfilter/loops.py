@@ -66,7 +66,7 @@ def virtual_ground_parasitic(block):
 
 
 def loops():
-    """Every OTA's loop in every phase, reset and idle phases included."""
+    """Every OTA's loop in every phase, idle phases included."""
     out = []
     for block in BLOCKS:
         caps = capacitors(block)
@@ -82,7 +82,8 @@ def loops():
             for cap in sampled:
                 cl += next_stage(block) if cap == "next" else caps[cap] * (1 + netlist.BOTTOM_PLATE)
             out.append(Loop(block, phase, cf, cin, cl, True))
-        out.append(Loop(block, "reset", 0.0, parasitic, netlist.OUT_WIRE, False))
+    # With rst asserted the outputs sit on vcmo and the CMFB node on its
+    # bias, so neither loop exists and the reset phase adds no row.
     return out
 
 

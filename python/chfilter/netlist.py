@@ -24,9 +24,10 @@ VG_WIRE = 20e-15
 OUT_WIRE = 30e-15
 PLATE_WIRE = 5e-15
 
-# OTA width multiplier per block, from the settling gm of the sizing table
-OTA_SCALE = {"cell1": 1.0, "cell3": 1.4, "cell4": 1.9, "cell2": 2.6,
-             "cell5": 2.0, "summer": 1.3}
+# OTA width multiplier per block, the settling gm of the sizing table scaled
+# to 4.3 mA of OTA current in all at 0.51 mA and 2.27 mS per unit of k
+OTA_SCALE = {"cell1": 0.85, "cell3": 1.2, "cell4": 1.6, "cell2": 2.15,
+             "cell5": 1.6, "summer": 1.05}
 
 OTHER = {"p": "n", "n": "p"}
 
@@ -80,8 +81,18 @@ def sampling_branch(block, cap, value, source, polarity, sample, dump):
         block.switch(top, "vcmi", sample, value)
         for phase in dump:
             block.switch(top, f"vg{side}", phase, value)
-    for phase in dump:
-        block.switch(f"{cap.lower()}bp", f"{cap.lower()}bn", phase, value, "differential ground")
+    common_ground(block, cap, value, dump)
+
+
+def common_ground(block, cap, value, phases):
+    """Bottom plates of a dumping pair to the output common mode.
+
+    A fixed reference, rather than a short between the two sides, keeps the
+    common-mode charge of each transfer off the virtual grounds.
+    """
+    for phase in phases:
+        for side in "pn":
+            block.switch(f"{cap.lower()}b{side}", "vcmo", phase, value)
 
 
 def storage_branch(block, cap, value, feedback, dump):
@@ -96,8 +107,26 @@ def storage_branch(block, cap, value, feedback, dump):
         block.capacitor(f"{cap}{side}", f"vg{side}", bottom, value)
         for phase in feedback:
             block.switch(bottom, f"out{OTHER[side]}", phase, value)
-    for phase in dump:
-        block.switch(f"{cap.lower()}bp", f"{cap.lower()}bn", phase, value, "differential ground")
+    common_ground(block, cap, value, dump)
+
+
+def feedback_branch(block, cap, value, feedback, reset):
+    """The output feedback capacitor, emptied away from the virtual ground.
+
+    Its top plate leaves the virtual ground while it is reset, because
+    shorting its bottom plates there would dump its charge into the transfer
+    that the OTA makes in that phase.
+    """
+    block.section(f"{cap} feedback, {value*1e15:.0f} fF per side")
+    for side in "pn":
+        top, bottom = f"{cap.lower()}t{side}", f"{cap.lower()}b{side}"
+        block.capacitor(f"{cap}{side}", top, bottom, value)
+        for phase in feedback:
+            block.switch(top, f"vg{side}", phase, value)
+            block.switch(bottom, f"out{OTHER[side]}", phase, value)
+        for phase in reset:
+            block.switch(top, "vcmi", phase, value)
+    common_ground(block, cap, value, reset)
 
 
 def polarity(cell, cap):
@@ -137,7 +166,7 @@ def numerator(name, file_name):
     storage_branch(block, "C13", c["C13"], ["h2"], ["h1"])
     sampling_branch(block, "C20", c["C20"], "out", polarity(cell, "C20"), "h4", ["h1"])
     sampling_branch(block, "C21", c["C21"], "out", polarity(cell, "C21"), "h3", ["h1"])
-    storage_branch(block, "C22", c["C22"], ["h1"], ["h2"])
+    feedback_branch(block, "C22", c["C22"], ["h1"], ["h2"])
     amplifier(block, OTA_SCALE[name])
     ports = "inp inn outp outn h1 h2 h3 h4 hr ibias vcmi vcmo en vdd vss"
     return block, ports
@@ -155,7 +184,7 @@ def denominator():
     block.section("C21 trim bank")
     for side in "pn":
         block.lines.append(f"XT{side} c21t{side} c21b{side} g0 g1 g2 g3 vss trim_bank c21={c['C21']:.4g}")
-    storage_branch(block, "C22", c["C22"], ["h1"], ["h2"])
+    feedback_branch(block, "C22", c["C22"], ["h1"], ["h2"])
     block.section("output rest while idle")
     block.switch("outp", "outn", "h3", 1e-12)
     amplifier(block, OTA_SCALE["cell5"])
@@ -177,7 +206,7 @@ def summer():
         block.capacitor(f"Cf{side}", f"vg{side}", f"cfb{side}", c["Cf"])
         for phase in ("h2", "h3"):
             block.switch(f"cfb{side}", f"out{OTHER[side]}", phase, c["Cf"])
-    block.switch("cfbp", "cfbn", "h1", c["Cf"], "differential ground")
+    common_ground(block, "Cf", c["Cf"], ["h1"])
     block.section("reset while sampling")
     block.switch("vgp", "vcmi", "h1", c["Cf"])
     block.switch("vgn", "vcmi", "h1", c["Cf"])

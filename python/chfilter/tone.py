@@ -11,13 +11,22 @@ class RecordError(ValueError):
     """A record that is missing, short or garbled."""
 
 
-def read_columns(path, columns):
-    """Numeric table written by ngspice wrdata, one row per time point."""
+def read_columns(path, columns, header=None):
+    """Numeric table written by ngspice wrdata, one row per time point.
+
+    With header given, the first line must start with that name and is
+    skipped.
+    """
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
+    lines = path.read_text().splitlines()
+    if header is not None:
+        if not lines or not lines[0].split() or lines[0].split()[0] != header:
+            raise RecordError(f"{path}: header line missing")
+        lines = [""] + lines[1:]
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
             continue
@@ -34,7 +43,7 @@ def read_columns(path, columns):
         raise RecordError(f"{path}: fewer than two rows")
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
+        raise RecordError(f"{path}: first column does not increase")
     return table
 
 

@@ -48,7 +48,7 @@ def test_every_block_has_every_phase():
     table = loops.loops()
     for block in loops.BLOCKS:
         phases = {loop.phase for loop in table if loop.block == block}
-        assert {"phase1", "phase2", "phase3", "reset"} <= phases
+        assert {"phase1", "phase2", "phase3"} <= phases
         assert ("phase4" in phases) == (block != "summer")
 
 

@@ -1,0 +1,106 @@
+OTA input-referred noise
+*-----------------------------------------------------------------------------
+* ota_noise.sp  input-referred noise density of the OTA
+*-----------------------------------------------------------------------------
+
+* feedback network, per side
+.param cf    = 4p
+.param cin   = 4p
+.param cl    = 4p
+.param k     = 1
+
+* supplies and references
+Vdd  vdd  0 {vdd}
+Vdda vdda 0 {vdd}
+Vddh vddh 0 {vddh}
+Ven  en   0 {vdd}
+Iref vdd iref 10u
+XB iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
+
+* CMFB clocks, held at phase 1 from 2 us on as in the small-signal runs
+Vckap ckap 0 pulse({vddh} 0 62.5n 0.5n 0.5n 187n 250n)
+Vckbp ckbp 0 pulse(0 {vddh} 125n 0.5n 0.5n 62n 250n)
+Bcka cka 0 V = time > 2.01u ? v(vddh) : v(ckap)
+Bckb ckb 0 V = time > 2.01u ? 0 : v(ckbp)
+Vrst rst 0 pulse(0 {vddh} 1n 0.5n 0.5n 300n 1)
+
+XA xin vgn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k={k}
+
+* feedback network
+Cfp vgp outn {cf+1e-18}
+Cfn vgn outp {cf+1e-18}
+Cip vgp 0 {cin}
+Cin vgn 0 {cin}
+Clp outp 0 {cl}
+Cln outn 0 {cl}
+
+* test source in series with the positive input
+Vnin vgp xin dc 0 ac 1
+
+* virtual grounds held at vcmi through the transient, which settles the
+* CMFB at the intended input common mode, and released for the small-signal
+* runs
+Vvgr vgr 0 {vddh}
+Srp vgp vcmi vgr 0 vgreset
+Srn vgn vcmi vgr 0 vgreset
+.model vgreset sw vt=1.5 vh=0.1 ron=1k roff=1e15
+
+* DC paths for the capacitor-only nodes, bench only
+* The virtual grounds get resistive feedback and the CMFB node a servo, both
+* through 1 Gohm, which outweighs the off switches that leak into those
+* nodes, so the operating point lands on the transient state, and AC from
+* 100 kHz up sees neither.
+Vvg   vgbase 0 0.5
+Vout  outref 0 0.6
+Vcmb  cmbase 0 0.3
+Bvg   vgdc 0 V = 2 * v(vgbase) - v(outref)
+Bcm   cmdc 0 V = v(cmbase) + 50 * ((v(outp) + v(outn)) / 2 - v(outref))
+Rfbp  vgp outn 1e9
+Rfbn  vgn outp 1e9
+Rvgp  vgp vgdc 1e9
+Rvgn  vgn vgdc 1e9
+Rcm   xa.cmc cmdc 1e9
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+
+* settled state with the CMFB clocked
+tran 1n 3u uic
+meas tran vg_end  avg v(vcmi)   from=2.5u to=3u
+meas tran cmc_end avg v(xa.cmc) from=2.5u to=3u
+meas tran out_end avg v(outp)   from=2.5u to=3u
+meas tran idd_end avg i(vdda)   from=2.5u to=3u
+set vg_tran = $&vg_end
+set cmc_tran = $&cmc_end
+set idd_tran = $&idd_end
+set out_tran = $&out_end
+alter vvg dc = $vg_tran
+alter vvgr dc = 0
+alter vout dc = $out_tran
+alter vcmb dc = $cmc_tran
+echo "transient: vg $vg_tran cmc $cmc_tran out $out_tran idd $idd_tran"
+
+* operating point against the transient
+op
+let idd_op = i(vdda)
+let out_op = v(outp)
+let current_ratio = idd_op / $idd_tran
+let cm_shift = abs(out_op - $out_tran)
+echo "op_current_ratio = $&current_ratio"
+echo "op_cm_shift_v = $&cm_shift"
+
+* noise against the test source
+noise v(outp, outn) vnin dec 20 100k 100meg
+setplot noise1
+let density = abs(inoise_spectrum)
+* points 0 and 20 of the sweep are 100 kHz and 1 MHz
+let f_1m = frequency[20]
+let nv_1m = density[20] * 1e9
+let nv_100k = density[0] * 1e9
+echo "noise_point_hz = $&f_1m"
+echo "in_noise_nv = $&nv_1m"
+echo "in_noise_100k_nv = $&nv_100k"
+.endc
+.end
