@@ -11,20 +11,34 @@ XL clk en ph1 ph2 ph3 ph4 cmrst bias_en ready sample vdd vss phase_gen
 XB iref bias_en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd vss bias_gen
 
 * shared switch drivers of the numerator cells and the summer
-XD1 ph1 h1 vdd vddh vss phase_driver k=8
-XD2 ph2 h2 vdd vddh vss phase_driver k=5
+* Early lines h drive the top-plate switches. Late lines l, two delay cells
+* behind, drive the bottom-plate switches so that they open second.
+XD1 ph1 h1 vdd vddh vss phase_driver k=6
+XD2 ph2 h2 vdd vddh vss phase_driver k=4
 XD3 ph3 h3 vdd vddh vss phase_driver k=4
 XD4 ph4 h4 vdd vddh vss phase_driver k=3
+XY1a pd1 ph1 vdd vss sg13g2_dlygate4sd3_1
+XY1b pl1 pd1 vdd vss sg13g2_dlygate4sd3_1
+XY2a pd2 ph2 vdd vss sg13g2_dlygate4sd3_1
+XY2b pl2 pd2 vdd vss sg13g2_dlygate4sd3_1
+XY3a pd3 ph3 vdd vss sg13g2_dlygate4sd3_1
+XY3b pl3 pd3 vdd vss sg13g2_dlygate4sd3_1
+XY4a pd4 ph4 vdd vss sg13g2_dlygate4sd3_1
+XY4b pl4 pd4 vdd vss sg13g2_dlygate4sd3_1
+XE1 pl1 l1 vdd vddh vss phase_driver k=6
+XE2 pl2 l2 vdd vddh vss phase_driver k=5
+XE3 pl3 l3 vdd vddh vss phase_driver k=4
+XE4 pl4 l4 vdd vddh vss phase_driver k=3
 XDR cmrst hr vdd vddh vss phase_driver k=2
 
 * numerator cascade in the order 1, 3, 4, 2 for the least internal swing
-X1 inp inn a1p a1n h1 h2 h3 h4 hr ib1 vcmi vcmo bias_en vdd vss fir_cell1
-X3 a1p a1n a3p a3n h1 h2 h3 h4 hr ib2 vcmi vcmo bias_en vdd vss fir_cell3
-X4 a3p a3n a4p a4n h1 h2 h3 h4 hr ib3 vcmi vcmo bias_en vdd vss fir_cell4
-X2 a4p a4n a2p a2n h1 h2 h3 h4 hr ib4 vcmi vcmo bias_en vdd vss fir_cell2
+X1 inp inn a1p a1n h1 h2 h3 h4 l1 l2 l3 l4 hr ib1 vcmi vcmo bias_en vdd vss fir_cell1
+X3 a1p a1n a3p a3n h1 h2 h3 h4 l1 l2 l3 l4 hr ib2 vcmi vcmo bias_en vdd vss fir_cell3
+X4 a3p a3n a4p a4n h1 h2 h3 h4 l1 l2 l3 l4 hr ib3 vcmi vcmo bias_en vdd vss fir_cell4
+X2 a4p a4n a2p a2n h1 h2 h3 h4 l1 l2 l3 l4 hr ib4 vcmi vcmo bias_en vdd vss fir_cell2
 
 * pole loop
-XS a2p a2n dp dn outp outn h1 h2 h3 h4 hr ib5 vcmi vcmo bias_en vdd vss summer
+XS a2p a2n dp dn outp outn h1 h2 h3 h4 l1 l2 l3 l4 hr ib5 vcmi vcmo bias_en vdd vss summer
 XP outp outn dp dn ph1 ph2 ph3 ph4 cmrst trim0 trim1 trim2 trim3 ib6 vcmi vcmo bias_en vdd vddh vss den_cell
 
 * wire load estimates between blocks, phase lines included
@@ -43,4 +57,8 @@ CWh2 h2 vss 150f
 CWh3 h3 vss 150f
 CWh4 h4 vss 150f
 CWhr hr vss 150f
+CWl1 l1 vss 150f
+CWl2 l2 vss 150f
+CWl3 l3 vss 150f
+CWl4 l4 vss 150f
 .ends

@@ -66,6 +66,22 @@ class Block:
         self.lines.append(f"CT{name} {plus} vss {TOP_PLATE*value*1e15:.2f}f  $ plate estimate")
 
 
+# Plate switches open in two steps. Every switch on a top plate (to a
+# virtual ground or to vcmi) takes the early line h of its phase, and every
+# switch on a bottom plate (to a signal, an output or vcmo) takes the late
+# line l, which falls about a nanosecond later. A capacitor's top plate is
+# therefore open before its bottom switch injects its channel charge, so that
+# charge cannot change what the capacitor holds.
+
+
+def early(phase):
+    return phase
+
+
+def late(phase):
+    return "l" + phase[1:]
+
+
 def sampling_branch(block, cap, value, source, polarity, sample, dump):
     """A capacitor pair that samples a differential source and dumps it.
 
@@ -77,10 +93,10 @@ def sampling_branch(block, cap, value, source, polarity, sample, dump):
         taken = side if polarity > 0 else OTHER[side]
         top, bottom = f"{cap.lower()}t{side}", f"{cap.lower()}b{side}"
         block.capacitor(f"{cap}{side}", top, bottom, value)
-        block.switch(bottom, f"{source}{taken}", sample, value)
-        block.switch(top, "vcmi", sample, value)
+        block.switch(top, "vcmi", early(sample), value)
+        block.switch(bottom, f"{source}{taken}", late(sample), value)
         for phase in dump:
-            block.switch(top, f"vg{side}", phase, value)
+            block.switch(top, f"vg{side}", early(phase), value)
     common_ground(block, cap, value, dump)
 
 
@@ -92,21 +108,19 @@ def common_ground(block, cap, value, phases):
     """
     for phase in phases:
         for side in "pn":
-            block.switch(f"{cap.lower()}b{side}", "vcmo", phase, value)
+            block.switch(f"{cap.lower()}b{side}", "vcmo", late(phase), value)
 
 
 def storage_branch(block, cap, value, feedback, dump):
-    """A feedback capacitor that later dumps its charge into the virtual ground.
-
-    Its top plate stays on the virtual ground, so it only moves charge while
-    its bottom plate is switched.
-    """
+    """A capacitor that takes a charge as feedback and later dumps it."""
     block.section(f"{cap} storage, {value*1e15:.0f} fF per side")
     for side in "pn":
-        bottom = f"{cap.lower()}b{side}"
-        block.capacitor(f"{cap}{side}", f"vg{side}", bottom, value)
+        top, bottom = f"{cap.lower()}t{side}", f"{cap.lower()}b{side}"
+        block.capacitor(f"{cap}{side}", top, bottom, value)
+        for phase in feedback + dump:
+            block.switch(top, f"vg{side}", early(phase), value)
         for phase in feedback:
-            block.switch(bottom, f"out{OTHER[side]}", phase, value)
+            block.switch(bottom, f"out{OTHER[side]}", late(phase), value)
     common_ground(block, cap, value, dump)
 
 
@@ -114,18 +128,18 @@ def feedback_branch(block, cap, value, feedback, reset):
     """The output feedback capacitor, emptied away from the virtual ground.
 
     Its top plate leaves the virtual ground while it is reset, because
-    shorting its bottom plates there would dump its charge into the transfer
-    that the OTA makes in that phase.
+    grounding its bottom plates there would dump its charge into the
+    transfer that the OTA makes in that phase.
     """
     block.section(f"{cap} feedback, {value*1e15:.0f} fF per side")
     for side in "pn":
         top, bottom = f"{cap.lower()}t{side}", f"{cap.lower()}b{side}"
         block.capacitor(f"{cap}{side}", top, bottom, value)
         for phase in feedback:
-            block.switch(top, f"vg{side}", phase, value)
-            block.switch(bottom, f"out{OTHER[side]}", phase, value)
+            block.switch(top, f"vg{side}", early(phase), value)
+            block.switch(bottom, f"out{OTHER[side]}", late(phase), value)
         for phase in reset:
-            block.switch(top, "vcmi", phase, value)
+            block.switch(top, "vcmi", early(phase), value)
     common_ground(block, cap, value, reset)
 
 
@@ -134,13 +148,24 @@ def polarity(cell, cap):
     return -cell.sign(cap)
 
 
+def driver_strength(block, line, wire=0.0):
+    load = block.gate_load.get(line, 0.0) + wire
+    return max(1, math.ceil(load / DRIVER_LOAD)), load
+
+
 def drivers(block):
-    """Local phase drivers, sized by the gate load of each line."""
+    """Local early and late phase drivers, sized by the gate load of each line."""
     block.section("phase drivers")
     for index in range(1, 5):
-        load = block.gate_load.get(f"h{index}", 0.0)
-        strength = max(1, math.ceil(load / DRIVER_LOAD))
+        strength, load = driver_strength(block, f"h{index}")
         block.lines.append(f"XD{index} ph{index} h{index} vdd vddh vss phase_driver k={strength}"
+                           f"  $ {load*1e15:.0f} fF of gates")
+    block.section("late phase lines, two delay cells behind the early ones")
+    for index in range(1, 5):
+        strength, load = driver_strength(block, f"l{index}")
+        block.lines.append(f"XY{index}a pd{index} ph{index} vdd vss sg13g2_dlygate4sd3_1")
+        block.lines.append(f"XY{index}b pl{index} pd{index} vdd vss sg13g2_dlygate4sd3_1")
+        block.lines.append(f"XE{index} pl{index} l{index} vdd vddh vss phase_driver k={strength}"
                            f"  $ {load*1e15:.0f} fF of gates")
     block.lines.append("XDR cmrst hr vdd vddh vss phase_driver k=1")
 
@@ -168,7 +193,7 @@ def numerator(name, file_name):
     sampling_branch(block, "C21", c["C21"], "out", polarity(cell, "C21"), "h3", ["h1"])
     feedback_branch(block, "C22", c["C22"], ["h1"], ["h2"])
     amplifier(block, OTA_SCALE[name])
-    ports = "inp inn outp outn h1 h2 h3 h4 hr ibias vcmi vcmo en vdd vss"
+    ports = "inp inn outp outn h1 h2 h3 h4 l1 l2 l3 l4 hr ibias vcmi vcmo en vdd vss"
     return block, ports
 
 
@@ -205,14 +230,14 @@ def summer():
     for side in "pn":
         block.capacitor(f"Cf{side}", f"vg{side}", f"cfb{side}", c["Cf"])
         for phase in ("h2", "h3"):
-            block.switch(f"cfb{side}", f"out{OTHER[side]}", phase, c["Cf"])
+            block.switch(f"cfb{side}", f"out{OTHER[side]}", late(phase), c["Cf"])
     common_ground(block, "Cf", c["Cf"], ["h1"])
     block.section("reset while sampling")
     block.switch("vgp", "vcmi", "h1", c["Cf"])
     block.switch("vgn", "vcmi", "h1", c["Cf"])
     block.switch("outp", "outn", "h1", c["Cf"])
     amplifier(block, OTA_SCALE["summer"])
-    ports = "xp xn dp dn outp outn h1 h2 h3 h4 hr ibias vcmi vcmo en vdd vss"
+    ports = "xp xn dp dn outp outn h1 h2 h3 h4 l1 l2 l3 l4 hr ibias vcmi vcmo en vdd vss"
     return block, ports
 
 
