@@ -45,20 +45,20 @@ Srn vgn vcmi vgr 0 vgreset
 .model vgreset sw vt=1.5 vh=0.1 ron=1k roff=1e15
 
 * DC paths for the capacitor-only nodes, bench only
-* The virtual grounds get resistive feedback and the CMFB node a servo, both
-* through 1 Gohm, which outweighs the off switches that leak into those
-* nodes, so the operating point lands on the transient state, and AC from
-* 100 kHz up sees neither.
+* The virtual grounds get resistive feedback through 1 Gohm and the CMFB node
+* a high-gain servo through 100 Mohm, which outweighs the off switches that
+* leak into it at fast_hot, so the operating point lands on the transient
+* state. Neither path matters near the loop crossovers.
 Vvg   vgbase 0 0.5
 Vout  outref 0 0.6
 Vcmb  cmbase 0 0.3
 Bvg   vgdc 0 V = 2 * v(vgbase) - v(outref)
-Bcm   cmdc 0 V = v(cmbase) + 50 * ((v(outp) + v(outn)) / 2 - v(outref))
+Bcm   cmdc 0 V = v(cmbase) + 500 * ((v(outp) + v(outn)) / 2 - v(outref))
 Rfbp  vgp outn 1e9
 Rfbn  vgn outp 1e9
 Rvgp  vgp vgdc 1e9
 Rvgn  vgn vgdc 1e9
-Rcm   xa.cmc cmdc 1e9
+Rcm   xa.cmc cmdc 1e8
 
 * loop openers, set to 1 F to break a loop at AC
 Copp vgp 0 1e-18
