@@ -21,15 +21,14 @@ class Record:
         self.edges = tone.falling_edges(self.data["time"], self.data["sample"], vdd / 2)
         if len(self.edges) < 2:
             raise tone.RecordError("the sample strobe never toggled")
-        spacing = np.diff(self.edges)
-        if np.max(np.abs(spacing - SAMPLE_PERIOD)) > 1e-9:
-            raise tone.RecordError("sample strobe period is not 250 ns")
 
     def window(self, start, count):
         """The first count strobe edges after start."""
         edges = self.edges[self.edges > start][:count]
         if len(edges) < count:
             raise tone.RecordError(f"{len(edges)} output samples after {start:.3g} s, {count} needed")
+        if count > 1 and np.max(np.abs(np.diff(edges) - SAMPLE_PERIOD)) > 1e-9:
+            raise tone.RecordError("sample strobe period is not 250 ns in the read window")
         return edges
 
     def output(self, edges):
