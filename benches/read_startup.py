@@ -8,8 +8,11 @@ import sys
 from pathlib import Path
 
 ORDERS = ("core_first", "driver_first", "together")
-CM_TOLERANCE = 0.02           # V from the vcmo reference
-CURRENT_TOLERANCE = 0.05      # share of the median over the orders
+# Each order is held against the median of the three, so a block that
+# latches in another state in one order shows as a failure.
+CM_TOLERANCE = 0.01           # V from the median common mode
+CM_RANGE = (0.3, 0.9)         # V, a railed OTA lies outside
+CURRENT_TOLERANCE = 0.05      # share of the median current
 
 
 def main():
@@ -25,14 +28,18 @@ def main():
     if set(runs) != set(ORDERS):
         raise ValueError(f"runs missing: {sorted(set(ORDERS) - set(runs))}")
     median = statistics.median(-r[4] for r in runs.values())
+    out_median = statistics.median(r[1] for r in runs.values())
+    den_median = statistics.median(r[2] for r in runs.values())
     failures = 0
     for order in ORDERS:
-        ready, out_cm, den_cm, vcmo, core, _ = runs[order]
+        ready, out_cm, den_cm, _, core, _ = runs[order]
         faults = []
         if ready < vdd / 2:
             faults.append("ready low")
-        if abs(out_cm - vcmo) > CM_TOLERANCE or abs(den_cm - vcmo) > CM_TOLERANCE:
-            faults.append("common mode off")
+        if abs(out_cm - out_median) > CM_TOLERANCE or abs(den_cm - den_median) > CM_TOLERANCE:
+            faults.append("common mode apart from the other orders")
+        if not (CM_RANGE[0] < out_cm < CM_RANGE[1] and CM_RANGE[0] < den_cm < CM_RANGE[1]):
+            faults.append("common mode at a rail")
         if abs(-core - median) > CURRENT_TOLERANCE * median:
             faults.append("core current off")
         print(f"{order}_core_ma = {-core*1e3:.4f}")

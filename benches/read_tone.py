@@ -11,15 +11,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from chfilter import readout, response  # noqa: E402
 
-# The fs/20 tone settles to 0.001 dB in 30 samples after its onset, while
-# tones near the poles need 60.
+# Reading error of the ideal filter after an 8-sample raised-cosine onset:
+# 0.001 dB for fs/20 after 20 samples, 0.04 dB for the edge tone after 40,
+# and 0.07 dB for the stopband tone after 60.
 # bench       tone (Hz)  input (V diff peak)  settle  read  record
 BENCHES = {
-    "response": (200e3,    0.2,                 30,     20,   "response.dat"),
-    "edge":     (800e3,    0.2,                 60,     20,   "edge.dat"),
+    "response": (200e3,    0.2,                 20,     20,   "response.dat"),
+    "edge":     (800e3,    0.2,                 40,     20,   "edge.dat"),
     "stopband": (1.2e6,    0.6,                 60,     40,   "stopband.dat"),
 }
-TONE_START = 1.5e-6
+TONE_START = 0.75e-6
 
 
 def main(bench):

@@ -11,24 +11,17 @@ XL clk en ph1 ph2 ph3 ph4 cmrst bias_en ready sample vdd vss phase_gen
 XB iref bias_en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd vss bias_gen
 
 * shared switch drivers of the numerator cells and the summer
-* Early lines h drive the top-plate switches. Late lines l, two delay cells
-* behind, drive the bottom-plate switches so that they open second.
+* Early lines h drive the top-plate switches. Late lines l, copied from them
+* through two hv inverters, drive the bottom-plate switches so that they open
+* second.
 XD1 ph1 h1 vdd vddh vss phase_driver k=6
 XD2 ph2 h2 vdd vddh vss phase_driver k=4
 XD3 ph3 h3 vdd vddh vss phase_driver k=4
 XD4 ph4 h4 vdd vddh vss phase_driver k=3
-XY1a pd1 ph1 vdd vss sg13g2_dlygate4sd3_1
-XY1b pl1 pd1 vdd vss sg13g2_dlygate4sd3_1
-XY2a pd2 ph2 vdd vss sg13g2_dlygate4sd3_1
-XY2b pl2 pd2 vdd vss sg13g2_dlygate4sd3_1
-XY3a pd3 ph3 vdd vss sg13g2_dlygate4sd3_1
-XY3b pl3 pd3 vdd vss sg13g2_dlygate4sd3_1
-XY4a pd4 ph4 vdd vss sg13g2_dlygate4sd3_1
-XY4b pl4 pd4 vdd vss sg13g2_dlygate4sd3_1
-XE1 pl1 l1 vdd vddh vss phase_driver k=6
-XE2 pl2 l2 vdd vddh vss phase_driver k=5
-XE3 pl3 l3 vdd vddh vss phase_driver k=4
-XE4 pl4 l4 vdd vddh vss phase_driver k=3
+XE1 h1 l1 vddh vss phase_delay k=6
+XE2 h2 l2 vddh vss phase_delay k=5
+XE3 h3 l3 vddh vss phase_delay k=4
+XE4 h4 l4 vddh vss phase_delay k=3
 XDR cmrst hr vdd vddh vss phase_driver k=2
 
 * numerator cascade in the order 1, 3, 4, 2 for the least internal swing

@@ -69,9 +69,10 @@ class Block:
 # Plate switches open in two steps. Every switch on a top plate (to a
 # virtual ground or to vcmi) takes the early line h of its phase, and every
 # switch on a bottom plate (to a signal, an output or vcmo) takes the late
-# line l, which falls about a nanosecond later. A capacitor's top plate is
+# line l, which falls 1.3 to 1.6 ns later. A capacitor's top plate is
 # therefore open before its bottom switch injects its channel charge, so that
-# charge cannot change what the capacitor holds.
+# charge cannot change what the capacitor holds. The late line is the early
+# one through the two hv inverters of phase_delay.
 
 
 def early(phase):
@@ -160,12 +161,10 @@ def drivers(block):
         strength, load = driver_strength(block, f"h{index}")
         block.lines.append(f"XD{index} ph{index} h{index} vdd vddh vss phase_driver k={strength}"
                            f"  $ {load*1e15:.0f} fF of gates")
-    block.section("late phase lines, two delay cells behind the early ones")
+    block.section("late phase lines")
     for index in range(1, 5):
         strength, load = driver_strength(block, f"l{index}")
-        block.lines.append(f"XY{index}a pd{index} ph{index} vdd vss sg13g2_dlygate4sd3_1")
-        block.lines.append(f"XY{index}b pl{index} pd{index} vdd vss sg13g2_dlygate4sd3_1")
-        block.lines.append(f"XE{index} pl{index} l{index} vdd vddh vss phase_driver k={strength}"
+        block.lines.append(f"XE{index} h{index} l{index} vddh vss phase_delay k={strength}"
                            f"  $ {load*1e15:.0f} fF of gates")
     block.lines.append("XDR cmrst hr vdd vddh vss phase_driver k=1")
 
