@@ -57,9 +57,10 @@ Bsln outn loadn I = (v(outn) - v(loadn)) * 5m / (1 + exp(-40 * (v(sample) - vdd 
 Clp loadp 0 1p
 Cln loadn 0 1p
 
-* KLU with the default trapezoidal rule runs the whole filter 1.7 times faster
-* than gear with the sparse solver, with the same held outputs.
-.options klu
+* KLU with the trapezoidal rule runs the whole filter 1.7 times faster than
+* gear with the sparse solver, with the same held outputs. Pure trapezoidal
+* stalled on the clock edges at slow_cold, so it is damped slightly.
+.options klu xmu=0.45
 .control
 set wr_singlescale
 save v(loadp) v(loadn) v(sample) v(ready) i(vdd) i(vddh)

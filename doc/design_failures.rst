@@ -29,44 +29,68 @@ the strobe.
 =================
 
 The cost of a whole-filter run was measured first, with one ngspice thread at
-typical on the schematic, over 1.5 us from power-up (wake-up included).
+typical on the schematic, from power-up over 1.5 or 1.6 us (wake-up
+included), on an otherwise idle machine unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - netlist
-     - reltol
+     - solver
      - CPU s per simulated us
    * - first rough filter
      - 34 local phase drivers, logic as transistors
-     - 1e-4
+     - gear, reltol 1e-4, sparse
      - 167
    * - shared drivers
      - 13 phase drivers, logic as transistors
-     - 1e-4
+     - gear, reltol 1e-4, sparse
      - 113
    * - shared drivers
      - 13 phase drivers, logic as transistors
-     - 1e-3
+     - gear, reltol 1e-3, sparse
      - 69
-   * - logic alone
-     - phase generator, 398 transistors
-     - 1e-4
-     - 29
+   * - shared drivers, ideal phase sources
+     - as above without the logic
+     - gear, reltol 1e-3, sparse
+     - 32
+   * - early and late lines
+     - late lines from kit delay cells and drivers
+     - gear, reltol 1e-3, sparse
+     - 148
+   * - early and late lines
+     - late lines from phase_delay
+     - gear, reltol 1e-3, sparse
+     - 117
+   * - early and late lines
+     - late lines from phase_delay
+     - trapezoidal, reltol 1e-3, KLU
+     - 68
+   * - early and late lines, machine loaded with 8 runs
+     - late lines from kit delay cells and drivers
+     - gear, reltol 1e-3, sparse
+     - 156
 
-The first rough filter cost 167 s per simulated microsecond, so a 26 us
-record would take 72 minutes. Two changes brought it to 69 s/us. The
-numerator cells and the summer now share one driver per phase line at the
-top level (the pole cell keeps its own, since it is the drawn block), and the
-whole-filter benches run at ngspice's default reltol of 1e-3. The logic alone
-costs 29 s/us at reltol 1e-4 against 113 s/us for the whole filter, about a
-quarter, and it stays as transistors in every whole-filter bench.
+The first rough filter cost 167 s per simulated microsecond. Sharing the phase
+drivers of the numerator cells and the summer, ngspice's default reltol, late
+lines from two hv inverters rather than delay cells and drivers, and KLU with
+the trapezoidal rule bring the present filter to 68 s/us. KLU with the
+trapezoidal rule gave the same held outputs as gear with the sparse solver
+to 0.2 mV over the first 1.6 us. Run alone, the logic cost 29 s/us
+(gear, reltol 1e-4), and without it the filter ran at 32 against 69 s/us,
+so the logic takes about half of a whole-filter run. That is above the
+quarter at which the plan co-simulates the logic through d_cosim in the long
+benches. The logic stays as transistors in this revision, and the cut is
+listed as pending. With eight runs at once a run costs about twice as much
+as on an idle machine.
 
-Bench lengths follow from 69 s/us. The fs/20 tone settles to 0.001 dB in 30
-samples after a raised-cosine onset of 8 samples (ideal response, Python), so
-the response bench reads 20 samples after 30. The edge and stopband tones sit
-near the poles and keep 60 samples of settling.
+The record lengths follow from that cost. Tones start 0.75 us after enable
+with an 8-sample raised-cosine onset. On the ideal filter (Python) the
+coherent reading is then within 0.001 dB for fs/20 after 20 samples, 0.04 dB
+for the edge tone after 40 and 0.07 dB for the stopband tone after 60, so the
+response bench reads 20 samples after 20, the edge bench 20 after 40 and the
+stopband bench 40 after 60 (100 output samples).
 
 4 Feedback factor with plate parasitics
 =======================================
@@ -144,3 +168,52 @@ With the full scaled current the OTA of cell 2 (k = 2.15) reached 53.4 deg in
 its C12-to-C13 transfer, whose output load is under 0.4 pF (stability bench,
 typical, schematic). Every output now carries a fixed 0.3 pF x k, and the
 least margin at typical rose to 56.4 deg.
+
+10 Phase slip with delay cells on the phase lines
+=================================================
+
+With the late lines made from kit delay cells on the logic phases, the sample
+strobe of the typical response run came 312.5 ns after the one before, once,
+near 1.1 us, and kept the new alignment (schematic, typical). The cause was
+not isolated. Each logic phase then drove two more delay-cell inputs besides
+its drivers. The late lines now come from the hv lines through phase_delay,
+and two 1.6 us runs with it (gear and trapezoidal) showed no slip.
+
+11 Rows still missed
+====================
+
+The rows below are missed by this first cut and stand in the pending list.
+Each entry gives the attempts so far with their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - attempt
+     - figure (schematic)
+   * - function_typical
+     - first whole filter on transistors, first OTA and bias generator
+     - 0.42 dB at typical
+   * - function_typical
+     - early and late phase lines, OTA with replica CMFB reference
+     - 0.300 dB at typical (gear, sparse)
+   * - wakeup
+     - first OTA CMFB
+     - output common mode never settled within 2.6 us at typical
+   * - wakeup
+     - OTA with replica CMFB reference
+     - 1377 ns at typical
+   * - powerdown
+     - phase_gen delay cells wired backwards on the top level
+     - 2749 uA at fast_hot
+   * - powerdown
+     - delay cells fixed
+     - 3.43 uA at fast_hot
+   * - noise
+     - OTA with boosted cascodes
+     - 456 uVrms at typical and 85 C, 410 uVrms of it from the OTAs
+
+The power-down current is leakage of the wide OTA devices (0.41 uA for the
+OTA of cell 2 at fast_hot) and the gated clock pin of the logic (0.67 uA with
+its leakage). The OTA noise is 13 nV/rtHz input-referred at slow_hot against
+about 6 nV/rtHz that the 120 uVrms budget allows.
