@@ -46,10 +46,9 @@ Rsn  cm inn 1k
 
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
-* KLU with the trapezoidal rule runs the whole filter 1.7 times faster than
-* gear with the sparse solver, with the same held outputs. Pure trapezoidal
-* stalled on the clock edges at slow_cold, so it is damped slightly.
-.options klu xmu=0.45
+* Gear with KLU, because the damped trapezoidal rule still stalled on the
+* clock and enable nodes in the slow-corner runs of this bench.
+.options klu method=gear
 .control
 set wr_singlescale
 save v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)

@@ -195,20 +195,30 @@ Each entry gives the attempts so far with their figures.
      - first whole filter on transistors, first OTA and bias generator
      - 0.42 dB at typical
    * - function_typical
-     - early and late phase lines, OTA with replica CMFB reference
+     - early and late phase lines from delay cells, OTA with replica CMFB
+       reference
      - 0.300 dB at typical (gear, sparse)
+   * - function_typical
+     - late lines from phase_delay, OTA output load, trapezoidal with KLU
+     - 0.349 dB at typical (CI run)
    * - wakeup
      - first OTA CMFB
      - output common mode never settled within 2.6 us at typical
    * - wakeup
      - OTA with replica CMFB reference
      - 1377 ns at typical
+   * - wakeup
+     - OTA output load, trapezoidal with KLU
+     - 1312 ns at typical, 1627 ns at slow_hot (CI run)
    * - powerdown
      - phase_gen delay cells wired backwards on the top level
      - 2749 uA at fast_hot
    * - powerdown
      - delay cells fixed
      - 3.43 uA at fast_hot
+   * - powerdown
+     - late lines from phase_delay
+     - 3.17 uA at fast_hot (CI run)
    * - noise
      - OTA with boosted cascodes
      - 456 uVrms at typical and 85 C, 410 uVrms of it from the OTAs
@@ -217,3 +227,21 @@ The power-down current is leakage of the wide OTA devices (0.41 uA for the
 OTA of cell 2 at fast_hot) and the gated clock pin of the logic (0.67 uA with
 its leakage). The OTA noise is 13 nV/rtHz input-referred at slow_hot against
 about 6 nV/rtHz that the 120 uVrms budget allows.
+
+12 Integration stalls and phase slips in the CI run
+===================================================
+
+The clean-clone CI run of commit 1d5fd45 took 60 minutes and ended in SIGNOFF
+FAIL. The damped trapezoidal rule stopped with "timestep too small" on the
+clock or enable node in five whole-filter runs (edge at typical and fast_hot,
+one edge mismatch sample, startup at slow_hot and slow_cold, wakeup at
+slow_cold). The short benches now use gear with KLU. In three runs (response
+and stopband at fast_hot, one edge mismatch sample) the sample strobe came
+312.5 ns after the one before, once or several times, so the phase sequence
+lost a clock. The stopband reading at fast_hot, 14.5 dB off the ideal, comes
+from such a slip inside its record. The cause is not found yet and stands in
+the pending list.
+
+The edge error before trim came to 1.6 dB at slow_cold and 4.2 dB at slow_hot,
+far beyond the 0.2 dB budget. Near the passband edge the response follows the
+pole radius, which the gain and settling errors of cell 5 and the summer move.

@@ -72,7 +72,9 @@ covers it. Status says whether that coverage exists in this revision.
      - A 45 us whole-filter run is estimated at 30 to 120 CPU minutes.
      - Measure CPU seconds per simulated microsecond first and plan bench
        lengths from it.
-     - first timed run, recorded in the design failures note
+     - first timed run and the later ones, recorded in the design failures
+       note; the logic takes about half of a run, and its co-simulation is
+       pending
      - covered
    * - R6
      - high
@@ -81,7 +83,7 @@ covers it. Status says whether that coverage exists in this revision.
      - The kit clock gate comes first, latched by the raw en, and every
        flip-flop sits behind it in reset.
      - powerdown bench with the clock running
-     - covered
+     - covered, the row is missed (leakage) and pending
    * - R7
      - high
      - In a .ac or .noise deck the operating point fails and ngspice falls
@@ -105,7 +107,7 @@ covers it. Status says whether that coverage exists in this revision.
      - Count release from the bias enable and step en on both sides of an
        edge, keeping the later result.
      - wakeup bench, logic bench
-     - covered
+     - covered, the wake-up row is missed (1377 ns at typical) and pending
    * - S1
      - medium
      - The error that the summer makes is multiplied by 1/(1 + F), which is

@@ -35,7 +35,24 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-RESULTS_TABLE
+The table gives the first-cut figures of every row at typical unless it says otherwise. All come from the schematic on transistors (no layout is extracted yet and the real-number model is not built). The run is named beside each figure: "CI" is the clean-clone run of .ci/run on commit 1d5fd45, whose verdict was SIGNOFF FAIL because the missed function_typical, stopband and startup rows were not yet in the pending list. After that run the pending list was completed and the wakeup, powerdown and startup benches moved from the damped trapezoidal rule to gear; CI has not been run again since.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| function_typical, passband error at fs/20 | 0.3 dB | 0.349 dB (missed) | CI, response bench |
+| edge_before_trim, edge error at code 8 | 0.3 dB (stretch) | 1.64 dB at slow_cold, 4.24 dB at slow_hot, 1.46 dB in one typical mismatch sample; the typical run stalled | CI, edge bench |
+| stopband, error at 1.2 MHz | 3 dB | 0.58 dB (14.5 dB at fast_hot, phase slip) | CI, stopband bench |
+| active_core, vdd current | 5 mA | 4.63 mA | CI, response bench |
+| active_driver, vddh current | 0.3 mA | 0.157 mA | CI, response bench |
+| wakeup | 1000 ns | 1312 ns (missed) | CI, wakeup bench |
+| powerdown, both rails at fast_hot | 2 uA | 3.17 uA (missed) | CI, powerdown bench |
+| noise, in band at 85 C | 250 uVrms | 460 uVrms, 414 of it from the OTAs (missed) | CI, noise bench (estimate from OTA .noise and kT/C) |
+| stability, least phase margin | 55 deg | 56.4 deg (55.5 at fast_hot) | CI, stability bench |
+| startup, failures | 0 | 0 (1 at fast_hot, slow corners stalled) | CI, startup bench |
+| logic_bench, logic_reset | 0 | 0 and 0 | CI, logic bench (Icarus) |
+| flow rows | 0 violations, slack 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns (slow, fast) | CI, flow bench |
+
+A whole-filter run costs 68 CPU seconds per simulated microsecond with one ngspice thread on an idle machine (doc/design_failures.rst, Section 3). The rows that miss, and the parts not built yet, stand in signoff/pending with their reasons.
 
 ## 4 Set-up and use
 
