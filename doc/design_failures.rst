@@ -235,7 +235,9 @@ The clean-clone CI run of commit 1d5fd45 took 60 minutes and ended in SIGNOFF
 FAIL. The damped trapezoidal rule stopped with "timestep too small" on the
 clock or enable node in five whole-filter runs (edge at typical and fast_hot,
 one edge mismatch sample, startup at slow_hot and slow_cold, wakeup at
-slow_cold). The short benches now use gear with KLU. In three runs (response
+slow_cold). The short benches now use gear with KLU. With it the wake-up
+run at slow_cold completes (1000.1 ns, signoff sim), while the start-up run at
+slow_cold still stalls on the clock node at 265 ns, during the supply ramp. In three runs (response
 and stopband at fast_hot, one edge mismatch sample) the sample strobe came
 312.5 ns after the one before, once or several times, so the phase sequence
 lost a clock. The stopband reading at fast_hot, 14.5 dB off the ideal, comes
