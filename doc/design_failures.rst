@@ -96,7 +96,8 @@ stopband bench 40 after 60 (100 output samples).
 =======================================
 
 The count search first assumed a flat 0.25 pF on each virtual ground. With the
-plate and switch parasitics counted per capacitor, cell 5's C12 to C13
+plate and switch parasitics counted per capacitor (Python loop table of
+python/chfilter/loops.py, no simulation), cell 5's C12 to C13
 transfer came out at a feedback factor of 0.398 and cell 3's at 0.357. The
 plate estimates were also too high (5 % bottom plate against 0.5 % from the
 kit's Metal5 area capacitance). The search now counts the parasitics of every
