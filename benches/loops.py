@@ -75,28 +75,72 @@ CURRENT_RATIO = (0.98, 1.02)
 CM_SHIFT = 0.01
 
 
+AC_SWEEP = "ac dec 20 100k 10g"
+
+
+def phase_lines(loop, plot):
+    """Control lines of one phase's loops; plot is the number of the last ac plot."""
+    sides = [("cfp", loop.cf + 1e-18), ("cfn", loop.cf + 1e-18), ("cip", loop.cin), ("cin", loop.cin),
+             ("clp", loop.cl), ("cln", loop.cl)]
+    lines = [f"* {loop.phase}"] + [f"alter {name} c = {value:.6g}" for name, value in sides]
+    lines.append(f"alter rsh r = {1e15 if loop.differential else 200:.6g}")
+    if loop.differential:
+        lines += ["alter idp acmag = 0.5", "alter idn acmag = 0.5", "alter icp acmag = 0", "alter icn acmag = 0",
+                  AC_SWEEP, "let zdm_closed = v(outp) - v(outn)",
+                  "alter copp c = 1", "alter copn c = 1",
+                  AC_SWEEP, "let zdm_open = v(outp) - v(outn)",
+                  "alter copp c = 1e-18", "alter copn c = 1e-18",
+                  f"wrdata {loop.phase}_dm.dat real(ac{plot + 1}.zdm_closed) imag(ac{plot + 1}.zdm_closed) "
+                  f"real(ac{plot + 2}.zdm_open) imag(ac{plot + 2}.zdm_open)"]
+        plot += 2
+    lines += ["alter idp acmag = 0", "alter idn acmag = 0", "alter icp acmag = 0.5", "alter icn acmag = 0.5",
+              AC_SWEEP, "let zcm_closed = (v(outp) + v(outn)) / 2",
+              "alter coc c = 1",
+              AC_SWEEP, "let zcm_open = (v(outp) + v(outn)) / 2",
+              "alter coc c = 1e-18",
+              f"wrdata {loop.phase}_cm.dat real(ac{plot + 1}.zcm_closed) imag(ac{plot + 1}.zcm_closed) "
+              f"real(ac{plot + 2}.zcm_open) imag(ac{plot + 2}.zcm_open)"]
+    return lines, plot + 2
+
+
+def block_deck(block, block_loops):
+    """The loop deck of one OTA with every phase's loops appended."""
+    first = block_loops[0]
+    text = deck(LOOP_DECK, {"cf": first.cf, "cin": first.cin, "cl": first.cl, "k": loops.ota_scale(block),
+                            "short": 0 if first.differential else 1})
+    marker = "* phases\n"
+    if text.count(marker) != 1:
+        raise BenchError(f"{LOOP_DECK.name} has no single '* phases' line")
+    lines, plot = [], 0
+    for loop in block_loops:
+        more, plot = phase_lines(loop, plot)
+        lines += more
+    return text.replace(marker, marker + "\n".join(lines) + "\n")
+
+
 def run_loops(folder):
     """Differential and common-mode margin of every loop, with crossovers."""
     results = []
-    for loop in loops.loops():
-        run = f"{loop.block}_{loop.phase}"
-        values = {"cf": loop.cf, "cin": loop.cin, "cl": loop.cl,
-                  "k": loops.ota_scale(loop.block), "short": 0 if loop.differential else 1}
-        place = folder / run
-        figures = simulate(run, deck(LOOP_DECK, values), place)
-        ratio = need(figures, "op_current_ratio", run)
-        shift = need(figures, "op_cm_shift_v", run)
+    every = loops.loops()
+    for block in loops.BLOCKS:
+        block_loops = [loop for loop in every if loop.block == block]
+        place = folder / block
+        figures = simulate(block, block_deck(block, block_loops), place)
+        ratio = need(figures, "op_current_ratio", block)
+        shift = need(figures, "op_cm_shift_v", block)
         if not CURRENT_RATIO[0] <= ratio <= CURRENT_RATIO[1] or shift > CM_SHIFT:
-            raise BenchError(f"{run}: operating point off the transient (current x{ratio:.3f}, "
+            raise BenchError(f"{block}: operating point off the transient (current x{ratio:.3f}, "
                              f"output {shift*1e3:.1f} mV)")
-        try:
-            _, cm = margin.crossover(*margin.read_loop(place / "loop_cm.dat"))
-            dm, crossing = None, None
-            if loop.differential:
-                crossing, dm = margin.crossover(*margin.read_loop(place / "loop_dm.dat"))
-        except tone.RecordError as error:
-            raise BenchError(f"{run}: {error}") from None
-        results.append((loop, dm, cm, crossing))
+        for loop in block_loops:
+            run = f"{block}_{loop.phase}"
+            try:
+                _, cm = margin.crossover(*margin.read_loop(place / f"{loop.phase}_cm.dat"))
+                dm, crossing = None, None
+                if loop.differential:
+                    crossing, dm = margin.crossover(*margin.read_loop(place / f"{loop.phase}_dm.dat"))
+            except tone.RecordError as error:
+                raise BenchError(f"{run}: {error}") from None
+            results.append((loop, dm, cm, crossing))
     return results
 
 

@@ -1,9 +1,9 @@
-OTA loop gain in one phase of a cell
+OTA loop gains in every phase of a cell
 *-----------------------------------------------------------------------------
 * ota_loop.sp  differential and common-mode loop gain of the OTA
 *-----------------------------------------------------------------------------
 
-* feedback network of the phase, per side
+* OTA scale, and the feedback network of the first phase per side
 .param cf    = 4p
 .param cin   = 5p
 .param cl    = 5p
@@ -101,29 +101,8 @@ let cm_shift = abs(out_op - $out_tran)
 echo "op_current_ratio = $&current_ratio"
 echo "op_cm_shift_v = $&cm_shift"
 
-* differential loop, closed and opened at the virtual grounds
-ac dec 20 100k 10g
-let zdm_closed = v(outp) - v(outn)
-alter copp c = 1
-alter copn c = 1
-ac dec 20 100k 10g
-let zdm_open = v(outp) - v(outn)
-alter copp c = 1e-18
-alter copn c = 1e-18
-
-* common-mode loop, closed and opened at the CMFB node
-alter idp acmag = 0
-alter idn acmag = 0
-alter icp acmag = 0.5
-alter icn acmag = 0.5
-ac dec 20 100k 10g
-let zcm_closed = (v(outp) + v(outn)) / 2
-alter coc c = 1
-ac dec 20 100k 10g
-let zcm_open = (v(outp) + v(outn)) / 2
-
-let fdm = real(frequency)
-wrdata loop_dm.dat real(ac1.zdm_closed) imag(ac1.zdm_closed) real(ac2.zdm_open) imag(ac2.zdm_open)
-wrdata loop_cm.dat real(ac3.zcm_closed) imag(ac3.zcm_closed) real(ac4.zcm_open) imag(ac4.zcm_open)
+* Each phase's loops follow here, one block of lines per phase written by
+* benches/loops.py, so the transient and operating point run once per OTA.
+* phases
 .endc
 .end
