@@ -12,15 +12,16 @@ Channel filter power-down current
 .include $ROOT/cells/den_cell.spice
 .include $ROOT/cells/summer.spice
 .include $ROOT/cells/channel_filter.spice
+.include $ROOT/benches/chip_pins.inc
 
 * supplies, ramped because the run starts from zero charge
 Vdd  vdd  0 pwl(0 0 50n {vdd})
 Vddh vddh 0 pwl(0 0 50n {vddh})
 
-* 16 MHz clock through 100 ohm, en held low
+* 16 MHz clock through its pin, en held low
 Vclk clks 0 pulse(0 {vdd} 82.5n 0.5n 0.5n 30.75n 62.5n)
-Rclk clks clk 100
-Ren  en 0 100
+XPC  clks clk chip_pin
+XPE  0    en  chip_pin
 
 * trim code 8
 Vt0 trim0 0 0
@@ -30,9 +31,7 @@ Vt3 trim3 0 {vdd}
 
 * reference current from a PMOS mirror on its own vdd feed
 Vmir vmir 0 pwl(0 0 50n {vdd})
-Iref mref 0 10u
-XMR1 mref mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR2 irefm mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XREF irefm vmir iref_mirror
 Viref irefm iref 0
 
 * inputs at common mode through 1 kohm
@@ -42,12 +41,12 @@ Rsn  cm inn 1k
 
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
-* Gear with KLU, because the damped trapezoidal rule still stalled on the
-* clock and enable nodes in the slow-corner runs of this bench.
-.options klu method=gear
+* The logic runs here as transistors, whose flip-flops slip at fast_hot with
+* a step above 0.5 ns.
+.options klu xmu=0.45
 .control
 save i(vdd) i(vddh) i(viref) v(iref) v(ready)
-tran 2n 2u uic
+tran 0.5n 2u uic
 meas tran ivdd  avg i(vdd)   from=1u to=2u
 meas tran ivddh avg i(vddh)  from=1u to=2u
 meas tran iiref avg i(viref) from=1u to=2u

@@ -12,6 +12,7 @@ Channel filter start-up with the supplies ramped in each order
 .include $ROOT/cells/den_cell.spice
 .include $ROOT/cells/summer.spice
 .include $ROOT/cells/channel_filter.spice
+.include $ROOT/benches/chip_pins.inc
 
 * ramp starts, moved between the three runs
 .param tcore   = 0.1u
@@ -22,11 +23,11 @@ Channel filter start-up with the supplies ramped in each order
 Vdd  vdd  0 pwl(0 0 {tcore} 0 {tcore+tramp} {vdd})
 Vddh vddh 0 pwl(0 0 {tdriver} 0 {tdriver+tramp} {vddh})
 
-* clock and enable follow the core rail, each through 100 ohm
+* clock and enable follow the core rail, each through its pin
 Vclk clk0 0 pulse(0 1 20n 0.5n 0.5n 30.75n 62.5n)
 Bclk clks 0 V = v(clk0) * v(vdd)
-Rclk clks clk 100
-Ren  vdd en 100
+XPC  clks clk chip_pin
+XPE  vdd  en  chip_pin
 
 * trim code 8 from the core rail
 Rt0 trim0 0 100
@@ -35,9 +36,7 @@ Rt2 trim2 0 100
 Rt3 vdd trim3 100
 
 * reference current from a PMOS mirror on the core rail
-Iref mref 0 10u
-XMR1 mref mref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR2 iref mref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XREF iref vdd iref_mirror
 
 * inputs at common mode through 1 kohm
 Vcm  cm 0 0.6
@@ -46,9 +45,7 @@ Rsn  cm inn 1k
 
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
-* Gear with KLU, because the damped trapezoidal rule still stalled on the
-* clock and enable nodes in the slow-corner runs of this bench.
-.options klu method=gear
+.options klu xmu=0.45
 .control
 save v(ready) v(outp) v(outn) v(xf.dp) v(xf.dn) v(xf.vcmo) i(vdd) i(vddh)
 tran 2n 3u uic

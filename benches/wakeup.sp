@@ -12,6 +12,7 @@ Channel filter wake-up from enable
 .include $ROOT/cells/den_cell.spice
 .include $ROOT/cells/summer.spice
 .include $ROOT/cells/channel_filter.spice
+.include $ROOT/benches/chip_pins.inc
 
 * enable step, moved between the two runs
 .param tenable = 271n
@@ -20,11 +21,12 @@ Channel filter wake-up from enable
 Vdd  vdd  0 pwl(0 0 50n {vdd})
 Vddh vddh 0 pwl(0 0 50n {vddh})
 
-* 16 MHz clock through 100 ohm, rising edges at 20 ns + k 62.5 ns from the first
+* 16 MHz clock and enable through their pins, rising clock edges at 82.5 ns
+* + k 62.5 ns
 Vclk clks 0 pulse(0 {vdd} 82.5n 0.5n 0.5n 30.75n 62.5n)
-Rclk clks clk 100
+XPC  clks clk chip_pin
 Ven  ens  0 pwl(0 0 {tenable} 0 {tenable+0.5n} {vdd})
-Ren  ens  en 100
+XPE  ens  en  chip_pin
 
 * trim code 8
 Vt0 trim0 0 0
@@ -34,9 +36,7 @@ Vt3 trim3 0 {vdd}
 
 * reference current from a PMOS mirror on its own vdd feed
 Vmir vmir 0 pwl(0 0 50n {vdd})
-Iref mref 0 10u
-XMR1 mref mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR2 irefm mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XREF irefm vmir iref_mirror
 Viref irefm iref 0
 
 * inputs at common mode through 1 kohm
@@ -46,9 +46,7 @@ Rsn  cm inn 1k
 
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
-* Gear with KLU, because the damped trapezoidal rule still stalled on the
-* clock and enable nodes in the slow-corner runs of this bench.
-.options klu method=gear
+.options klu xmu=0.45
 .control
 set wr_singlescale
 save v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)

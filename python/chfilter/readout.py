@@ -21,14 +21,26 @@ class Record:
         self.edges = tone.falling_edges(self.data["time"], self.data["sample"], vdd / 2)
         if len(self.edges) < 2:
             raise tone.RecordError("the sample strobe never toggled")
+        self.check_strobe()
+
+    def check_strobe(self):
+        """Every strobe after ready comes 250 ns after the one before."""
+        high = np.nonzero(self.data["ready"] > self.vdd / 2)[0]
+        if len(high) == 0:
+            raise tone.RecordError("ready never rose")
+        edges = self.edges[self.edges > self.data["time"][high[0]]]
+        periods = np.diff(edges)
+        slips = np.nonzero(np.abs(periods - SAMPLE_PERIOD) > 1e-9)[0]
+        if len(slips):
+            first = slips[0]
+            raise tone.RecordError(f"sample strobe period of {periods[first]*1e9:.1f} ns "
+                                   f"at {edges[first + 1]*1e6:.3f} us")
 
     def window(self, start, count):
         """The first count strobe edges after start."""
         edges = self.edges[self.edges > start][:count]
         if len(edges) < count:
             raise tone.RecordError(f"{len(edges)} output samples after {start:.3g} s, {count} needed")
-        if count > 1 and np.max(np.abs(np.diff(edges) - SAMPLE_PERIOD)) > 1e-9:
-            raise tone.RecordError("sample strobe period is not 250 ns in the read window")
         return edges
 
     def output(self, edges):
@@ -51,8 +63,13 @@ def input_phasor(amplitude, frequency, onset, instant):
 
 
 def gain_error(record, frequency, amplitude, onset, start, count):
-    """Measured and ideal response at a tone, both as complex gains."""
+    """Measured and ideal response at a tone, both as complex gains.
+
+    The tone is read beside the decaying transient of the pole pair, so a
+    short record after the onset gives the steady-state gain.
+    """
     edges = record.window(start, count)
-    output = tone.tone(record.output(edges), frequency, response.SAMPLE_RATE)
+    guess = response.poles()[0]
+    output, _ = tone.fitted_tone(record.output(edges), frequency, response.SAMPLE_RATE, guess)
     measured = output / input_phasor(amplitude, frequency, onset, edges[0])
     return measured, complex(response.ideal(frequency)), edges

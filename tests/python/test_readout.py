@@ -9,7 +9,7 @@ from chfilter import readout, response, tone
 VDD = 1.2
 
 
-def write_record(path, gain, slip_at=None):
+def write_record(path, gain, slip_at=None, ready_at=0.0):
     """A record whose held output is gain times the bench tone at fs/20."""
     step = 1e-9
     time = np.arange(0, 20e-6, step)
@@ -25,7 +25,8 @@ def write_record(path, gain, slip_at=None):
     for fall in falls:
         value = (gain * phasor * np.exp(2j * np.pi * 200e3 * fall)).real
         held[time >= fall] = value
-    table = np.column_stack([time, sample, np.full_like(time, VDD), held / 2 + 0.6,
+    ready = np.where(time >= ready_at, VDD, 0.0)
+    table = np.column_stack([time, sample, ready, held / 2 + 0.6,
                              -held / 2 + 0.6, np.full_like(time, -4e-3), np.full_like(time, -1e-4)])
     np.savetxt(path, table)
 
@@ -47,14 +48,25 @@ def test_half_gain_and_inverted_record(tmp_path):
     assert measured / ideal == pytest.approx(-0.5, abs=2e-3)
 
 
-def test_strobe_slip_outside_the_window_is_accepted(tmp_path):
+def test_strobe_slip_before_the_window_fails(tmp_path):
     write_record(tmp_path / "slip.dat", 1.0, slip_at=1.0e-6)
-    record = readout.Record(tmp_path / "slip.dat", VDD)
-    assert len(record.window(9e-6, 20)) == 20
+    with pytest.raises(tone.RecordError, match="period"):
+        readout.Record(tmp_path / "slip.dat", VDD)
 
 
 def test_strobe_slip_inside_the_window_fails(tmp_path):
     write_record(tmp_path / "slip.dat", 1.0, slip_at=10e-6)
-    record = readout.Record(tmp_path / "slip.dat", VDD)
-    with pytest.raises(tone.RecordError):
-        record.window(9e-6, 20)
+    with pytest.raises(tone.RecordError, match="period"):
+        readout.Record(tmp_path / "slip.dat", VDD)
+
+
+def test_strobe_slip_before_ready_is_ignored(tmp_path):
+    write_record(tmp_path / "early.dat", 1.0, slip_at=1.0e-6, ready_at=2.0e-6)
+    record = readout.Record(tmp_path / "early.dat", VDD)
+    assert len(record.window(9e-6, 20)) == 20
+
+
+def test_record_without_ready_fails(tmp_path):
+    write_record(tmp_path / "idle.dat", 1.0, ready_at=1.0)
+    with pytest.raises(tone.RecordError, match="ready"):
+        readout.Record(tmp_path / "idle.dat", VDD)

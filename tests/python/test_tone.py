@@ -75,3 +75,50 @@ def test_falling_edges_are_not_rising_edges():
     falls = tone.falling_edges(time, strobe, 0.6)
     assert falls[0] == pytest.approx(100e-9, abs=1.5e-9)
     assert np.diff(falls) == pytest.approx(250e-9, abs=1.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# tone beside a pole pair
+# ----------------------------------------------------------------------------
+
+POLE = 0.9 * np.exp(0.4j * np.pi)
+
+
+def tone_and_mode(amplitude, phase, frequency, mode=0.1, offset=0.02, count=20):
+    n = np.arange(count)
+    return (cosine(amplitude, phase, frequency, count)
+            + (mode * POLE ** n).real + offset)
+
+
+def test_fit_removes_a_mode_at_the_tone_frequency():
+    samples = tone_and_mode(0.3, 0.7, 800e3)
+    value, pole = tone.fitted_tone(samples, 800e3, FS, 0.88 * np.exp(0.41j * np.pi))
+    assert abs(value) == pytest.approx(0.3, rel=1e-6)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-6)
+    assert pole == pytest.approx(POLE, abs=1e-6)
+    plain = tone.tone(samples, 800e3, FS)
+    assert abs(abs(plain) - 0.3) > 0.01
+
+
+def test_fit_sees_factor_of_two_and_sign():
+    guess = 0.88 * np.exp(0.41j * np.pi)
+    small, _ = tone.fitted_tone(tone_and_mode(0.15, 0.2, 200e3), 200e3, FS, guess)
+    large, _ = tone.fitted_tone(tone_and_mode(0.30, 0.2, 200e3), 200e3, FS, guess)
+    swapped, _ = tone.fitted_tone(tone_and_mode(-0.30, 0.2, 200e3), 200e3, FS, guess)
+    assert abs(large / small) == pytest.approx(2.0, rel=1e-6)
+    assert abs(np.angle(swapped / large)) == pytest.approx(np.pi, abs=1e-6)
+
+
+def test_fit_refuses_what_is_not_a_tone_and_one_mode():
+    samples = tone_and_mode(0.3, 0.0, 800e3) + cosine(0.05, 0.0, 1.4e6, count=20)
+    with pytest.raises(tone.RecordError):
+        tone.fitted_tone(samples, 800e3, FS, POLE)
+
+
+def test_fit_refuses_short_or_garbled_samples():
+    with pytest.raises(tone.RecordError):
+        tone.fitted_tone(tone_and_mode(0.3, 0.0, 800e3, count=10), 800e3, FS, POLE)
+    samples = tone_and_mode(0.3, 0.0, 800e3)
+    samples[3] = np.inf
+    with pytest.raises(tone.RecordError):
+        tone.fitted_tone(samples, 800e3, FS, POLE)

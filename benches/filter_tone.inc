@@ -1,0 +1,46 @@
+*-----------------------------------------------------------------------------
+* filter_tone.inc  whole filter driven by a tone, loaded by its next stage
+*-----------------------------------------------------------------------------
+
+* hierarchy above the leaf cells
+.include $ROOT/build/logic/phase_gen.spice
+.include $ROOT/cells/fir_cell1.spice
+.include $ROOT/cells/fir_cell2.spice
+.include $ROOT/cells/fir_cell3.spice
+.include $ROOT/cells/fir_cell4.spice
+.include $ROOT/cells/den_cell.spice
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/channel_filter.spice
+.include $ROOT/benches/chip_pins.inc
+
+.param vcmin  = 0.6
+.param tstart = 0.75u
+
+* supplies, ramped because the run starts from zero charge
+Vdd  vdd  0 pwl(0 0 50n {vdd})
+Vddh vddh 0 pwl(0 0 50n {vddh})
+
+* 16 MHz clock and enable through their pins
+Vclk clks 0 pulse(0 {vdd} 82.5n 0.5n 0.5n 30.75n 62.5n)
+XPC  clks clk chip_pin
+Ven  ens  0 pwl(0 0 100n 0 100.5n {vdd})
+XPE  ens  en  chip_pin
+
+* trim code 8
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 {vdd}
+
+XREF iref vdd iref_mirror
+
+* differential tone with a raised-cosine onset, 1 kohm per side
+Bsp srcp 0 V = vcmin + 0.25*ampdiff*sin(6.283185307*fin*(time-tstart))*(time < tstart ? 0 : (time < tstart+tonset ? (1-cos(3.14159265*(time-tstart)/tonset)) : 2))
+Bsn srcn 0 V = vcmin - 0.25*ampdiff*sin(6.283185307*fin*(time-tstart))*(time < tstart ? 0 : (time < tstart+tonset ? (1-cos(3.14159265*(time-tstart)/tonset)) : 2))
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+
+XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
+
+XLP outp sample loadp vdd next_stage
+XLN outn sample loadn vdd next_stage
