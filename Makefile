@@ -4,6 +4,7 @@
 
 PYTHON      ?= python3
 LOGIC_BUILD := build/logic
+COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
@@ -22,7 +23,7 @@ setup:
 # phase generator logic
 # ----------------------------------------------------------------------------
 
-logic: $(LOGIC_BUILD)/phase_gen.spice
+logic: $(LOGIC_BUILD)/phase_gen.spice $(COSIM_BUILD)/phase_gen.vvp $(COSIM_BUILD)/corners.done
 
 # Yosys scripts do not expand variables, so the kit is linked into the build.
 $(LOGIC_BUILD)/phase_gen.v: rtl/phase_gen.sv rtl/synth.ys
@@ -32,6 +33,31 @@ $(LOGIC_BUILD)/phase_gen.v: rtl/phase_gen.sv rtl/synth.ys
 
 $(LOGIC_BUILD)/phase_gen.spice: $(LOGIC_BUILD)/phase_gen.v rtl/netlist_to_spice.py
 	$(PYTHON) rtl/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# ----------------------------------------------------------------------------
+# phase generator logic for d_cosim
+# ----------------------------------------------------------------------------
+
+COSIM_LIBERTY := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+COSIM_MODELS  := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+# Icarus reads escaped instance names in SDF as hierarchy, so they are renamed.
+$(COSIM_BUILD)/phase_gen.v: $(LOGIC_BUILD)/phase_gen.v
+	mkdir -p $(COSIM_BUILD)
+	yosys -q -p "read_verilog $<; rename -unescape; write_verilog -noattr -noexpr $@"
+
+$(COSIM_BUILD)/sta_%.sdf: $(COSIM_BUILD)/phase_gen.v rtl/cosim_sdf.tcl
+	SDF_LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_$*.lib SDF_NETLIST=$< SDF_OUT=$@ \
+	sta -no_init -no_splash -exit rtl/cosim_sdf.tcl > $(COSIM_BUILD)/sta_$*.log
+
+$(COSIM_BUILD)/corners.done: $(COSIM_LIBERTY:%=$(COSIM_BUILD)/sta_%.sdf) rtl/cosim_sdf.py rtl/cosim_corners.txt
+	$(PYTHON) rtl/cosim_sdf.py rtl/cosim_corners.txt $(COSIM_BUILD)
+	touch $@
+
+# The kit models hold timing checks that Icarus declines with notes, kept in the log.
+$(COSIM_BUILD)/phase_gen.vvp: rtl/phase_gen_cosim.v $(COSIM_BUILD)/phase_gen.v
+	iverilog -g2012 -gspecify -o $@ $^ $(COSIM_MODELS) > $(COSIM_BUILD)/iverilog.log 2>&1 \
+	|| (cat $(COSIM_BUILD)/iverilog.log; rm -f $@; exit 1)
 
 logic-bench: $(LOGIC_BUILD)/phase_gen.v
 	$(PYTHON) tests/logic/run.py bench
