@@ -48,6 +48,8 @@ Acold [VDD] [cold_d] cold_bridge
 * each time step in which an output changes, and a cut step can drop an output
 * already sent (sample and p3 change 30 ps apart) or leave Icarus ahead of
 * ngspice. Every edge moves alike, so gaps and strobe periods are kept.
+* Any XSPICE device makes ngspice tighten trtol to 1 for the whole circuit
+* unless xtrtol is set, so the sign-off configuration sets xtrtol=7.
 Alogic [clk_d en_d up_d slow_d fast_d cold_d]
 +      [p1_d p2_d p3_d p4_d cmrst_d bias_en_d ready_d sample_d] logic_model
 .model logic_model d_cosim simulation="ivlng" delay=1n

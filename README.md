@@ -66,6 +66,8 @@ This command installs the Python packages, runs the Python tests, synthesises th
 
     make check
 
+The phase generator can also run in Icarus through ngspice's d_cosim. A 5 us whole-filter record at typical then took 43 CPU seconds per simulated microsecond against 100 with the logic on transistors at a 0.5 ns step (response_short_cosim and response_short benches, one machine, same load), and its held outputs differed by 0.26 mV at most. A deck includes cells/phase_gen_cosim.spice in place of build/logic/phase_gen.spice and needs no other change. `make logic` compiles the gate netlist for it and writes one SDF file for each corner into build/logic/cosim. The delay scales in rtl/cosim_corners.txt and the edge times and currents in the cell file come from the logic_alone bench on transistors, and the logic_cosim bench checks them.
+
 ## 5 Repository
 
 | folder | content |
