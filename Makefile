@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells response test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells response logic-compare convergence test check signoff pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -81,6 +81,23 @@ cells:
 
 response: setup logic
 	signoff sim $(CONFIG) response --corner typical
+
+# ----------------------------------------------------------------------------
+# records kept outside CI
+# ----------------------------------------------------------------------------
+
+# Short response record with the logic as transistors at a 0.5 ns step and
+# through d_cosim, compared strobe by strobe
+logic-compare: logic
+	signoff sim benches/logic_compare.toml response_short --corner typical --out build/compare/transistors
+	signoff sim benches/logic_compare.toml response_short_cosim --corner typical --out build/compare/cosim
+	$(PYTHON) benches/compare_held.py build/compare/transistors/spec/response_short/typical/response_short.dat \
+	  build/compare/cosim/spec/response_short_cosim/typical/response_short.dat
+
+# Each whole-filter bench at typical with the step halved and reltol ten
+# times tighter
+convergence: logic
+	for bench in response edge stopband wakeup startup; do $(PYTHON) benches/convergence.py $$bench; done
 
 # ----------------------------------------------------------------------------
 # tests and sign-off

@@ -3,7 +3,7 @@
 *-----------------------------------------------------------------------------
 
 * hierarchy above the leaf cells
-.include $ROOT/build/logic/phase_gen.spice
+.include $ROOT/cells/phase_gen_cosim.spice
 .include $ROOT/cells/fir_cell1.spice
 .include $ROOT/cells/fir_cell2.spice
 .include $ROOT/cells/fir_cell3.spice

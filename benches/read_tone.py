@@ -35,7 +35,7 @@ def figures(bench, folder, vdd):
     if bench == "response":
         out["passband_error_db"] = error
         out["gain_db"] = 20 * math.log10(abs(measured))
-        out["filter_ivdd_ma"] = record.mean_current("ivdd", begin, stop) * 1e3
+        out["ivdd_ma"] = record.mean_current("ivdd", begin, stop) * 1e3
         out["ivddh_ma"] = record.mean_current("ivddh", begin, stop) * 1e3
     elif bench == "edge":
         out["pretrim_error_db"] = error

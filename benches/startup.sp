@@ -4,7 +4,7 @@ Channel filter start-up with the supplies ramped in each order
 *-----------------------------------------------------------------------------
 
 * hierarchy above the leaf cells
-.include $ROOT/build/logic/phase_gen.spice
+.include $ROOT/cells/phase_gen_cosim.spice
 .include $ROOT/cells/fir_cell1.spice
 .include $ROOT/cells/fir_cell2.spice
 .include $ROOT/cells/fir_cell3.spice
