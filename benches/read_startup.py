@@ -7,7 +7,11 @@ import statistics
 import sys
 from pathlib import Path
 
-ORDERS = ("core_first", "driver_first", "together")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import variants  # noqa: E402
+
+ORDERS = tuple(variants.VARIANTS["startup"][1])
 # Each order is held against the median of the three, so a block that
 # latches in another state in one order shows as a failure.
 CM_TOLERANCE = 0.01           # V from the median common mode
@@ -15,18 +19,13 @@ CM_RANGE = (0.3, 0.9)         # V, a railed OTA lies outside
 CURRENT_TOLERANCE = 0.05      # share of the median current
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    lines = (folder / "startup_runs.txt").read_text().split("\n")
+def report(folder, vdd):
     runs = {}
-    for line in filter(None, lines):
-        fields = line.split()
-        if len(fields) != 7 or fields[0] not in ORDERS:
-            raise ValueError(f"garbled line: {line!r}")
-        runs[fields[0]] = [float(v) for v in fields[1:]]
-    if set(runs) != set(ORDERS):
-        raise ValueError(f"runs missing: {sorted(set(ORDERS) - set(runs))}")
+    for order in ORDERS:
+        fields = (Path(folder) / order / "startup_run.txt").read_text().split()
+        if len(fields) != 6:
+            raise ValueError(f"{order}: garbled result {fields!r}")
+        runs[order] = [float(v) for v in fields]
     median = statistics.median(-r[4] for r in runs.values())
     out_median = statistics.median(r[1] for r in runs.values())
     den_median = statistics.median(r[2] for r in runs.values())
@@ -51,7 +50,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        report(Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_VDD"]))
     except (OSError, ValueError) as error:
         print(f"read_startup: {error}", file=sys.stderr)
         sys.exit(1)

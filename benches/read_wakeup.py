@@ -7,11 +7,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import variants  # noqa: E402
 from chfilter import tone, wakeup  # noqa: E402
 
-# record            enable step (s)
-RUNS = {"wake_after.dat": 271e-9, "wake_before.dat": 269e-9}
 COLUMNS = 13
 
 
@@ -24,12 +24,13 @@ def read(path, vdd, enable_at):
     return wake, iref.min(), iref.max()
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    results = {name: read(folder / name, vdd, step) for name, step in RUNS.items()}
+def report(folder, vdd):
+    """Wake-up of the runs with en just after and just before a clock edge."""
+    _, runs = variants.VARIANTS["wakeup"]
+    results = {name: read(Path(folder) / name / "wake.dat", vdd, values["tenable"])
+               for name, values in runs.items()}
     for name, (wake, _, _) in results.items():
-        print(f"{Path(name).stem}_ns = {wake*1e9:.1f}")
+        print(f"wake_{name}_ns = {wake*1e9:.1f}")
     print(f"wake_ns = {max(r[0] for r in results.values())*1e9:.1f}")
     print(f"iref_pin_min_v = {min(r[1] for r in results.values()):.4f}")
     print(f"iref_pin_max_v = {max(r[2] for r in results.values()):.4f}")
@@ -37,7 +38,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        report(Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, ValueError) as error:
         print(f"read_wakeup: {error}", file=sys.stderr)
         sys.exit(1)

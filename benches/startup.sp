@@ -14,7 +14,7 @@ Channel filter start-up with the supplies ramped in each order
 .include $ROOT/cells/channel_filter.spice
 .include $ROOT/benches/chip_pins.inc
 
-* ramp starts, moved between the three runs
+* ramp starts, set by benches/variants.py for each run
 .param tcore   = 0.1u
 .param tdriver = 0.6u
 .param tramp   = 0.2u
@@ -57,34 +57,7 @@ meas tran den_cm   avg dencm                     from=2.75u to=3u
 meas tran vcmo_v   avg v(xf.vcmo)                from=2.75u to=3u
 meas tran core_i   avg i(vdd)                    from=2.75u to=3u
 meas tran driver_i avg i(vddh)                   from=2.75u to=3u
-echo "core_first $&ready_v $&out_cm $&den_cm $&vcmo_v $&core_i $&driver_i" >> startup_runs.txt
+echo "$&ready_v $&out_cm $&den_cm $&vcmo_v $&core_i $&driver_i" > startup_run.txt
 
-alterparam tcore = 0.6u
-alterparam tdriver = 0.1u
-reset
-tran 2n 3u uic
-meas tran ready_v  avg v(ready)                  from=2.75u to=3u
-let outcm = (v(outp)+v(outn))/2
-let dencm = (v(xf.dp)+v(xf.dn))/2
-meas tran out_cm   avg outcm                     from=2.75u to=3u
-meas tran den_cm   avg dencm                     from=2.75u to=3u
-meas tran vcmo_v   avg v(xf.vcmo)                from=2.75u to=3u
-meas tran core_i   avg i(vdd)                    from=2.75u to=3u
-meas tran driver_i avg i(vddh)                   from=2.75u to=3u
-echo "driver_first $&ready_v $&out_cm $&den_cm $&vcmo_v $&core_i $&driver_i" >> startup_runs.txt
-
-alterparam tcore = 0.1u
-alterparam tdriver = 0.1u
-reset
-tran 2n 3u uic
-meas tran ready_v  avg v(ready)                  from=2.75u to=3u
-let outcm = (v(outp)+v(outn))/2
-let dencm = (v(xf.dp)+v(xf.dn))/2
-meas tran out_cm   avg outcm                     from=2.75u to=3u
-meas tran den_cm   avg dencm                     from=2.75u to=3u
-meas tran vcmo_v   avg v(xf.vcmo)                from=2.75u to=3u
-meas tran core_i   avg i(vdd)                    from=2.75u to=3u
-meas tran driver_i avg i(vddh)                   from=2.75u to=3u
-echo "together $&ready_v $&out_cm $&den_cm $&vcmo_v $&core_i $&driver_i" >> startup_runs.txt
 .endc
 .end

@@ -14,7 +14,7 @@ Channel filter wake-up from enable
 .include $ROOT/cells/channel_filter.spice
 .include $ROOT/benches/chip_pins.inc
 
-* enable step, moved between the two runs
+* enable step, set by benches/variants.py for each run
 .param tenable = 271n
 
 * supplies, ramped because the run starts from zero charge
@@ -51,10 +51,6 @@ XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0
 set wr_singlescale
 save v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
 tran 2n 2.6u uic
-wrdata wake_after.dat v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
-alterparam tenable = 269n
-reset
-tran 2n 2.6u uic
-wrdata wake_before.dat v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
+wrdata wake.dat v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
 .endc
 .end

@@ -44,7 +44,7 @@ def run(name, text, folder):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
-    for fault in ("timestep too small", "simulation(s) aborted", "error:"):
+    for fault in ("timestep too small", "simulation(s) aborted", "error:", "mismatched xspice"):
         if fault in log.lower():
             raise SimulationError(f"{name}: ngspice reported '{fault}'")
     figures = {}
