@@ -248,3 +248,202 @@ the pending list.
 The edge error before trim came to 1.6 dB at slow_cold and 4.2 dB at slow_hot,
 far beyond the 0.2 dB budget. Near the passband edge the response follows the
 pole radius, which the gain and settling errors of cell 5 and the summer move.
+
+13 Cell taps and the passband error
+===================================
+
+Each FIR cell and the summer has a tap testbench (benches/tap_cell1.sp to
+tap_cell5.sp and tap_summer.sp, configuration benches tap_cell1 to tap_summer).
+The block runs on transistors with the bias generator, its phase drivers and
+late lines as on the top level, and a sampling branch of the next stage as its
+load. The switch gates of the other blocks are capacitors on the shared phase
+lines, so the lines carry the load that they carry in the filter. The phases
+come from bench sources with 0.5 ns edges and 2 ns between the 50 % points of
+one phase falling and the next rising. The common-mode reset is held for six
+clocks after the bias enable, as the phase generator holds it. A differential
+pulse of 0.2 V, one sample long and of each sign in turn, reaches the block
+through 1 kohm per side. The output is read at the fall of the phase in which
+the next stage samples it, and python/chfilter/taps.py fits the taps, one
+further tap (the tail), an offset and a drift to the readings. Each run covers
+4.1 us and costs 42 to 75 CPU s. With the maximum step halved to 0.25 ns and
+reltol at 1e-4, the cell-1 taps moved by 0.005 % at most (typical).
+
+The whole-filter response follows from the taps (``taps.errors_db``). Before
+any change the taps predicted the whole-filter figures of the CI run closely,
+as the table shows (schematic, tap benches against the response and edge
+benches of the CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fs/20 error, taps
+     - fs/20 error, CI run
+     - fs/5 error, taps
+     - fs/5 error, CI run (edge bench, code 8)
+   * - typical
+     - -0.360 dB
+     - 0.349 dB
+     - -1.70 dB
+     - run stalled
+   * - slow_hot
+     - -1.23 dB
+     - 1.27 dB
+     - -4.71 dB
+     - 4.24 dB
+   * - slow_cold
+     - -0.431 dB
+     - 0.42 dB
+     - -2.12 dB
+     - 1.64 dB
+
+13.1 Summer output against its load
+-----------------------------------
+
+At typical the summer's two taps were both 3.58 % low, and the summer carried
+-0.292 dB of the -0.360 dB at fs/20. Cell 5 took Y with its 9 pF C10 in
+phase 3 alone. Connecting that capacitor, still at vcmo, pulled the settled
+summer output from 0.200 to 0.11 V (differential) at the start of phase 3,
+and with about 14 pF of load and a feedback factor of 1/3 the output
+recovered with a time constant near 20 ns, so 3.6 % was missing at the end of
+the phase. C10 of cell 5 now samples over phases 2 and 3. It then loads the
+summer from the start of its transfer, when the output leaves its reset, and
+the summer settles into it over both phases. The output pin's 1 pF next stage
+still joins in phase 3 and leaves the tail of -0.3 %. The summer loop of
+python/chfilter/loops.py carries the load in phase 2 as well.
+
+13.2 Taps after the change
+--------------------------
+
+The table lists the whole-filter errors predicted from the taps with the
+summer change, and the part of each that goes away when one block's taps are
+set to the ideal (schematic, tap benches, signoff sim). The typical row before
+the change is given for comparison. Cell 5 runs at trim code 8, which is
+0.27 % above the typed-in C21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fs/20 error
+     - fs/5 error
+     - fs/20 part of cells 1, 3, 4, 2
+     - fs/20 part of cell 5
+     - fs/20 part of the summer
+     - fs/5 part of cell 5
+     - fs/5 part of the summer
+   * - typical, before
+     - -0.360 dB
+     - -1.70 dB
+     - -0.022, -0.022, -0.020, -0.025
+     - +0.020
+     - -0.292
+     - -0.233
+     - -1.29
+   * - typical
+     - -0.124 dB
+     - -0.440 dB
+     - -0.022, -0.022, -0.020, -0.025
+     - +0.015
+     - -0.050
+     - -0.145
+     - -0.146
+   * - slow_hot, before
+     - -1.23 dB
+     - -4.71 dB
+     - -0.150, -0.142, -0.131, -0.150
+     - +0.029
+     - -0.690
+     - -0.698
+     - -2.93
+   * - slow_hot
+     - -0.746 dB
+     - -2.58 dB
+     - -0.150, -0.142, -0.131, -0.150
+     - +0.018
+     - -0.191
+     - -0.645
+     - -1.05
+   * - slow_cold, before
+     - -0.431 dB
+     - -2.12 dB
+     - -0.030, -0.029, -0.028, -0.035
+     - +0.023
+     - -0.334
+     - -0.301
+     - -1.57
+   * - slow_cold
+     - -0.168 dB
+     - -0.727 dB
+     - -0.030, -0.029, -0.028, -0.035
+     - +0.016
+     - -0.063
+     - -0.176
+     - -0.356
+   * - fast_hot
+     - -0.068 dB
+     - -0.410 dB
+     - -0.014, -0.014, -0.012, -0.014
+     - +0.016
+     - -0.029
+     - -0.107
+     - -0.195
+
+At typical every tap of the numerator cells is 0.2 to 0.6 % low. Phase by
+phase, the transfers of phases 2 and 4 settle to the OTA's gain error
+(0.05 %), while the heavily loaded transfers of phases 1 and 3 still settle
+with time constants of 8 to 9 ns at the end of the phase (cell 1). The
+transfer starts when the late line closes the bottom plates, 5.6 ns into the
+phase, so about 58.6 ns are left. At slow_hot every block loses 1.5 to 3.3 %
+more, which is the OTA's gain at that corner.
+
+13.3 Other attempts
+-------------------
+
+The table lists the other changes that were tried on the tap benches at
+typical and not kept (schematic, signoff sim). Each predicted figure uses the
+changed block with the other blocks as in Section 13.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - taps
+     - predicted fs/20 error
+     - reason not kept
+   * - every switch twice as wide (cell 1)
+     - 0.55, 0.48 and 0.31 % low
+     - -0.121 dB
+     - small gain for twice the switch drive current
+   * - cell 1 OTA at k = 1.3 instead of 0.85
+     - 0.26, 0.20 and 0.12 % low
+     - -0.108 dB
+     - 0.23 mA more on vdd
+   * - summer OTA at k = 1.4 instead of 1.05
+     - 0.15 % low, tail -0.17 %
+     - -0.097 dB
+     - 0.18 mA more on vdd
+   * - late lines that rise with the early line and fall late (first
+       inverter of phase_delay 0.8 um x k wide)
+     - cells 0.02 to 0.04 % better, summer 0.06 % worse
+     - -0.111 dB
+     - 0.013 dB for a timing change of a shared cell
+   * - summer loop kept closed through phase 4
+     - unchanged
+     - -0.124 dB
+     - no effect
+
+13.4 Whole-filter run
+---------------------
+
+The response bench at typical with the summer change (signoff sim, schematic,
+876 CPU s) gave no figure. Its sample strobe came 312.5 ns after the one
+before at 9.40 us, inside the read window, so read_tone.py refused the record.
+This is the phase slip of the pending list, now seen at typical with a 2 ns
+maximum step. The same deck with a 0.5 ns maximum step (1053 CPU s) ran
+without a slip but stopped at 10.645 us with "timestep too small" on node
+clk, 1 ns short of its read window. Read against the ideal filter driven by
+the same stimulus over the last 20 clean samples, the two records give
+-0.114 dB (4.65 to 9.40 us) and -0.109 dB (5.65 to 10.40 us). Those two
+readings agree with the -0.124 dB that the taps predict, but they are not
+the bench's own figure.

@@ -36,7 +36,7 @@ def schedule(block):
     """Feedback, input and output-sampling capacitors of each phase."""
     if block == "summer":
         return {"phase1": None,
-                "phase2": ("Cf", ["Cn", "Cd"], []),
+                "phase2": ("Cf", ["Cn", "Cd"], ["next"]),
                 "phase3": ("Cf", ["Cn", "Cd"], ["next"])}
     if block == "cell5":
         return {"phase4": ("C12", ["C10"], ["C21"]),
@@ -49,10 +49,15 @@ def schedule(block):
             "phase1": ("C22", ["C13", "C20", "C21"], ["next"])}
 
 
-def next_stage(block):
-    """Capacitance that the following block samples from this output."""
+def next_stage(block, phase):
+    """Capacitance that the following block samples from this output.
+
+    Cell 5 samples the summer over phases 2 and 3, and the output pin's
+    next stage only in phase 3.
+    """
     if block == "summer":
-        return capacitors("cell5")["C10"] * (1 + netlist.BOTTOM_PLATE) + SUMMER_STAGE_LOAD
+        pin = SUMMER_STAGE_LOAD if phase == "phase3" else 0.0
+        return capacitors("cell5")["C10"] * (1 + netlist.BOTTOM_PLATE) + pin
     if block == "cell5":
         return capacitors("summer")["Cd"] * (1 + netlist.BOTTOM_PLATE)
     following = NEXT[block]
@@ -80,7 +85,7 @@ def loops():
             cin = sum(caps[c] for c in inputs) + parasitic
             cl = netlist.OUT_WIRE + netlist.BOTTOM_PLATE * cf
             for cap in sampled:
-                cl += next_stage(block) if cap == "next" else caps[cap] * (1 + netlist.BOTTOM_PLATE)
+                cl += next_stage(block, phase) if cap == "next" else caps[cap] * (1 + netlist.BOTTOM_PLATE)
             out.append(Loop(block, phase, cf, cin, cl, True))
     # With rst asserted the outputs sit on vcmo and the CMFB node on its
     # bias, so neither loop exists and the reset phase adds no row.

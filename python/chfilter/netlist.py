@@ -87,15 +87,17 @@ def sampling_branch(block, cap, value, source, polarity, sample, dump):
     """A capacitor pair that samples a differential source and dumps it.
 
     The driven plate of side p takes source p when the polarity is +1, and
-    source n when it is -1, which sets the sign of the branch.
+    source n when it is -1, which sets the sign of the branch. The source
+    is sampled over every phase in sample, and held at the end of the last.
     """
     block.section(f"{cap} sampling branch, {value*1e15:.0f} fF per side")
     for side in "pn":
         taken = side if polarity > 0 else OTHER[side]
         top, bottom = f"{cap.lower()}t{side}", f"{cap.lower()}b{side}"
         block.capacitor(f"{cap}{side}", top, bottom, value)
-        block.switch(top, "vcmi", early(sample), value)
-        block.switch(bottom, f"{source}{taken}", late(sample), value)
+        for phase in sample:
+            block.switch(top, "vcmi", early(phase), value)
+            block.switch(bottom, f"{source}{taken}", late(phase), value)
         for phase in dump:
             block.switch(top, f"vg{side}", early(phase), value)
     common_ground(block, cap, value, dump)
@@ -184,12 +186,12 @@ def numerator(name, file_name):
     cell, unit = IMPLEMENTED[name], UNIT[name]
     c = {cap: count * unit for cap, count in cell.units.items()}
     block = Block(file_name)
-    sampling_branch(block, "C10", c["C10"], "in", polarity(cell, "C10"), "h1", ["h4"])
+    sampling_branch(block, "C10", c["C10"], "in", polarity(cell, "C10"), ["h1"], ["h4"])
     storage_branch(block, "C11", c["C11"], ["h4"], ["h3"])
     storage_branch(block, "C12", c["C12"], ["h3"], ["h2"])
     storage_branch(block, "C13", c["C13"], ["h2"], ["h1"])
-    sampling_branch(block, "C20", c["C20"], "out", polarity(cell, "C20"), "h4", ["h1"])
-    sampling_branch(block, "C21", c["C21"], "out", polarity(cell, "C21"), "h3", ["h1"])
+    sampling_branch(block, "C20", c["C20"], "out", polarity(cell, "C20"), ["h4"], ["h1"])
+    sampling_branch(block, "C21", c["C21"], "out", polarity(cell, "C21"), ["h3"], ["h1"])
     feedback_branch(block, "C22", c["C22"], ["h1"], ["h2"])
     amplifier(block, OTA_SCALE[name])
     ports = "inp inn outp outn h1 h2 h3 h4 l1 l2 l3 l4 hr ibias vcmi vcmo en vdd vss"
@@ -200,11 +202,14 @@ def denominator():
     cell, unit = IMPLEMENTED["cell5"], UNIT["cell5"]
     c = {cap: count * unit for cap, count in cell.units.items()}
     block = Block("den_cell")
-    sampling_branch(block, "C10", c["C10"], "in", polarity(cell, "C10"), "h3", ["h4"])
+    # C10 loads the summer from the start of its transfer in phase 2. Taken
+    # in phase 3 alone, its 9 pF pulled the summer output back toward vcmo
+    # and left it 3.6 % short at the end of phase 3.
+    sampling_branch(block, "C10", c["C10"], "in", polarity(cell, "C10"), ["h2", "h3"], ["h4"])
     storage_branch(block, "C12", c["C12"], ["h4"], ["h2"])
     storage_branch(block, "C13", c["C13"], ["h2"], ["h1"])
     # Fixed C21 sits at 96 % so that the bank spans -4 % to +4 %.
-    sampling_branch(block, "C21", 0.96 * c["C21"], "out", polarity(cell, "C21"), "h4", ["h1"])
+    sampling_branch(block, "C21", 0.96 * c["C21"], "out", polarity(cell, "C21"), ["h4"], ["h1"])
     block.section("C21 trim bank")
     for side in "pn":
         block.lines.append(f"XT{side} c21t{side} c21b{side} g0 g1 g2 g3 vss trim_bank c21={c['C21']:.4g}")
@@ -223,8 +228,8 @@ def summer():
     unit = UNIT["summer"]
     c = {cap: count * unit for cap, count in SUMMER_IMPLEMENTED.items()}
     block = Block("summer")
-    sampling_branch(block, "Cn", c["Cn"], "x", -1, "h1", ["h2", "h3"])
-    sampling_branch(block, "Cd", c["Cd"], "d", +1, "h1", ["h2", "h3"])
+    sampling_branch(block, "Cn", c["Cn"], "x", -1, ["h1"], ["h2", "h3"])
+    sampling_branch(block, "Cd", c["Cd"], "d", +1, ["h1"], ["h2", "h3"])
     block.section(f"Cf feedback, {c['Cf']*1e15:.0f} fF per side")
     for side in "pn":
         block.capacitor(f"Cf{side}", f"vg{side}", f"cfb{side}", c["Cf"])

@@ -1,0 +1,65 @@
+FIR cell 5 taps from one-sample pulses
+*-----------------------------------------------------------------------------
+* tap_cell5.sp  taps of the pole cell on transistors
+*-----------------------------------------------------------------------------
+
+.include $ROOT/cells/den_cell.spice
+.include $ROOT/benches/tap_common.inc
+
+* pulse timing
+* Each pulse spans the phases 2 and 3 in which the cell samples Y, with its
+* edges in phase 1.
+.param tplus  = {trun+1280n}
+.param tminus = {trun+2780n}
+
+* differential pulses of both signs, 1 kohm per side
+Vxp srcp 0 pwl(0 {vcmin} {tplus} {vcmin} {tplus+tedge} {vcmin+ampdiff/2} {tplus+4*tphase} {vcmin+ampdiff/2} {tplus+4*tphase+tedge} {vcmin}
++ {tminus} {vcmin} {tminus+tedge} {vcmin-ampdiff/2} {tminus+4*tphase} {vcmin-ampdiff/2} {tminus+4*tphase+tedge} {vcmin})
+Vxn srcn 0 pwl(0 {vcmin} {tplus} {vcmin} {tplus+tedge} {vcmin-ampdiff/2} {tplus+4*tphase} {vcmin-ampdiff/2} {tplus+4*tphase+tedge} {vcmin}
++ {tminus} {vcmin} {tminus+tedge} {vcmin+ampdiff/2} {tminus+4*tphase} {vcmin+ampdiff/2} {tminus+4*tphase+tedge} {vcmin})
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+
+XDUT inp inn outp outn ph1 ph2 ph3 ph4 cmrst trim0 trim1 trim2 trim3 ib6 vcmi vcmo en vdd vddh 0 den_cell
+
+* trim code 8
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 {vdd}
+
+* next stage, the summer's Cd sampled in phase 1
+XLCp ltp lbp cap_cmim w=68.455u l=68.455u
+XLCn ltn lbn cap_cmim w=68.455u l=68.455u
+CLBp lbp 0 70.40f
+CLBn lbn 0 70.40f
+CLTp ltp 0 35.20f
+CLTn ltn 0 35.20f
+XLS1 ltp h1 vcmi 0 sg13_hv_nmos w=14.10u l=0.45u ng=1 as=4.7940p ad=4.7940p ps=28.880u pd=28.880u
+XLS2 lbp l1 outp 0 sg13_hv_nmos w=14.10u l=0.45u ng=1 as=4.7940p ad=4.7940p ps=28.880u pd=28.880u
+XLS3 ltp h2 vcmi 0 sg13_hv_nmos w=14.10u l=0.45u ng=1 as=4.7940p ad=4.7940p ps=28.880u pd=28.880u
+XLS4 lbp l2 vcmo 0 sg13_hv_nmos w=14.10u l=0.45u ng=1 as=4.7940p ad=4.7940p ps=28.880u pd=28.880u
+XLS5 ltn h1 vcmi 0 sg13_hv_nmos w=14.10u l=0.45u ng=1 as=4.7940p ad=4.7940p ps=28.880u pd=28.880u
+XLS6 lbn l1 outn 0 sg13_hv_nmos w=14.10u l=0.45u ng=1 as=4.7940p ad=4.7940p ps=28.880u pd=28.880u
+XLS7 ltn h2 vcmi 0 sg13_hv_nmos w=14.10u l=0.45u ng=1 as=4.7940p ad=4.7940p ps=28.880u pd=28.880u
+XLS8 lbn l2 vcmo 0 sg13_hv_nmos w=14.10u l=0.45u ng=1 as=4.7940p ad=4.7940p ps=28.880u pd=28.880u
+
+* switch gates of the other blocks on the shared lines
+CGh1 h1 0 1200f
+CGh2 h2 0 800f
+CGh3 h3 0 730f
+CGh4 h4 0 470f
+CGhr hr 0 50f
+CGl1 l1 0 1170f
+CGl2 l2 0 870f
+CGl3 l3 0 800f
+CGl4 l4 0 470f
+
+.options klu xmu=0.45
+.control
+set wr_singlescale
+save v(ph1) v(ph3) v(srcp) v(srcn) v(outp) v(outn)
+tran 0.1n 4.1u 0 0.5n uic
+wrdata tap.dat v(ph1) v(ph3) v(srcp)-v(srcn) v(outp)-v(outn)
+.endc
+.end
