@@ -310,7 +310,9 @@ the phase. C10 of cell 5 now samples over phases 2 and 3. It then loads the
 summer from the start of its transfer, when the output leaves its reset, and
 the summer settles into it over both phases. The output pin's 1 pF next stage
 still joins in phase 3 and leaves the tail of -0.3 %. The summer loop of
-python/chfilter/loops.py carries the load in phase 2 as well.
+python/chfilter/loops.py carries the load in phase 2 as well. The stability
+bench at typical still reads 56.4 deg as the least margin, and 80.8 deg for
+the summer in phase 2 (signoff sim, schematic).
 
 13.2 Taps after the change
 --------------------------
