@@ -106,8 +106,11 @@ convergence: logic
 test: setup
 	$(PYTHON) -m pytest -q tests/python
 
+# Every configuration in signoff/, the locked limits files being includes
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: logic
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -449,3 +449,74 @@ the same stimulus over the last 20 clean samples, the two records give
 -0.114 dB (4.65 to 9.40 us) and -0.109 dB (5.65 to 10.40 us). Those two
 readings agree with the -0.124 dB that the taps predict, but they are not
 the bench's own figure.
+
+14 Phase slip at typical with a stiff clock pin
+===============================================
+
+The response bench with the first-cut deck (logic as transistors, clock
+through 100 ohm into the gate, 2 ns maximum step) slipped one clock at
+3.02 us at typical (signoff sim, schematic). The old reader checked the strobe
+only inside its read window and had passed such records. Every whole-filter
+reader now refuses any strobe period other than 250 ns after ready, over the
+whole record. Clock and enable now reach their pins through 50 ohm into 1 pF
+of pad, ESD and wire capacitance (estimate), and the whole-filter benches
+co-simulate the logic (Section 16), which removes the slips.
+
+15 Short records at the passband edge
+=====================================
+
+The edge tone sits at the pole angle, so the transient of the pole pair
+shares its frequency and a DFT cannot separate them. On the ideal filter with
+its loop gain scaled by 1.03 to 1.08 and its numerator by 0.97 to 1.03
+(Python, no simulation), the plain reading after 40 samples of settling was
+up to 0.13 dB off the steady state at 800 kHz, and the 60-plus-40 stopband
+reading up to 0.21 dB. The reader now fits the tone, one decaying pole pair
+and an offset to the held samples, with the pole searched near the ideal
+one. Once the onset and the 12-sample memory of the numerator cells have
+passed, the same cases read within 2e-4 dB after 16 samples of settling. The
+response and edge records went from 10.95 and 15.95 us to 9.95 us with a
+4-sample onset. The stopband record keeps its 100 output samples. The
+response bench read 0.3479 dB with the fitted reading against 0.349 dB with
+the old one on the same circuit (signoff sim, typical, schematic).
+
+16 Logic co-simulated through d_cosim
+=====================================
+
+The gate netlist runs in Icarus with SDF from the kit Liberty, scaled so that
+the non-overlap gap matches the transistor runs of benches/logic_alone.sp
+(1.95, 2.97, 2.53 and 1.65 ns at typical, slow_hot, slow_cold and fast_hot).
+The output bridges take the edges and the supply current of the same runs.
+Two ngspice behaviours needed care. Any XSPICE device tightens trtol from 7
+to 1 for the whole circuit, which cost the time that the logic saved, so the
+configuration sets xtrtol to 7. Bridge delays of a few picoseconds gave
+"time reversal" and dropped edges, so the logic's outputs lag by 1 ns, alike
+for every edge. A 5 us response record at typical cost 43 CPU s per simulated
+us against 100 with the logic as transistors at a 0.5 ns step, and the held
+outputs of the two differed by 0.26 mV at most (logic_compare make target,
+schematic). The full response bench read 0.3455 dB co-simulated against
+0.3479 dB with the transistor logic at 2 ns.
+
+The co-simulated logic does not come back after an ngspice reset ("mismatched
+XSPICE/co-simulator input counts"), so the wake-up and start-up variants now
+run each in its own ngspice process (benches/variants.py).
+
+17 Cost of the loop bench
+=========================
+
+The stability and noise benches ran one 3 us transient and operating point
+for each of 23 loops, 6.5 CPU minutes per corner at typical, and the planted
+compensation fault repeats the stability bench at every corner. One transient
+per OTA with every phase's loops altered in the same run gives the same
+margins (56.42 and 74.02 deg at typical) in 1.6 CPU minutes.
+
+18 Start-up at slow_cold
+========================
+
+With the clock and enable on pin loads and the logic co-simulated, the
+start-up bench at slow_cold no longer stalls (signoff sim, schematic). It
+shows a real fault. With the core rail first, vcmo settled at 0.951 V against
+0.633 and 0.666 V in the other two orders, the output common modes sat at
+about 1.0 V and the core current was 3.33 mA against 3.76 mA, so two orders
+count as failures. The vcmo path of the bias generator does not reach its
+operating point when the core rail comes up 0.5 us before the driver rail at
+slow_cold. It stands in the pending list.
