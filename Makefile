@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells response logic-compare convergence test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells response logic-compare logic-alone taps convergence test check signoff pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -93,6 +93,24 @@ logic-compare: logic
 	signoff sim benches/logic_compare.toml response_short_cosim --corner typical --out build/compare/cosim
 	$(PYTHON) benches/compare_held.py build/compare/transistors/spec/response_short/typical/response_short.dat \
 	  build/compare/cosim/spec/response_short_cosim/typical/response_short.dat
+
+# Three taps of every FIR cell and the summer at every corner, and the
+# whole-filter errors that they predict
+TAP_BENCHES := tap_cell1 tap_cell3 tap_cell4 tap_cell2 tap_cell5 tap_summer
+CORNERS     := typical slow_hot slow_cold fast_hot
+
+taps: logic
+	for corner in $(CORNERS); do for bench in $(TAP_BENCHES); do \
+	  signoff sim benches/taps.toml $$bench --corner $$corner --out build/taps/$$corner/$$bench || exit 1; done; \
+	  PYTHONPATH=python $(PYTHON) -m chfilter.taps $$corner $(TAP_BENCHES:%=build/taps/$$corner/%); done
+
+# The logic alone on transistors at a 0.5 ns step and through d_cosim, at
+# every corner; cells/phase_gen_cosim.spice takes its edges and currents from
+# the first
+logic-alone: logic
+	for corner in $(CORNERS); do for bench in logic_alone logic_cosim; do \
+	  signoff sim benches/logic_compare.toml $$bench --corner $$corner --out build/logic_alone/$$corner/$$bench || exit 1; \
+	done; done
 
 # Each whole-filter bench at typical with the step halved and reltol ten
 # times tighter

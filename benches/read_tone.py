@@ -14,20 +14,25 @@ from chfilter import readout, tone  # noqa: E402
 # The reading fits the pole-pair transient beside the tone, so settling only
 # has to cover the deck's raised-cosine onset (tonset) and the 12-sample
 # memory of the numerator cells.
-# bench       tone (Hz)  input (V diff peak)  settle  read  record
+# The stopband tone leaves about 0.3 mV at the output, beside up to 0.9 mV of
+# its third harmonic aliased to 400 kHz in the passband and some 30 uV of
+# slow settling, so that reading fits the aliased harmonics as well and
+# accepts a residual of a quarter of the tone (about 0.3 dB of reading error).
+# bench       tone (Hz)  input (V diff peak)  settle  read  aliases (Hz)     residual  record
 BENCHES = {
-    "response": (200e3,    0.2,                 16,     20,   "response.dat"),
-    "edge":     (800e3,    0.2,                 16,     20,   "edge.dat"),
-    "stopband": (1.2e6,    0.6,                 60,     40,   "stopband.dat"),
+    "response": (200e3,    0.2,                 16,     20,   (),              2e-3,     "response.dat"),
+    "edge":     (800e3,    0.2,                 16,     20,   (),              2e-3,     "edge.dat"),
+    "stopband": (1.2e6,    0.6,                 60,     40,   (0.4e6, 1.6e6),  0.25,     "stopband.dat"),
 }
 TONE_START = 0.75e-6
 
 
 def figures(bench, folder, vdd):
-    frequency, amplitude, settle, count, name = BENCHES[bench]
+    frequency, amplitude, settle, count, aliases, residual, name = BENCHES[bench]
     record = readout.Record(Path(folder) / name, vdd)
     start = TONE_START + settle * readout.SAMPLE_PERIOD
-    measured, ideal, edges = readout.gain_error(record, frequency, amplitude, TONE_START, start, count)
+    measured, ideal, edges = readout.gain_error(record, frequency, amplitude, TONE_START, start, count,
+                                                aliases, residual)
     error = abs(20 * math.log10(abs(measured)) - 20 * math.log10(abs(ideal)))
     stop = edges[-1]
     begin = stop - count * readout.SAMPLE_PERIOD

@@ -520,3 +520,68 @@ about 1.0 V and the core current was 3.33 mA against 3.76 mA, so two orders
 count as failures. The vcmo path of the bias generator does not reach its
 operating point when the core rail comes up 0.5 us before the driver rail at
 slow_cold. It stands in the pending list.
+
+19 Aliased harmonic in the stopband reading
+===========================================
+
+The first clean-clone CI run with the fitted reading (commit 8a2cd39 with its
+merges, schematic) gave no stopband figure at any corner, because the fit
+residual was 0.2 to 2.2 times the tone. The stopband tone leaves about
+0.3 mV at the output, and the 0.6 V input's third harmonic, aliased to
+400 kHz inside the passband, reaches 0.08 to 0.9 mV there. The stopband
+reading now fits the aliased second and third harmonics beside the tone and
+the pole pair, and accepts a residual of a quarter of the tone. Read again
+from the same records, the stopband error is 0.31 dB at typical, 1.93 dB at
+slow_hot, 0.39 dB at slow_cold and 0.34 dB at fast_hot against 3 dB, with
+about 66 dB of attenuation.
+
+20 Cost of CI
+=============
+
+The clean-clone CI run of the first cut took 82 minutes and 568 CPU-minutes
+on 8 cores. With the logic co-simulated, shorter tone records, the loop bench
+cut to one transient per OTA and the tap benches moved to a make target, the
+run of commit 8a2cd39 with its merges took 49 minutes on the same machine.
+Its benches took the CPU minutes below, summed from the start and end of each
+single-threaded run with eight runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU minutes
+   * - stopband
+     - 4 x 25.95 us
+     - 136.0
+   * - edge
+     - 7 x 9.95 us
+     - 72.5
+   * - response
+     - 4 x 9.95 us
+     - 50.1
+   * - startup
+     - 12 x 3 us
+     - 41.1
+   * - wakeup
+     - 8 x 2.6 us
+     - 29.1
+   * - noise
+     - 4 corners at 85 C
+     - 13.3
+   * - stability
+     - 4 corners
+     - 11.1
+   * - powerdown
+     - 1 x 2 us, logic as transistors
+     - 2.4
+   * - flow
+     - 1
+     - 1.9
+
+That is about 360 CPU-minutes, 62 to 104 CPU seconds per simulated
+microsecond with eight runs at once against 43 with one or two. On a 2-core
+machine it would still take more than the 120 minutes that CI is given, so
+the cost stands in the pending list. Raising xtrtol from 7 to 30 cut a
+3 us record by 30 % but moved the edge figure at typical from 0.284 to
+0.243 dB (signoff sim, schematic), so it is not used.

@@ -149,3 +149,81 @@ covers it. Status says whether that coverage exists in this revision.
      - ``test_trim.py`` (delays of 0, 15 and 40 ns give the same code, and
        the uncorrected search is shown to pick another)
      - covered on the procedure, its run on the model pending
+
+2 Findings on the first cut
+===========================
+
+The first whole filter on transistors was reviewed in the same way, from its
+decks and from reruns of its block benches at the corners where it missed.
+The table lists those findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R10
+     - high
+     - The synthesised logic as transistors holds or skips a state at
+       fast_hot with a 2 ns maximum step, so the phase sequence slips in
+       whole-filter runs.
+     - The whole-filter benches co-simulate the gate netlist through
+       d_cosim. Benches that keep the logic as transistors use a 0.5 ns
+       step. Every whole-filter reader refuses a strobe period other than
+       250 ns after ready, over the whole record.
+     - logic_alone bench at every corner, ``test_readout.py`` (slips before,
+       inside and after the window), every whole-filter reader
+     - covered
+   * - R11
+     - high
+     - 100 ohm into one clock gate is a sub-picosecond RC that stalls the
+       time step.
+     - Clock and enable reach the filter through 50 ohm into 1 pF of pad,
+       ESD and wire capacitance.
+     - every whole-filter bench at every corner
+     - covered
+   * - R12
+     - high
+     - The numerical error of the whole-filter figures was never shown.
+     - One run of each whole-filter bench at typical with the step halved
+       and reltol ten times tighter.
+     - ``make convergence``
+     - target written, runs not recorded yet
+   * - R13
+     - high
+     - The OTA gain falls to 45.8 dB at +/-0.3 V per side at slow_hot.
+     - An OTA with 76 dB over the swing that each cell uses, at every corner.
+     - OTA gain bench at every corner, edge bench
+     - open
+   * - R14
+     - high
+     - The OTAs make 414 uVrms of in-band noise against 120 uVrms budgeted.
+     - OTA with an excess noise factor near 2, white floor for the aliased
+       band.
+     - noise bench at 85 C
+     - open
+   * - R15
+     - high
+     - No bench measures one cell, so the edge error cannot be traced.
+     - A tap bench for each FIR cell and the summer, and the whole-filter
+       response computed from the measured taps.
+     - tap benches at every corner, ``test_taps.py``
+     - covered (it traced the typical error to the summer's load)
+   * - R16
+     - medium
+     - The OTA block decks run only by hand.
+     - Each block deck runs from the configuration or a make target.
+     - configuration benches
+     - open for the OTA gain, common-mode and noise decks
+   * - R17
+     - medium
+     - Every capacitor is one square plate, so ratios rest on perimeter
+       terms and no common-centroid array can be drawn.
+     - Arrays of repeated unit cap_cmim instances of one size per block.
+     - ratio test on the generated netlists, LVS of the drawn cell
+     - open

@@ -62,7 +62,8 @@ def input_phasor(amplitude, frequency, onset, instant):
     return amplitude * np.exp(1j * (2 * np.pi * frequency * (instant - onset) - np.pi / 2))
 
 
-def gain_error(record, frequency, amplitude, onset, start, count):
+def gain_error(record, frequency, amplitude, onset, start, count, others=(),
+               residual_limit=tone.FIT_RESIDUAL_LIMIT):
     """Measured and ideal response at a tone, both as complex gains.
 
     The tone is read beside the decaying transient of the pole pair, so a
@@ -70,6 +71,7 @@ def gain_error(record, frequency, amplitude, onset, start, count):
     """
     edges = record.window(start, count)
     guess = response.poles()[0]
-    output, _ = tone.fitted_tone(record.output(edges), frequency, response.SAMPLE_RATE, guess)
+    output, _ = tone.fitted_tone(record.output(edges), frequency, response.SAMPLE_RATE, guess,
+                                 others, residual_limit)
     measured = output / input_phasor(amplitude, frequency, onset, edges[0])
     return measured, complex(response.ideal(frequency)), edges

@@ -100,26 +100,32 @@ POLE_RADIUS_LIMIT = (0.3, 0.97)
 FIT_RESIDUAL_LIMIT = 2e-3     # rms residual, relative to the tone amplitude
 
 
-def _fit_basis(count, omega, pole):
+def _fit_basis(count, omegas, pole):
     n = np.arange(count)
     mode = pole ** n
-    return np.column_stack([np.cos(omega * n), -np.sin(omega * n), mode.real, -mode.imag, np.ones(count)])
+    columns = []
+    for omega in omegas:
+        columns += [np.cos(omega * n), -np.sin(omega * n)]
+    return np.column_stack(columns + [mode.real, -mode.imag, np.ones(count)])
 
 
-def _fit_at(samples, omega, pole):
-    basis = _fit_basis(len(samples), omega, pole)
+def _fit_at(samples, omegas, pole):
+    basis = _fit_basis(len(samples), omegas, pole)
     solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return solution, samples - basis @ solution
 
 
-def fitted_tone(samples, frequency, sample_rate, pole_guess):
+def fitted_tone(samples, frequency, sample_rate, pole_guess, others=(), residual_limit=FIT_RESIDUAL_LIMIT):
     """Complex amplitude of a tone read beside one decaying pole pair.
 
     After the input has become a steady tone, a two-pole filter's output is
     the steady tone, a pole-pair transient c p^n and an offset. Near the
     passband edge the tone sits at the pole angle, so a plain DFT of a short
     record keeps the transient; fitting it removes it. The pole is searched
-    from pole_guess within POLE_RADIUS_LIMIT. Returns (amplitude, pole).
+    from pole_guess within POLE_RADIUS_LIMIT. Tones at the frequencies in
+    others (harmonics that alias into the passband) are fitted alongside. The
+    rms residual may reach residual_limit times the tone amplitude. Returns
+    (amplitude, pole).
     """
     from scipy.optimize import least_squares
 
@@ -127,17 +133,19 @@ def fitted_tone(samples, frequency, sample_rate, pole_guess):
     count = len(samples)
     if count < 12 or not np.all(np.isfinite(samples)):
         raise RecordError(f"{count} samples, or some not finite; at least 12 finite needed")
-    omega = 2 * np.pi * frequency / sample_rate
+    omegas = [2 * np.pi * f / sample_rate for f in (frequency, *others)]
+    if count < 2 * len(omegas) + 6:
+        raise RecordError(f"{count} samples are too few for {len(omegas)} tones and a pole pair")
 
     def residual(polar):
-        return _fit_at(samples, omega, polar[0] * np.exp(1j * polar[1]))[1]
+        return _fit_at(samples, omegas, polar[0] * np.exp(1j * polar[1]))[1]
 
     low, high = POLE_RADIUS_LIMIT
     start = [min(max(abs(pole_guess), low + 1e-3), high - 1e-3), abs(np.angle(pole_guess))]
     result = least_squares(residual, start, bounds=([low, 0.0], [high, np.pi]), xtol=1e-12, ftol=1e-12)
     pole = result.x[0] * np.exp(1j * result.x[1])
-    solution, error = _fit_at(samples, omega, pole)
+    solution, error = _fit_at(samples, omegas, pole)
     amplitude = complex(solution[0], solution[1])
-    if abs(amplitude) == 0 or np.sqrt(np.mean(error ** 2)) > FIT_RESIDUAL_LIMIT * abs(amplitude):
+    if abs(amplitude) == 0 or np.sqrt(np.mean(error ** 2)) > residual_limit * abs(amplitude):
         raise RecordError("the samples are not a tone beside one pole pair (fit residual too large)")
     return amplitude, pole

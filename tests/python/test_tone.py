@@ -122,3 +122,12 @@ def test_fit_refuses_short_or_garbled_samples():
     samples[3] = np.inf
     with pytest.raises(tone.RecordError):
         tone.fitted_tone(samples, 800e3, FS, POLE)
+
+
+def test_fit_reads_a_tone_beside_an_aliased_harmonic():
+    samples = tone_and_mode(0.003, 0.4, 1.2e6, mode=0.001, count=40) + cosine(0.008, 1.0, 0.4e6, count=40)
+    with pytest.raises(tone.RecordError):
+        tone.fitted_tone(samples, 1.2e6, FS, POLE)
+    value, _ = tone.fitted_tone(samples, 1.2e6, FS, POLE, others=(0.4e6,))
+    assert abs(value) == pytest.approx(0.003, rel=1e-6)
+    assert np.angle(value) == pytest.approx(0.4, abs=1e-6)
