@@ -35,24 +35,29 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-The table gives the first-cut figures of every row at typical unless it says otherwise. All come from the schematic on transistors (no layout is extracted yet and the real-number model is not built). The run is named beside each figure: "CI" is the clean-clone run of .ci/run on commit 1d5fd45, whose verdict was SIGNOFF FAIL because the missed function_typical, stopband and startup rows were not yet in the pending list. After that run the pending list was completed and the wakeup, powerdown and startup benches moved from the damped trapezoidal rule to gear; CI has not been run again since.
+The table gives the figure of every row, all from the schematic on transistors with the logic co-simulated (no layout is extracted yet and the real-number model is not built). "CI" is the clean-clone run of .ci/run on commit 8a2cd39 with the merges before it, whose verdict was SIGNOFF FAIL only because the locked limits of the drawn cell had not been copied yet. The stopband figures were read again from that run's records after the reader learned to fit the aliased harmonics (doc/design_failures.rst, Section 19).
 
-| row | limit | figure | run |
-|---|---|---|---|
-| function_typical, passband error at fs/20 | 0.3 dB | 0.349 dB (missed) | CI, response bench |
-| edge_before_trim, edge error at code 8 | 0.3 dB (stretch) | 1.64 dB at slow_cold, 4.24 dB at slow_hot, 1.46 dB in one typical mismatch sample; the typical run stalled | CI, edge bench |
-| stopband, error at 1.2 MHz | 3 dB | 0.58 dB (14.5 dB at fast_hot, phase slip) | CI, stopband bench |
-| active_core, vdd current | 5 mA | 4.63 mA | CI, response bench |
-| active_driver, vddh current | 0.3 mA | 0.157 mA | CI, response bench |
-| wakeup | 1000 ns | 1312 ns (missed) | CI, wakeup bench |
-| powerdown, both rails at fast_hot | 2 uA | 3.17 uA (missed) | CI, powerdown bench |
-| noise, in band at 85 C | 250 uVrms | 460 uVrms, 414 of it from the OTAs (missed) | CI, noise bench (estimate from OTA .noise and kT/C) |
-| stability, least phase margin | 55 deg | 56.4 deg (55.5 at fast_hot) | CI, stability bench |
-| startup, failures | 0 | 0 (1 at fast_hot, slow corners stalled) | CI, startup bench |
-| logic_bench, logic_reset | 0 | 0 and 0 | CI, logic bench (Icarus) |
-| flow rows | 0 violations, slack 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns (slow, fast) | CI, flow bench |
+| row | limit | typical | slow_hot | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|---|
+| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.110 | 0.746 (missed) | 0.135 | 0.059 | CI, response |
+| edge_before_trim, edge error at code 8 (stretch row) | 0.3 dB | 0.284 | 2.22 | 0.372 | 0.226 | CI, edge |
+| edge_before_trim, three mismatch samples at typical | 0.3 dB | 0.204 to 0.336 | | | | CI, edge |
+| stopband, error at 1.2 MHz | 3 dB | 0.31 | 1.93 | 0.39 | 0.34 | CI records, stopband |
+| active_core, vdd current | 5 mA | 4.63 | | | | CI, response |
+| active_driver, vddh current | 0.3 mA | 0.160 | | | | CI, response |
+| wakeup | 1000 ns | 1314 (missed) | 1753 (missed) | 1189 (missed) | 1376 (missed) | CI, wakeup |
+| powerdown, both rails | 2 uA | | | | 3.31 (missed) | CI, powerdown |
+| noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 460 to 466 (missed) at every corner | | | | CI, noise |
+| stability, least phase margin | 55 deg | 56.4 | 56.9 | 56.2 | 55.5 | CI, stability |
+| startup, failures | 0 | 0 | 1 (missed) | 2 (missed) | 1 (missed) | CI, startup |
+| logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
+| flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
 
-A whole-filter run costs 68 CPU seconds per simulated microsecond with one ngspice thread on an idle machine (doc/design_failures.rst, Section 3). The rows that miss, and the parts not built yet, stand in signoff/pending with their reasons.
+The trimmed edge rows and the model rows wait for the real-number model. Every row that misses, and every part not built yet, stands in signoff/pending with its reason.
+
+The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner (benches/logic_alone.sp, 4.6 to 7.8 uA while running), drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
+
+The CI run took 49 minutes on 8 cores and about 360 CPU-minutes, against 82 minutes and 568 CPU-minutes for the first cut (doc/design_failures.rst, Section 20). It is still above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and that stands in the pending list.
 
 ## 4 Set-up and use
 
@@ -62,11 +67,13 @@ On a fresh machine, this command installs the Python packages, synthesises the p
 
     make response
 
-This command installs the Python packages, runs the Python tests, synthesises the logic, runs `signoff run` on signoff/channel_filter.toml and prints the pending list. Continuous integration (.ci/run) calls it after checking the tools.
+This command installs the Python packages, runs the Python tests, synthesises the logic, runs `signoff run` on every configuration in signoff/ and prints the pending list. Continuous integration (.ci/run) calls it after checking the tools.
 
     make check
 
-The phase generator can also run in Icarus through ngspice's d_cosim. A 5 us whole-filter record at typical then took 43 CPU seconds per simulated microsecond against 100 with the logic on transistors at a 0.5 ns step (response_short_cosim and response_short benches, one machine, same load), and its held outputs differed by 0.26 mV at most. A deck includes cells/phase_gen_cosim.spice in place of build/logic/phase_gen.spice and needs no other change. `make logic` compiles the gate netlist for it and writes one SDF file for each corner into build/logic/cosim. The delay scales in rtl/cosim_corners.txt and the edge times and currents in the cell file come from the logic_alone bench on transistors, and the logic_cosim bench checks them.
+Every whole-filter bench except the power-down one runs the phase generator in Icarus through ngspice's d_cosim (cells/phase_gen_cosim.spice in place of build/logic/phase_gen.spice). `make logic` compiles the gate netlist for it and writes one SDF file for each corner into build/logic/cosim. The delay scales in rtl/cosim_corners.txt and the edge times and currents in the cell file come from the logic_alone bench on transistors. A 5 us record at typical took 43 CPU seconds per simulated microsecond against 100 with the logic as transistors at a 0.5 ns step, and the held outputs of the two differed by 0.26 mV at most (`make logic-compare`, one machine, same load).
+
+These make targets run records that CI leaves out: `make logic-alone` (the logic alone, on transistors and co-simulated, at every corner), `make taps` (the three taps of every cell and the summer at every corner, and the whole-filter errors that they predict) and `make convergence` (each whole-filter bench at typical with the step halved and reltol ten times tighter).
 
 ## 5 Repository
 
