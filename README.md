@@ -57,7 +57,7 @@ The trimmed edge rows and the model rows wait for the real-number model. Every r
 
 The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner (benches/logic_alone.sp, 4.6 to 7.8 uA while running), drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
 
-The CI run took 49 minutes on 8 cores and about 360 CPU-minutes, against 82 minutes and 568 CPU-minutes for the first cut (doc/design_failures.rst, Section 20). It is still above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and that stands in the pending list.
+The final clean-clone CI run took 49.4 minutes on 8 cores and 298.6 CPU-minutes (as .ci/run prints them), against 82 minutes and 568 CPU-minutes for the first cut (doc/design_failures.rst, Section 20). It is still above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and that stands in the pending list.
 
 ## 4 Set-up and use
 
