@@ -5,18 +5,16 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from chfilter import loops, margin, noise, tone  # noqa: E402
+from chfilter import loops, margin, noise, spice, tone  # noqa: E402
 
 LOOP_DECK = ROOT / "benches" / "ota_loop.sp"
 NOISE_DECK = ROOT / "benches" / "ota_noise.sp"
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -45,22 +43,14 @@ def deck(template, values):
 
 
 def simulate(name, text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    try:
+        figures = spice.run(name, text, folder)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
     # A failed operating point silently turns into a transient one.
-    if "transient op" in log.lower() or "gmin stepping failed" in log.lower():
+    log = (folder / f"{name}.log").read_text().lower()
+    if "transient op" in log or "gmin stepping failed" in log:
         raise BenchError(f"{name}: the operating point fell back to a transient")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
     return figures
 
 
