@@ -2,6 +2,7 @@
 # netlist.py  types out the FIR cell and summer netlists
 # ----------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -35,8 +36,9 @@ OTHER = {"p": "n", "n": "p"}
 class Block:
     """Accumulates the devices of one cell and the gate load of each phase."""
 
-    def __init__(self, name):
+    def __init__(self, name, unit):
         self.name = name
+        self.unit = unit
         self.lines = []
         self.gate_load = {}
         self.count = 0
@@ -58,12 +60,51 @@ class Block:
         self.gate_load[phase] = self.gate_load.get(phase, 0.0) + width * GATE_PER_W
 
     def capacitor(self, name, plus, minus, value):
-        # Square plate whose area and edge terms add up to the value.
-        side = (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_DENSITY * value)) / (2 * CMIM_DENSITY)
-        self.lines.append(
-            f"XC{name} {plus} {minus} cap_cmim w={side*1e6:.3f}u l={side*1e6:.3f}u")
+        """An array of unit plates, with one fractional plate for any remainder.
+
+        Every plate of a block has the unit's size, so a ratio rests on the
+        count alone and not on the edge term of differently sized plates.
+        """
+        count = int(round(value / self.unit, 9))
+        remainder = value - count * self.unit
+        side = plate_side(self.unit)
+        for index in range(1, count + 1):
+            self.lines.append(
+                f"XC{name}_{index} {plus} {minus} cap_cmim w={side*1e6:.3f}u l={side*1e6:.3f}u")
+        if remainder > 1e-18:
+            fraction = plate_side(remainder)
+            self.lines.append(
+                f"XC{name}_f {plus} {minus} cap_cmim w={fraction*1e6:.3f}u l={fraction*1e6:.3f}u"
+                f"  $ {remainder / self.unit:.3f} unit")
         self.lines.append(f"CB{name} {minus} vss {BOTTOM_PLATE*value*1e15:.2f}f  $ plate estimate")
         self.lines.append(f"CT{name} {plus} vss {TOP_PLATE*value*1e15:.2f}f  $ plate estimate")
+
+
+def plate_side(value):
+    """Side of a square cap_cmim plate whose area and edge terms add up to value."""
+    return (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_DENSITY * value)) / (2 * CMIM_DENSITY)
+
+
+def plate_value(width, length):
+    """Capacitance of a cap_cmim plate, area and edge terms."""
+    return CMIM_DENSITY * width * length + CMIM_EDGE * 2 * (width + length)
+
+
+PLATE = re.compile(r"^XC(\w+?)([pn])_(\w+)\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", re.M)
+
+
+def read_plates(text):
+    """Plates of each capacitor side in a generated netlist, as (name, side) to (w, l) lists."""
+    out = {}
+    for name, side, _, width, length in PLATE.findall(text):
+        out.setdefault((name, side), []).append((float(width) * 1e-6, float(length) * 1e-6))
+    return out
+
+
+def read_capacitors(text):
+    """Capacitance per side of every capacitor of a generated netlist (side p)."""
+    return {name: sum(plate_value(w, l) for w, l in plates)
+            for (name, side), plates in read_plates(text).items() if side == "p"}
 
 
 # Plate switches open in two steps. Every switch on a top plate (to a
@@ -185,7 +226,7 @@ def amplifier(block, ota_scale):
 def numerator(name, file_name):
     cell, unit = IMPLEMENTED[name], UNIT[name]
     c = {cap: count * unit for cap, count in cell.units.items()}
-    block = Block(file_name)
+    block = Block(file_name, unit)
     sampling_branch(block, "C10", c["C10"], "in", polarity(cell, "C10"), ["h1"], ["h4"])
     storage_branch(block, "C11", c["C11"], ["h4"], ["h3"])
     storage_branch(block, "C12", c["C12"], ["h3"], ["h2"])
@@ -201,7 +242,7 @@ def numerator(name, file_name):
 def denominator():
     cell, unit = IMPLEMENTED["cell5"], UNIT["cell5"]
     c = {cap: count * unit for cap, count in cell.units.items()}
-    block = Block("den_cell")
+    block = Block("den_cell", unit)
     # C10 loads the summer from the start of its transfer in phase 2. Taken
     # in phase 3 alone, its 9 pF pulled the summer output back toward vcmo
     # and left it 3.6 % short at the end of phase 3.
@@ -227,7 +268,7 @@ def denominator():
 def summer():
     unit = UNIT["summer"]
     c = {cap: count * unit for cap, count in SUMMER_IMPLEMENTED.items()}
-    block = Block("summer")
+    block = Block("summer", unit)
     sampling_branch(block, "Cn", c["Cn"], "x", -1, ["h1"], ["h2", "h3"])
     sampling_branch(block, "Cd", c["Cd"], "d", +1, ["h1"], ["h2", "h3"])
     block.section(f"Cf feedback, {c['Cf']*1e15:.0f} fF per side")

@@ -14,7 +14,6 @@ from .response import PASSBAND_EDGE, SAMPLE_RATE
 FILES = {"fir_cell1": "cell1", "fir_cell2": "cell2", "fir_cell3": "cell3",
          "fir_cell4": "cell4", "den_cell": "cell5", "summer": "summer"}
 TRIM_CODE = 8
-CAPACITOR = re.compile(r"^XC(C\w+?)p\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", re.M)
 
 # Node that each transfer leaves on the OTA output, named by the capacitor
 # whose noise weight it shares.
@@ -25,19 +24,13 @@ NODE = {
 }
 
 
-def plate(width, length):
-    """Capacitance of a cap_cmim plate, area and edge terms."""
-    return netlist.CMIM_DENSITY * width * length + netlist.CMIM_EDGE * 2 * (width + length)
-
-
 def netlist_capacitors(folder):
     """Capacitance per side of every capacitor, read from the cell netlists."""
     out = {}
     for stem, block in FILES.items():
         path = Path(folder) / f"{stem}.spice"
         text = path.read_text()
-        caps = {name: plate(float(w) * 1e-6, float(l) * 1e-6)
-                for name, w, l in CAPACITOR.findall(text)}
+        caps = netlist.read_capacitors(text)
         if not caps:
             raise ValueError(f"{path}: no capacitors found")
         if block == "cell5":
