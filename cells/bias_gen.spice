@@ -110,10 +110,12 @@ xpso  nlso vbp  vdd  vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=6u pd=6u
 xlso  nlso nlso rcmo vss sg13_lv_nmos w=3u l=0.3u ng=1 as=0.9p ad=0.9p ps=5u pd=5u
 xoff9 nlso enb  vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
 
-* buffer
-xbo3  nxo  vbp  vdd  vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=10u pd=10u
-xbo1  nxo  nlso vcmo vss sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.35p ad=1.35p ps=6.5u pd=6.5u
-xbo2  vcmo ngno vss  vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3p ad=3p ps=12u pd=12u
+* Buffer, a flipped follower. Its 50 uA bias is also what it can source, and
+* the pull-down is 40 um wide so that it sinks the switched load at slow_cold
+* with its gate no higher than nxo less the shift.
+xbo3  nxo  vbp  vdd  vdd sg13_lv_pmos w=40u l=2u ng=10 as=12p ad=12p ps=42u pd=42u
+xbo1  nxo  nlso vcmo vss sg13_lv_nmos w=22.5u l=0.3u ng=3 as=6.75p ad=6.75p ps=24.5u pd=24.5u
+xbo2  vcmo ngno vss  vss sg13_lv_nmos w=40u l=0.13u ng=8 as=12p ad=12p ps=42u pd=42u
 * pull-down gate shift 0.35 V
 xrsho nxo  ngno vss rhigh w=0.5u l=52u
 xcsho nxo  ngno cap_cmim w=16u l=16u

@@ -143,11 +143,13 @@ xoff10 vcmr   enb    vss    vss  sg13_lv_nmos w=1u           l=0.13u ng=1  as=0.
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------------
-* cc 200 fF from each output to cmc, cs 100 fF refreshed to vcmo and vcmr
+* cc 200 fF from each output to cmc, cs 800 fF refreshed to vcmo and vcmr.
+* cs at four times cc leaves 0.2 of a common-mode error after each refresh,
+* so the output common mode settles within a few samples of the release.
 xccp  outp cmc  cap_cmim w={11.55u*sqrt(k)} l={11.55u*sqrt(k)}
 xccn  outn cmc  cap_cmim w={11.55u*sqrt(k)} l={11.55u*sqrt(k)}
-xcsp  csp1 csp2 cap_cmim w={8.16u*sqrt(k)}  l={8.16u*sqrt(k)}
-xcsn  csn1 csn2 cap_cmim w={8.16u*sqrt(k)}  l={8.16u*sqrt(k)}
+xcsp  csp1 csp2 cap_cmim w={23.1u*sqrt(k)}  l={23.1u*sqrt(k)}
+xcsn  csn1 csn2 cap_cmim w={23.1u*sqrt(k)}  l={23.1u*sqrt(k)}
 
 * core-rail clocks for the cmc-side switches
 xkap  ckab   cka    vdd    vdd  sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=2.6u pd=2.6u
