@@ -585,3 +585,92 @@ machine it would still take more than the 120 minutes that CI is given, so
 the cost stands in the pending list. Raising xtrtol from 7 to 30 cut a
 3 us record by 30 % but moved the edge figure at typical from 0.284 to
 0.243 dB (signoff sim, schematic), so it is not used.
+
+21 Output common-mode buffer too weak
+=====================================
+
+The start-up runs of Section 18 showed that vcmo was wrong in every order at
+slow_cold, not only with the core rail first. Read at 3 us in the clean-clone
+CI run of 1b9a6f0 (schematic), it sat at 0.662 V with both rails together
+against 0.54 V set by its divider, and at 0.598 V against 0.66 V at fast_hot.
+A run of the core-first order at slow_cold with the buffer's inner nodes saved
+(signoff sim, schematic) showed the cause. The follower's drain sat at the
+rail, so the pull-down gate stopped at 0.567 V and the pull-down could sink no
+more than its quiescent current, while the switched capacitors pumped charge
+into vcmo and it drifted up by about 50 mV per microsecond. In a flipped
+follower the bias current is also all that the output can source.
+
+The bias of the buffer went from 10 to 50 uA, the follower from 4.5 to
+22.5 um at the same density, and the pull-down from 10 to 40 um. In the same
+run vcmo then settled at 0.521 V with the core rail first and 0.519 V with
+both rails together, and the start-up bench at slow_cold counted no failure
+(signoff sim, schematic, with the CMFB change of Section 22), against two.
+The core current rose from 3.76 to 3.81 mA at slow_cold.
+
+22 Slow common-mode settling after release
+==========================================
+
+In the wake-up bench at typical (clean-clone CI run of 1b9a6f0, schematic) the
+pole cell's output common mode fell by a factor of 0.67 per sample after the
+release, from 16.7 mV at 563 ns to 5.0 mV at 1313 ns, so wake-up took
+1313 ns. 0.67 is cc/(cc + cs) of the switched-capacitor CMFB, refreshed once
+per sample, and the error it removes is that of the replica that sets cmc
+during the reset. These were the attempts, each one wake-up bench at typical
+(signoff sim, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cs against cc
+     - last common mode within 5 mV
+     - wake-up
+   * - 0.5 (as built)
+     - pole cell, 1313 ns
+     - 1313.5 ns
+   * - 2
+     - pole cell, 1063 ns
+     - 1063.5 ns
+   * - 4, with the buffer of Section 21
+     - summer, 813 ns
+     - 813.5 ns
+
+cs is now four times cc, 800 fF at k = 1.
+
+23 Cost per simulated microsecond
+=================================
+
+A 3 us record of the response deck at typical (signoff sim, schematic,
+co-simulated logic) took 176 s with 5459 accepted and 1018 rejected time
+points, 87 % of it in device evaluation. The options were tried on that
+record, with the held outputs compared strobe by strobe against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - options
+     - CPU seconds
+     - largest held difference
+   * - as built (reltol 1e-3, chgtol 1e-14, 2 ns step limit)
+     - 176
+     - reference
+   * - 5 ns step limit
+     - 161
+     - 2 uV
+   * - chgtol 1e-13
+     - 133
+     - 1 uV
+   * - chgtol 1e-13, 5 ns step limit
+     - 121
+     - 2 uV
+   * - the same with vntol 1e-5, abstol 1e-10
+     - 121
+     - 2 uV
+   * - chgtol 1e-12
+     - 25
+     - no strobe left, the phases were lost
+
+The whole-filter decks now use chgtol 1e-13 and a 5 ns step limit. The full
+response record at typical moved from 0.1079 to 0.1064 dB with them. Reading
+fewer samples at the edge was also tried on the CI records of 1b9a6f0: 16
+instead of 20 samples moved the edge figure by up to 0.015 dB (slow_cold), and
+a shorter settling made the fit fail, so the records stay as they are.
