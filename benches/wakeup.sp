@@ -46,14 +46,13 @@ Rsn  cm inn 1k
 
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
-* chgtol and the 5 ns step limit cut a 3 us record by 31 % and moved the
-* passband figure at typical by 0.002 dB; the charge of the big capacitors is
-* still held by reltol.
-.options klu xmu=0.45 chgtol=1e-13
+* chgtol stays at its default here, because 1e-13 left a 3 mV wander on the
+* common modes that these benches read.
+.options klu xmu=0.45
 .control
 set wr_singlescale
 save v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
-tran 2n 2.6u 0 5n uic
+tran 2n 2.6u uic
 wrdata wake.dat v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
 .endc
 .end

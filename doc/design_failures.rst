@@ -674,3 +674,12 @@ response record at typical moved from 0.1079 to 0.1064 dB with them. Reading
 fewer samples at the edge was also tried on the CI records of 1b9a6f0: 16
 instead of 20 samples moved the edge figure by up to 0.015 dB (slow_cold), and
 a shorter settling made the fit fail, so the records stay as they are.
+
+The common modes did not take the same options. In the wake-up bench at
+slow_hot (signoff sim, schematic, en just before a clock edge) the pole
+cell's output common mode wandered by 2 to 4 mV from sample to sample with
+chgtol 1e-13 and the 5 ns limit, and wake-up read 1253 ns. The same run with
+the default chgtol and the 2 ns limit decayed smoothly (8.7, 4.0, 1.8, 0.8 mV
+at successive samples) and read 1003 ns. The small CMFB and gate nodes carry
+charges near 0.1 fC, so the wake-up and start-up decks keep the default
+options. The differential held outputs did not show the wander.
