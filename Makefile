@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells response logic-compare logic-alone taps convergence test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells response logic-compare logic-alone taps blocks convergence test check signoff pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -103,6 +103,15 @@ taps: logic
 	for corner in $(CORNERS); do for bench in $(TAP_BENCHES); do \
 	  signoff sim benches/taps.toml $$bench --corner $$corner --out build/taps/$$corner/$$bench || exit 1; done; \
 	  PYTHONPATH=python $(PYTHON) -m chfilter.taps $$corner $(TAP_BENCHES:%=build/taps/$$corner/%); done
+
+# The OTA block benches at every corner: gain over the swing, common-mode
+# reset and release, input noise with its largest devices, power-down current
+BLOCK_BENCHES := ota_gain ota_cm ota_noise ota_powerdown
+
+blocks:
+	for corner in $(CORNERS); do for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner --out build/blocks/$$corner/$$bench || exit 1; \
+	done; done
 
 # The logic alone on transistors at a 0.5 ns step and through d_cosim, at
 # every corner; cells/phase_gen_cosim.spice takes its edges and currents from

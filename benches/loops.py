@@ -150,16 +150,29 @@ def stability(folder):
 
 def ota_noise(folder):
     results = run_loops(folder)
-    density = {}
+    white, inband, devices = {}, {}, {}
     for block in loops.BLOCKS:
-        figures = simulate(f"noise_{block}", deck(NOISE_DECK, {"k": loops.ota_scale(block)}), folder)
-        value = need(figures, "in_noise_nv", f"noise_{block}") * 1e-9
-        if value <= 0:
-            raise BenchError(f"noise_{block}: input noise {value} is not positive")
-        density[block] = value
+        run = f"noise_{block}"
+        place = folder / run
+        figures = simulate(run, deck(NOISE_DECK, {"k": loops.ota_scale(block)}), place)
+        white[block] = need(figures, "white_noise_nv", run) * 1e-9
+        inband[block] = need(figures, "inband_noise_nv", run) * 1e-9
+        floor = need(figures, "white_noise_hz", run)
+        if white[block] <= 0 or inband[block] <= 0:
+            raise BenchError(f"{run}: input noise is not positive")
+        try:
+            names, values = noise.read_raw(place / "ota_noise.raw")
+            devices[block] = noise.device_shares(names, values, floor)
+        except ValueError as error:
+            raise BenchError(f"{run}: {error}") from None
+        print(f"# {block:7s} white {white[block] * 1e9:5.2f} nV/rtHz  in band {inband[block] * 1e9:5.2f} nV/rtHz")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     ktc = noise.ktc_variance(noise.netlist_capacitors(ROOT / "cells"), temperature)
-    amplifier = noise.ota_variance(results, density)
+    amplifier = noise.ota_variance(results, white, inband)
+    shares = noise.block_variances(results, white, inband)
+    print("# largest OTA noise devices at the white floor, share of OTA output noise power")
+    for name, share in noise.combined_shares(devices, shares)[:noise.LARGEST]:
+        print(f"#   {name:10s} {share * 100:5.1f} %")
     total = math.sqrt(ktc + amplifier)
     print(f"ktc_uvrms = {math.sqrt(ktc)*1e6:.1f}")
     print(f"ota_uvrms = {math.sqrt(amplifier)*1e6:.1f}")

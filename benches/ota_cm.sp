@@ -41,9 +41,6 @@ srn   vgn vcmi rst 0 vgreset
 
 .control
 set num_threads=1
-set worst_reset = 0
-set worst_step = 0
-set worst_cm = 0
 set failed = 0
 foreach kk 0.8 0.85 1 1.2 1.6 2.15 2.2
   alterparam k = $kk
@@ -68,15 +65,6 @@ foreach kk 0.8 0.85 1 1.2 1.6 2.15 2.2
     set failed = 1
   else
     echo k $kk reset_error_v $reset_k release_step_v $step_k cm_error_v $cm_k
-    if $reset_k > $worst_reset
-      set worst_reset = $reset_k
-    end
-    if $step_k > $worst_step
-      set worst_step = $step_k
-    end
-    if $cm_k > $worst_cm
-      set worst_cm = $cm_k
-    end
     if $kk = 1
       let value = -idd_end*1000
       set idd_ma = "$&value"
@@ -85,12 +73,6 @@ foreach kk 0.8 0.85 1 1.2 1.6 2.15 2.2
   destroy all
 end
 if $failed = 0
-  let value = $worst_reset*1000
-  echo reset_error_mv = $&value
-  let value = $worst_step*1000
-  echo release_step_mv = $&value
-  let value = $worst_cm*1000
-  echo cm_error_mv = $&value
   echo idd_ma = $idd_ma
 end
 .endc

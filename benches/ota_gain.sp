@@ -7,80 +7,70 @@
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------
-vdd   vdd  0 {vdd}
-vss   vss  0 0
-ven   en   0 {vdd}
-iib   vdd  ibias 10u
-vco   vcmo 0 {vdd/2}
-
-* vcmi from a replica of the input device at its own density, so that the tail
-* keeps 0.25 V at every corner
-vtr   ntr  0 {vdd - 0.25}
-xrep  ntr  vcmi vcmi ntr sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.48p ad=0.48p ps=3.6u pd=3.6u
-irep  vcmi 0 1u
+* The bias generator supplies ibias, vcmi and vcmo as in the filter, so the
+* swing is taken about the output common mode that the cells really have.
+vdd   vdd   0 {vdd}
+vdda  vdda  0 {vdd}
+ven   en    0 {vdd}
+iref  vdd   iref 10u
+xbias iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
 
 * cka high gives the CMFB sampling capacitors a DC path
-vka   cka  0 {vddh}
-vkb   ckb  0 0
-vrs   rst  0 0
+vka   cka   0 {vddh}
+vkb   ckb   0 0
+vrs   rst   0 0
 
 * ------------------------------------------------------------------------------
 * DC servo
 * ------------------------------------------------------------------------------
 * The differential servo sets the output to the target. The common-mode servo
-* stands in for the SC CMFB, whose control node has no DC path.
-vtd   vtd  0 0
-bid   nid  0 v = v(vtd) - (v(outp) - v(outn))
-vac   nid  nidac dc 0 ac 1
-binp  inp  0 v = v(vcmi) + v(nidac)/2
-binn  inn  0 v = v(vcmi) - v(nidac)/2
-bcm   xota.cmc 0 v = v(ibias) - 2*(v(vcmo) - (v(outp) + v(outn))/2)
+* stands in for the SC CMFB, whose control node has no DC path, and works
+* about the replica gate that the CMFB refers to.
+vtd   vtd   0 0
+bid   nid   0 v = v(vtd) - (v(outp) - v(outn))
+vac   nid   nidac dc 0 ac 1
+binp  inp   0 v = v(vcmi) + v(nidac)/2
+binn  inn   0 v = v(vcmi) - v(nidac)/2
+bcm   xota.cmc 0 v = v(xota.vcmr) - 10*(v(vcmo) - (v(outp) + v(outn))/2)
 
-xota  inp inn outp outn ibias vcmi vcmo cka ckb rst en vdd vss ota k=1
+xota  inp inn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k=1
 
 .control
 set num_threads=1
-set gain_min = 1000
-set failed = 0
+
+* Targets are differential, 0.1 V apart, so 0.5 V is 0.25 V per side.
 foreach vt -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6
   alter vtd dc = $vt
   op
+
+  * operating point before the gain is read
   let vod = v(outp) - v(outn)
   let vocm = (v(outp) + v(outn))/2 - v(vcmo)
-  let itail = @n.xota.xtail.nsg13_lv_pmos[ids]
+  let itail = @n.xota.xtail.nsg13_hv_pmos[ids]
   let fold = (v(xota.foldp) + v(xota.foldn))/2 - v(xota.vrefn)
-  * a folding node far above vrefn means the booster railed and the cascode sits in triode
-  if abs(vod - $vt) > 1e-3 | abs(vocm) > 20e-3 | itail < 150e-6 | itail > 320e-6 | abs(fold) > 30e-3
-    echo operating point check failed at target $vt
-    set failed = 1
+  let source = (v(xota.srcp) + v(xota.srcn))/2 - v(xota.vrefp)
+  * A folding node far from its reference means a booster railed and its
+  * cascode sits in triode or off.
+  set held = 1
+  if abs(vod - $vt) > 1e-3 | abs(vocm) > 20e-3 | itail < 200e-6 | itail > 450e-6 | abs(fold) > 30e-3 | abs(source) > 30e-3
+    set held = 0
   end
   if $vt = 0
-    let value = -i(vdd)*1000
-    set idd_ma = $&value
+    let value = -i(vdda)*1000
+    echo "idd_ma = $&value"
     let value = @n.xota.xinp.nsg13_lv_pmos[gm]*1000
-    set gm_ms = $&value
+    echo "gm_ms = $&value"
     let value = @n.xota.xinp.nsg13_lv_pmos[gm]/@n.xota.xinp.nsg13_lv_pmos[ids]
-    set gm_id = $&value
-    set vcmi_v = $&v(vcmi)
+    echo "gm_id = $&value"
+    echo "vcmo_v = $&v(vcmo)"
   end
+
+  * gain at this output, one line per point for the reader
   ac lin 1 1 1
   let a = db(mag(v(outp) - v(outn))/mag(v(nidac)))
-  echo vod $vt gain_db $&a
-  if $vt = 0
-    set gain_mid = $&a
-  end
-  if a < $gain_min
-    set gain_min = $&a
-  end
+  let side = $vt/2
+  echo "swing $&side gain_db $&a held $held"
   destroy all
-end
-if $failed = 0
-  echo gain_min_db = $gain_min
-  echo gain_mid_db = $gain_mid
-  echo idd_ma = $idd_ma
-  echo gm_ms = $gm_ms
-  echo gm_id = $gm_id
-  echo vcmi_v = $vcmi_v
 end
 .endc
 .end

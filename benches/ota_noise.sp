@@ -49,22 +49,25 @@ Srn vgn vcmi vgr 0 vgreset
 * The virtual grounds get resistive feedback through 1 Gohm and the CMFB node
 * a high-gain servo through 100 Mohm, which outweighs the off switches that
 * leak into it at fast_hot, so the operating point lands on the transient
-* state. Neither path matters near the loop crossovers.
+* state. Neither path matters near the loop crossovers. Both are noiseless,
+* because below 10 kHz their current noise on the virtual grounds would
+* outweigh the OTA.
 Vvg   vgbase 0 0.5
 Vout  outref 0 0.6
 Vcmb  cmbase 0 0.3
 Bvg   vgdc 0 V = 2 * v(vgbase) - v(outref)
 Bcm   cmdc 0 V = v(cmbase) + 500 * ((v(outp) + v(outn)) / 2 - v(outref))
-Rfbp  vgp outn 1e9
-Rfbn  vgn outp 1e9
-Rvgp  vgp vgdc 1e9
-Rvgn  vgn vgdc 1e9
-Rcm   xa.cmc cmdc 1e8
+Rfbp  vgp outn 1e9 noisy=0
+Rfbn  vgn outp 1e9 noisy=0
+Rvgp  vgp vgdc 1e9 noisy=0
+Rvgn  vgn vgdc 1e9 noisy=0
+Rcm   xa.cmc cmdc 1e8 noisy=0
 
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
+set num_threads=1
 
 * settled state with the CMFB clocked
 tran 1n 3u uic
@@ -90,17 +93,41 @@ let current_ratio = idd_op / $idd_tran
 let cm_shift = abs(out_op - $out_tran)
 echo "op_current_ratio = $&current_ratio"
 echo "op_cm_shift_v = $&cm_shift"
+if current_ratio < 0.98 | current_ratio > 1.02 | cm_shift > 0.01
+  echo operating point differs from the settled transient, no noise printed
+  quit 1
+end
 
-* noise against the test source
-noise v(outp, outn) vnin dec 20 100k 100meg
+* Spectrum against the test source, with one vector per noise generator. The
+* points are 20 a decade from 1 kHz, so point 60 is 1 MHz.
+noise v(outp, outn) vnin dec 20 1k 100meg 1
 setplot noise1
 let density = abs(inoise_spectrum)
-* points 0 and 20 of the sweep are 100 kHz and 1 MHz
-let f_1m = frequency[20]
-let nv_1m = density[20] * 1e9
-let nv_100k = density[0] * 1e9
-echo "noise_point_hz = $&f_1m"
+let nv_1m = density[60] * 1e9
+let nv_100k = density[40] * 1e9
+* white floor: the lowest density from 1 to 30 MHz, above the flicker corner
+* and below the loop crossovers
+let nv_white = vecmin(density[60,89]) * 1e9
+let floor_at = 60
+let index = 60
+while index < 90
+  if density[index] < density[floor_at]
+    let floor_at = index
+  end
+  let index = index + 1
+end
+let f_white = frequency[floor_at]
 echo "in_noise_nv = $&nv_1m"
 echo "in_noise_100k_nv = $&nv_100k"
+echo "white_noise_nv = $&nv_white"
+echo "white_noise_hz = $&f_white"
+set filetype=ascii
+write ota_noise.raw
+
+* in-band density, the root mean square from 1 kHz to the 800 kHz edge
+noise v(outp, outn) vnin dec 20 1k 800k
+setplot noise4
+let nv_band = inoise_total / sqrt(799e3) * 1e9
+echo "inband_noise_nv = $&nv_band"
 .endc
 .end

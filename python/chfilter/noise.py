@@ -14,6 +14,9 @@ from .response import PASSBAND_EDGE, SAMPLE_RATE
 FILES = {"fir_cell1": "cell1", "fir_cell2": "cell2", "fir_cell3": "cell3",
          "fir_cell4": "cell4", "den_cell": "cell5", "summer": "summer"}
 TRIM_CODE = 8
+IN_BAND_LOW = 1e3          # lower end of the in-band density of the OTA deck
+LARGEST = 5
+DEVICE = re.compile(r"^onoise_(.+)\.(?:n?sg13_(?:lv|hv)_[np]mos|nr\d+)$")
 CAPACITOR = re.compile(r"^XC(C\w+?)p\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", re.M)
 
 # Node that each transfer leaves on the OTA output, named by the capacitor
@@ -70,15 +73,21 @@ def ktc_variance(capacitors, temperature):
     return 2 * sizing.BOLTZMANN * temperature * band_share() * total
 
 
-def ota_variance(results, density):
+def ota_variance(results, white, inband):
+    return sum(block_variances(results, white, inband).values())
+
+
+def block_variances(results, white, inband):
     """In-band output variance from OTA noise sampled at the end of each transfer.
 
-    A loop with feedback factor beta and crossover fc leaves e^2 / beta^2
-    over a noise bandwidth of pi fc / 2 on the output, which folds white
-    into 0 to fs/2.
+    The white floor of the input-referred density aliases: a loop with
+    feedback factor beta and crossover fc leaves white^2 / beta^2 over a noise
+    bandwidth of pi fc / 2 on the output, which folds into 0 to fs/2. The
+    excess of the in-band density over that floor (flicker noise) lies below
+    the passband edge already and adds without folding.
     """
     gains = weights()
-    total = 0.0
+    total = {}
     for loop, dm, _, crossover in results:
         if not loop.differential:
             continue
@@ -86,6 +95,98 @@ def ota_variance(results, density):
         node = NODE[kind].get(loop.phase)
         if node is None:
             continue
-        sampled = density[loop.block] ** 2 / loop.beta ** 2 * math.pi / 2 * crossover
-        total += sampled * band_share() * gains[loop.block][node]
+        floor = white[loop.block]
+        excess = max(inband[loop.block] ** 2 - floor ** 2, 0.0)
+        aliased = floor ** 2 * math.pi / 2 * crossover * band_share()
+        direct = excess * (PASSBAND_EDGE - IN_BAND_LOW)
+        share = (aliased + direct) / loop.beta ** 2 * gains[loop.block][node]
+        total[loop.block] = total.get(loop.block, 0.0) + share
     return total
+
+
+# ----------------------------------------------------------------------------
+# noise contributions of a .noise run
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Names and values of an ngspice ASCII raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            start = number + 1
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no variable list")
+    if header.get("Flags") != "real":
+        raise ValueError(f"{path}: not a real ASCII plot")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: variable or point count missing") from None
+    try:
+        names = [lines[start + i].split("\t")[2] for i in range(count)]
+        listed = lines[start + count] == "Values:"
+    except IndexError:
+        raise ValueError(f"{path}: variable list cut short") from None
+    if not listed:
+        raise ValueError(f"{path}: value list missing")
+    fields = " ".join(lines[start + count + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise ValueError(f"{path}: {len(fields)} values, expected {points * (count + 1)}")
+    values = np.array(fields, dtype=float).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: value not finite")
+    return names, values
+
+
+def device_noise(names, values):
+    """Output noise power density of each device, one row per frequency.
+
+    ngspice names a device's total onoise_<instance path>.<model>, and each
+    of its generators with a suffix after the model name.
+    """
+    devices = {}
+    for column, name in enumerate(names):
+        match = DEVICE.match(name)
+        if match:
+            devices[match.group(1)] = values[:, column] ** 2
+    if not devices:
+        raise ValueError("no device noise vectors")
+    return devices
+
+
+def device_shares(names, values, frequency):
+    """Share of the output noise power of every device at a frequency."""
+    _, ranked = largest_contributions(names, values, frequency, count=None)
+    return {name.split(".")[-1]: share for name, share in ranked}
+
+
+def combined_shares(devices, variances):
+    """Device shares of the summed OTA noise, each block weighted by its variance."""
+    total = sum(variances.values())
+    if not total > 0:
+        raise ValueError("no OTA noise to share out")
+    combined = {}
+    for block, shares in devices.items():
+        for name, share in shares.items():
+            combined[name] = combined.get(name, 0.0) + share * variances.get(block, 0.0) / total
+    return sorted(combined.items(), key=lambda item: -item[1])
+
+
+def largest_contributions(names, values, frequency, count=5):
+    """Share of the output noise power of the largest devices at a frequency."""
+    scale = values[:, names.index("frequency")]
+    row = int(np.argmin(np.abs(np.log(scale / frequency))))
+    total = values[row, names.index("onoise_spectrum")] ** 2
+    if not total > 0:
+        raise ValueError("output noise is not positive")
+    devices = device_noise(names, values)
+    ranked = sorted(devices.items(), key=lambda item: -item[1][row])[:count]
+    return float(scale[row]), [(name, float(power[row] / total)) for name, power in ranked]

@@ -22,6 +22,7 @@ SWITCH_JUNCTION = 0.5e-9      # drain capacitance of an off hv switch, F/m
 SETTLE_TAU = 45e-9 / 8.5      # 0.02 % inside a 45 ns window
 GM_PER_ID = 20.0
 KTC_BUDGET = 200e-6
+EDGE_PER_GAIN_ERROR = 0.03 / 1e-3   # dB of passband edge per unit gain error in the pole loop
 
 GRID = np.linspace(0.0, PASSBAND_EDGE, 161)[1:]
 
@@ -101,6 +102,15 @@ def swing(cells, order):
         for node, gain in node_gains(cells[name], chain, name).items():
             peaks[f"{name}.{node}"] = float(np.max(np.abs(gain) * scale))
     return peaks
+
+
+def edge_shift(gain_db, beta):
+    """Passband-edge shift in dB from the pole loop's finite OTA gain.
+
+    The static gain error of a transfer is 1 / (A beta), and each 0.1 % of it
+    moves the passband edge about 0.03 dB.
+    """
+    return EDGE_PER_GAIN_ERROR / (10 ** (gain_db / 20) * beta)
 
 
 # ----------------------------------------------------------------------------

@@ -55,3 +55,11 @@ def test_generated_cells_are_committed():
     for block, ports, description in netlist.build():
         text = netlist.render(block, ports, description)
         assert (ROOT / "cells" / f"{block.name}.spice").read_text() == text, block.name
+
+
+def test_edge_shift_from_gain():
+    # 1 / (A beta) of 0.1 % moves the edge 0.03 dB
+    assert sizing.edge_shift(20 * math.log10(2500), 0.4) == pytest.approx(0.03, rel=1e-9)
+    assert sizing.edge_shift(20 * math.log10(2500), 0.2) == pytest.approx(0.06, rel=1e-9)
+    assert sizing.edge_shift(76 + 20 * math.log10(2), 0.4) == pytest.approx(sizing.edge_shift(76, 0.4) / 2)
+    assert sizing.edge_shift(76, 0.4) > 0
