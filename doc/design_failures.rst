@@ -585,3 +585,140 @@ machine it would still take more than the 120 minutes that CI is given, so
 the cost stands in the pending list. Raising xtrtol from 7 to 30 cut a
 3 us record by 30 % but moved the edge figure at typical from 0.284 to
 0.243 dB (signoff sim, schematic), so it is not used.
+
+21 OTA gain over the swing at 1.08 V
+====================================
+
+The OTA of the first cut gave 71.1 dB at zero output, 61.7 dB at +/-0.25 V
+and 45.8 dB at +/-0.3 V per side at slow_hot (OTA gain bench, k = 1,
+schematic). Its operating points at that corner showed the NMOS side to be
+the limit. The folding sinks sat at 0.186 V with a saturation voltage of
+0.187 V (intrinsic gain 12), the input device of each NMOS booster had
+0.17 V across it and gave 26 dB, and at 0.29 V on the output the NMOS
+cascode had 0.105 V and an intrinsic gain of 4.7.
+
+The OTA of the interrupted rework was taken as it stood. It has thick-oxide
+sinks, tail and sources, a wider input pair (300 um by 0.3 um per k), folded
+NMOS boosters with thick-oxide cascodes and PMOS loads, and 0.7 pF x k of
+output compensation. Its gain over the swing is given in the table below
+(benches/blocks.toml ota_gain, k = 1, schematic, vcmo from the bias
+generator). The curve is symmetric to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcmo
+     - 0 V
+     - +/-0.15 V
+     - +/-0.25 V
+     - +/-0.3 V
+   * - typical
+     - 0.588 V
+     - 97.3 dB
+     - 97.0 dB
+     - 96.1 dB
+     - 93.5 dB
+   * - slow_hot
+     - 0.516 V
+     - 87.7 dB
+     - 87.2 dB
+     - 79.6 dB
+     - 57.0 dB
+   * - slow_cold
+     - 0.522 V
+     - 96.6 dB
+     - 96.3 dB
+     - 95.6 dB
+     - 92.4 dB
+   * - fast_hot
+     - 0.591 V
+     - 94.6 dB
+     - 94.3 dB
+     - 90.8 dB
+     - 81.0 dB
+
+The swing that the cells use (0.25 V per side) therefore holds 76 dB at
+every corner. At slow_hot the plan's +/-0.3 V does not. There the low output
+reaches 0.216 V, while the folding node is held at 0.20 V, so the NMOS
+cascode is left with 15 mV. Each 0.1 % of gain error in the pole loop moves
+the passband edge about 0.03 dB (``sizing.edge_shift``), so 79.6 dB with a
+feedback factor of 0.4 costs 0.008 dB.
+
+PMOS sources 1.5 times wider (57 uA instead of 37 uA per side at slow_hot)
+were tried for slew. They took the gain at +/-0.25 V down to 76.6 dB at
+slow_hot, and moved the summer's taps by only 0.09 % (tap_summer, slow_hot,
+schematic), so they were not kept.
+
+22 OTA noise and its estimate
+=============================
+
+The noise bench took the 1 MHz density, which holds flicker noise, as the
+white level of the whole aliased band. The estimate now folds the white
+floor (the least density from 1 to 30 MHz) over pi fc / 2 and adds the excess
+of the 1 kHz to 800 kHz density over that floor without folding. The bench's
+1 Gohm and 100 Mohm DC paths are noiseless, because below 10 kHz their
+current noise on the virtual grounds outweighed the OTA. The noise bench
+prints the five largest device contributions at the white floor, weighted
+by each block's share of the OTA noise.
+
+With the OTA of Section 21 the noise bench gives the figures below (noise
+bench at 85 C, schematic). The input pair makes 39 to 43 % of the OTA noise
+power at the white floor, the sinks 24 to 27 % and the PMOS sources about
+7 %. At k = 1.6 and slow_hot the white floor is 6.5 nV/rtHz and the in-band
+density 14.5 nV/rtHz, and 80 % of the 1 kHz density comes from the input
+pair's flicker noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kT/C
+     - OTA
+     - total
+   * - typical
+     - 200.1 uVrms
+     - 314.6 uVrms
+     - 372.8 uVrms
+   * - slow_hot
+     - 200.1 uVrms
+     - 317.9 uVrms
+     - 375.7 uVrms
+   * - slow_cold
+     - 200.1 uVrms
+     - 317.9 uVrms
+     - 375.7 uVrms
+   * - fast_hot
+     - 200.1 uVrms
+     - 351.7 uVrms
+     - 404.6 uVrms
+
+The 250 uVrms limit is missed. With 200 uVrms of kT/C it leaves 150 uVrms
+for the OTAs, half of the present figure. A lower figure needs less folded
+noise (lower crossovers, which settling forbids at the present currents),
+more input gm per unit of noise, and a larger input pair area for the
+flicker part.
+
+23 OTA leakage in power-down
+============================
+
+The powerdown bench read 3.31 uA at fast_hot against 2 uA, most of it from
+wide thin-oxide OTA devices with the full rail across them. In the OTA of
+Section 21 every path from vdd to vss passes a thick-oxide device, and every
+bias mirror reaches its diode through a thick-oxide switch on en. One OTA at
+k = 2.15 in power-down draws 0.040 uA at fast_hot against 0.470 uA before
+(ota_powerdown, schematic). The powerdown bench reads 1.21 uA at fast_hot
+(1.19 uA on vdd, schematic).
+
+24 Passband error at slow_hot
+=============================
+
+With the OTA of Section 21 the response bench gives 0.011 dB at typical
+(4.588 mA on vdd) and 0.305 dB at slow_hot (3.913 mA), against 0.3 dB, from
+0.110 and 0.746 dB before (schematic). At slow_hot cell 5's taps are 1.08 and
+1.36 % low and the summer's 1.79 % (tap benches, schematic). The summer's
+taps moved by 0.09 % with 1.5 times the PMOS source current and by 0.10 %
+with the output compensation cut from 0.7 to 0.3 pF x k (tap_summer,
+slow_hot, schematic). The OTA has 88 dB at slow_hot, so its gain and speed
+account for little of the remaining slow_hot error, whose cause is still
+open.
