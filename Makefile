@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells response logic-compare logic-alone taps blocks convergence test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells response logic-compare logic-alone taps blocks crossings convergence test check signoff pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -104,13 +104,26 @@ taps: logic
 	  signoff sim benches/taps.toml $$bench --corner $$corner --out build/taps/$$corner/$$bench || exit 1; done; \
 	  PYTHONPATH=python $(PYTHON) -m chfilter.taps $$corner $(TAP_BENCHES:%=build/taps/$$corner/%); done
 
-# The OTA block benches at every corner: gain over the swing, common-mode
-# reset and release, input noise with its largest devices, power-down current
-BLOCK_BENCHES := ota_gain ota_cm ota_noise ota_powerdown
+# The block benches at every corner: OTA gain over the swing, common-mode
+# reset and release, input noise with its largest devices and power-down
+# current; bias references; phase driver timing, start-up and leakage; switches
+BLOCK_BENCHES := ota_gain ota_cm ota_noise ota_powerdown bias_refs driver_timing driver_startup \
+                 driver_powerdown switch_hv switch_lv_tgate switch_trim_bank
 
 blocks:
 	for corner in $(CORNERS); do for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench --corner $$corner --out build/blocks/$$corner/$$bench || exit 1; \
+	done; done
+
+# Each block's shortest bench once at the corner crossings that CI leaves out
+CROSSINGS        := fast_cold fast_hot_low fast_wcs slow_bcs
+CROSSING_BENCHES := stability $(TAP_BENCHES) ota_gain driver_timing bias_refs switch_hv
+
+crossings: logic
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+	    > build/crossings/$$corner-$$bench.log 2>&1; head -1 build/crossings/$$corner-$$bench.log; \
 	done; done
 
 # The logic alone on transistors at a 0.5 ns step and through d_cosim, at
