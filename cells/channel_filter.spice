@@ -4,8 +4,12 @@
 
 .subckt channel_filter inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh vss
 
+* The sequence waits for the driver rail, because the common-mode reset
+* cannot act through unpowered switch drivers.
+XK en vddh en_core vdd vss supply_ok
+
 * phase generator and wake-up sequencer
-XL clk en ph1 ph2 ph3 ph4 cmrst bias_en ready sample vdd vss phase_gen
+XL clk en_core ph1 ph2 ph3 ph4 cmrst bias_en ready sample vdd vss phase_gen
 
 * bias and common-mode references
 XB iref bias_en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd vss bias_gen

@@ -191,6 +191,10 @@ xccp   outp   cmc    cap_cmim w={11.55u*sqrt(k)} l={11.55u*sqrt(k)}
 xccn   outn   cmc    cap_cmim w={11.55u*sqrt(k)} l={11.55u*sqrt(k)}
 xcsp   csp1   csp2   cap_cmim w={8.16u*sqrt(k)} l={8.16u*sqrt(k)}
 xcsn   csn1   csn2   cap_cmim w={8.16u*sqrt(k)} l={8.16u*sqrt(k)}
+* Second bank, refreshed in ckb and put across cc in cka, so that cc is
+* refreshed twice a sample without a larger cs in any one phase.
+xcqp   csq1   csq2   cap_cmim w={8.16u*sqrt(k)} l={8.16u*sqrt(k)}
+xcqn   csr1   csr2   cap_cmim w={8.16u*sqrt(k)} l={8.16u*sqrt(k)}
 
 * core-rail inverted clocks for the PMOS switches on the cmc side
 xkap   ckab   cka    vdd    vdd   sg13_hv_pmos w=0.6u  l=0.45u ng=1 as=0.18p  ad=0.18p  ps=2.6u  pd=2.6u
@@ -219,6 +223,16 @@ xsw5   csp1   ckbd   outp   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1 as=0.09p  ad
 xsw6   csn1   ckbd   outn   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
 xsw7   csp2   ckbb   cmc    vdd   sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
 xsw8   csn2   ckbb   cmc    vdd   sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
+* ckb: second bank to references
+xsw9   csq1   ckbd   vcmo   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
+xsw10  csr1   ckbd   vcmo   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
+xsw11  csq2   ckbb   vcmr   vdd   sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
+xsw12  csr2   ckbb   vcmr   vdd   sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
+* cka: second bank across cc
+xsw13  csq1   ckad   outp   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
+xsw14  csr1   ckad   outn   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
+xsw15  csq2   ckab   cmc    vdd   sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
+xsw16  csr2   ckab   cmc    vdd   sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=2.3u  pd=2.3u
 * rst: outputs to vcmo and cmc to the replica
 xrs1   outp   rst    vcmo   vss   sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.2p   ad=1.2p   ps=6u    pd=6u
 xrs2   outn   rst    vcmo   vss   sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.2p   ad=1.2p   ps=6u    pd=6u
@@ -238,6 +252,8 @@ cbccp  cmc    vss    10f
 cbccn  cmc    vss    10f
 cbcs1  csp2   vss    5f
 cbcs2  csn2   vss    5f
+cbcs3  csq2   vss    5f
+cbcs4  csr2   vss    5f
 cwcr   vcmr   vss    15f
 cwka   ckad   vss    5f
 cwkb   ckbd   vss    5f
