@@ -195,17 +195,18 @@ def fit_taps(time, sample_phase, read_phase, inputs, output, counts, threshold, 
     return taps, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def read_bench(path, bench_name, vdd):
+def read_bench(path, bench_name, vdd, start=FIT_START):
     """Taps and tails of one block from its record (time, ph1, ph3, inputs, out).
 
-    Each input is fitted with one tap beyond its last, its tail.
+    Each input is fitted with one tap beyond its last, its tail. The fit
+    takes the readings after start.
     """
     bench = BENCHES[bench_name]
     data = tone.read_columns(path, 3 + len(bench.counts) + 1)
     counts = tuple(count + 1 for count in bench.counts)
     fitted, residual = fit_taps(data[:, 0], data[:, PHASE_COLUMNS[bench.sample_phase]],
                                 data[:, PHASE_COLUMNS[bench.read_phase]],
-                                list(data[:, 3:-1].T), data[:, -1], counts, vdd / 2)
+                                list(data[:, 3:-1].T), data[:, -1], counts, vdd / 2, start)
     taps = np.concatenate([values[:-1] for values in fitted])
     tails = np.array([values[-1] for values in fitted])
     return taps, tails, residual

@@ -11,9 +11,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+MODEL = [f"model/{name}.sv" for name in ("filter_model", "fir_cell", "den_cell", "summer")]
+
+# bench    testbench                             figure             filter model
 BENCHES = {
-    "bench": ("tests/logic/tb_phase_gen.sv", "failures"),
-    "reset": ("tests/logic/tb_phase_gen_reset.sv", "unknown_outputs"),
+    "bench": ("tests/logic/tb_phase_gen.sv",       "failures",        MODEL),
+    "reset": ("tests/logic/tb_phase_gen_reset.sv", "unknown_outputs", []),
 }
 
 
@@ -35,10 +38,11 @@ def check_icarus():
         raise RuntimeError("Icarus Verilog 13 or later is needed for the kit models")
 
 
-def simulate(bench, design, figure, work):
+def simulate(bench, design, figure, work, model):
     work.mkdir(parents=True, exist_ok=True)
     image = work / f"{Path(bench).stem}_{Path(design).suffix[1:]}.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(image), bench, design, *map(str, kit_models())]
+    compile_command = ["iverilog", "-g2012", "-I", "model", "-o", str(image), bench, design, *model,
+                       *map(str, kit_models())]
     result = subprocess.run(compile_command, capture_output=True, text=True)
     # The kit models carry specify blocks that Icarus declines with a "sorry" note.
     messages = [line for line in result.stderr.splitlines() if "sorry: ifnone" not in line]
@@ -66,7 +70,7 @@ def main():
     parser.add_argument("--work", default="build/logic/tests")
     args = parser.parse_args()
 
-    bench, figure = BENCHES[args.bench]
+    bench, figure, model = BENCHES[args.bench]
     try:
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
@@ -76,7 +80,7 @@ def main():
         for design in (args.rtl, args.netlist):
             if not Path(design).is_file():
                 raise RuntimeError(f"{design} not found")
-            count = simulate(bench, design, figure, Path(args.work))
+            count = simulate(bench, design, figure, Path(args.work), model)
             print(f"{design}: {figure} {count}")
             total += count
     except RuntimeError as error:

@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------------
+# test_model.py  model parameters, calibration and Icarus runs
+# ----------------------------------------------------------------------------
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from chfilter import counts, model, response, taps, trim
+
+from .test_sizing import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+TONES = (200e3, 800e3, 1.2e6)
+
+
+def flat(gain_db):
+    return np.array([-1.0, 0.0, 1.0]), np.full(3, gain_db)
+
+
+def cell_values(name):
+    return model.capacitors(ROOT / "cells" / model.NETLISTS[name])
+
+
+# ----------------------------------------------------------------------------
+# netlists and gain curve
+# ----------------------------------------------------------------------------
+
+def test_capacitors_read_both_plates(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("XCC10p a b cap_cmim w=10.000u l=10.000u\nXCC10n c d cap_cmim w=10.000u l=10.000u\n")
+    assert model.capacitors(path)["C10"] == pytest.approx(151.6e-15, rel=1e-9)
+
+
+def test_a_branch_with_one_side_or_no_netlist_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("XCC10p a b cap_cmim w=10.000u l=10.000u\n")
+    with pytest.raises(model.ModelError):
+        model.capacitors(path)
+    with pytest.raises(model.ModelError):
+        model.capacitors(tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("name", ["cell1", "cell2", "cell3", "cell4", "cell5"])
+def test_generated_netlists_give_the_implemented_ratios(name):
+    cell = counts.IMPLEMENTED[name]
+    drawn = model.netlist_cell(name, cell_values(name)).ratios
+    for key, value in drawn.items():
+        top, bottom = key.split("_")
+        assert value == pytest.approx(cell.sign(top) * cell.units[top] / cell.units[bottom], rel=2e-4), key
+
+
+def test_gain_curve_reads_the_bench_lines():
+    log = "\n".join(f"vod {v:.1f} gain_db {76 - 10 * v * v:.4f}" for v in np.arange(-0.6, 0.61, 0.1))
+    swing, gain = model.gain_curve("operating point check failed at target 0.6\n" + log)
+    assert len(swing) == 13 and np.all(np.diff(swing) > 0)
+    assert model.open_loop_gain((swing, gain), 0.5) == pytest.approx(10 ** (73.5 / 20), rel=1e-9)
+
+
+@pytest.mark.parametrize("log", ["vod 0.1 gain_db 70\nvod 0.2 gain_db 70",
+                                 "\n".join(f"vod {v} gain_db 70" for v in (-0.2, -0.1, 0.1, 0.2, 0.3)),
+                                 "\n".join(f"vod {v} gain_db nan" for v in (-0.2, -0.1, 0, 0.1, 0.2)),
+                                 "\n".join(f"vod {v} gain_db 7e1x" for v in (-0.2, -0.1, 0, 0.1, 0.2))])
+def test_a_short_or_garbled_gain_curve_fails(log):
+    with pytest.raises(model.ModelError):
+        model.gain_curve(log)
+
+
+def test_a_transfer_loses_its_gain_error_and_settling_residue():
+    # 60 dB and beta 0.5 leave 1/501 short, and tau gives 1 % of the step.
+    tau = model.PHASE_HIGH / math.log(100)
+    value = model.transfer(0.1, 0.5, 0.0, model.PHASE_HIGH, tau, flat(60.0))
+    assert value == pytest.approx(0.1 / (1 + 1 / 500) * 0.99, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# calibration
+# ----------------------------------------------------------------------------
+
+def perturbed(name, scale, residue, curve):
+    cell = model.netlist_cell(name, cell_values(name))
+    ratios = {key: value * scale.get(key, 1.0) for key, value in cell.ratios.items()}
+    return model.CellParameters(name, ratios, cell.betas, model.PHASE_HIGH / -math.log(residue), curve)
+
+
+@pytest.mark.parametrize("name, scale", [("cell3", {"C20_C22": 0.997, "C21_C22": 1.004, "C13_C22": 0.995}),
+                                         ("cell5", {"C21_C22": 1.006, "C13_C22": 0.996})])
+def test_calibration_recovers_a_known_cell(name, scale):
+    curve = flat(70.0)
+    true = perturbed(name, scale, 2e-3, curve)
+    count = 2 if name == "cell5" else 3
+    measured = model.cell_taps(true, count)
+    fitted = model.calibrated(model.netlist_cell(name, cell_values(name)), measured[:count], measured[count], curve)
+    for key, value in true.ratios.items():
+        assert fitted.ratios[key] == pytest.approx(value, rel=1e-7), key
+    assert fitted.residue == pytest.approx(2e-3, rel=1e-5)
+
+
+def test_calibration_of_taps_twice_too_large_fails():
+    cell = model.netlist_cell("cell4", cell_values("cell4"))
+    measured = 2 * taps.ideal_taps()["cell4"]
+    with pytest.raises(model.ModelError):
+        model.calibrated(cell, measured, 0.0, flat(70.0))
+
+
+def test_summer_takes_its_taps_and_the_carry_of_its_tails():
+    summer = model.summer_parameters(cell_values("summer"), [0.99, -0.98], [-0.003 * 0.99, -0.003 * -0.98],
+                                     None)
+    assert summer.ratios["CN_CF"] == pytest.approx(0.99, rel=1e-9)
+    assert summer.ratios["CD_CF"] == pytest.approx(0.98, rel=1e-9)
+    assert summer.ratios["CARRY"] == pytest.approx(-0.003, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.summer_parameters(cell_values("summer"), [-0.99, 0.98], [0.0, 0.0], None)
+
+
+# ----------------------------------------------------------------------------
+# Icarus runs
+# ----------------------------------------------------------------------------
+
+def test_the_model_with_its_defaults_is_the_ideal_filter_at_each_code(tmp_path):
+    filter_model = model.Model(tmp_path, measured=False)
+    for frequency in TONES:
+        expected = complex(trim.part_response(frequency, code=8))
+        assert filter_model.response(frequency) == pytest.approx(expected, rel=1e-6)
+    for code in (0, 15):
+        expected = complex(trim.part_response(trim.EDGE, code=code))
+        assert filter_model.response(trim.EDGE, code=code) == pytest.approx(expected, rel=1e-6)
+
+
+def synthetic_taps():
+    found = {}
+    for index, (name, ideal) in enumerate(taps.ideal_taps().items()):
+        measured = ideal * (1 - 0.003 - 0.001 * np.arange(len(ideal)) - 0.0005 * index)
+        tails = [0.002 * measured[-1]] if name != "summer" else [-0.003 * measured[0], -0.003 * measured[1]]
+        found[name] = (measured, np.array(tails))
+    return found
+
+
+def test_the_measured_model_gives_the_response_of_its_taps(tmp_path):
+    block_taps = synthetic_taps()
+    folder = model.write_parameters(tmp_path, model.parameters(block_taps, flat(76.0)), flat(76.0))
+    filter_model = model.Model(folder)
+    measured = {name: value[0] for name, value in block_taps.items()}
+    tails = {name: value[1] for name, value in block_taps.items()}
+    b, a = taps.transfer(measured, tails)
+    for frequency in TONES:
+        expected = complex(response.evaluate(b, a, frequency, response.OUTPUT_LAG))
+        got = filter_model.response(frequency)
+        assert 20 * np.log10(abs(got / expected)) == pytest.approx(0.0, abs=2e-3)
+        assert np.degrees(np.angle(got / expected)) == pytest.approx(0.0, abs=0.02)
+
+
+def test_a_model_without_its_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.Model(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# bench decks
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_short_tap_decks_move_their_pulses_and_stop(signoff_env):
+    import model_blocks
+
+    text = model_blocks.short_tap_deck("tap_summer")
+    assert ".param tdminus = {trun+2160n}" in text and "tran 0.1n 3.30u 0 0.5n uic" in text
+    assert model_blocks.GAIN_SWEEP in model_blocks.gain_deck()
+
+
+def test_a_deck_without_its_line_fails():
+    import model_blocks
+    from chfilter import spice
+
+    with pytest.raises(spice.SimulationError):
+        model_blocks.replace_once(model_blocks.TRAN, "x", "tran 0.1n 9u 0 0.5n uic\n", "tran")
+
+
+def test_the_edge_deck_ties_each_trim_bit(signoff_env):
+    import edge
+
+    text = edge.edge_deck(5)
+    for bit, level in enumerate(("{vdd}", "0", "{vdd}", "0")):
+        assert f"Vt{bit} trim{bit} 0 {level}" in text.splitlines()
+    with pytest.raises(ValueError):
+        edge.edge_deck(16)
