@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells response logic-compare logic-alone taps convergence test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells response logic-compare logic-alone taps convergence mismatch30 test check signoff pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -111,6 +111,12 @@ logic-alone: logic
 	for corner in $(CORNERS); do for bench in logic_alone logic_cosim; do \
 	  signoff sim benches/logic_compare.toml $$bench --corner $$corner --out build/logic_alone/$$corner/$$bench || exit 1; \
 	done; done
+
+# The edge bench over 30 fixed-seed mismatch samples at typical, each with
+# its own block runs, model trim and whole-filter runs before and after trim.
+# It takes about 30 times one edge run, so two samples run at once.
+mismatch30: logic
+	signoff sim $(CONFIG) edge --corner typical --samples 30 -j 2 --out build/mismatch30
 
 # Each whole-filter bench at typical with the step halved and reltol ten
 # times tighter

@@ -31,27 +31,52 @@
   // Gain at an output swing, linear in dB between points
   // The end values hold outside the range of the gain bench.
   function automatic real open_loop_gain(input real swing);
+    int  low, high, middle;
     real gain_db;
     if (curve_points == 0) return 1.0e10;
     if (swing <= curve_swing[0]) gain_db = curve_db[0];
     else if (swing >= curve_swing[curve_points-1]) gain_db = curve_db[curve_points-1];
-    else
-      for (int index = 0; index < curve_points - 1; index++)
-        if (swing >= curve_swing[index] && swing < curve_swing[index+1])
-          gain_db = curve_db[index] + (curve_db[index+1] - curve_db[index])
-                    * (swing - curve_swing[index]) / (curve_swing[index+1] - curve_swing[index]);
+    else begin
+      low  = 0;
+      high = curve_points - 1;
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        if (swing < curve_swing[middle]) high = middle;
+        else low = middle;
+      end
+      gain_db = curve_db[low] + (curve_db[high] - curve_db[low])
+                * (swing - curve_swing[low]) / (curve_swing[high] - curve_swing[low]);
+    end
     return 10.0 ** (gain_db / 20.0);
+  endfunction
+
+  // Settled output, where output times (1 + 1/(A beta)) meets the ideal
+  // Fixed-point passes converge wherever the gain is flat. Where it falls
+  // steeply they swing between two values, so a bisection takes over.
+  function automatic real settled_output(input real ideal, input real beta);
+    real value, gain, low, high;
+    gain = open_loop_gain(ideal);
+    repeat (2) begin
+      value = ideal / (1.0 + 1.0 / (gain * beta));
+      gain  = open_loop_gain(value);
+    end
+    if ($abs(value * (1.0 + 1.0 / (gain * beta)) - ideal) <= 1.0e-9 * $abs(ideal)) return value;
+    low  = 0.0;
+    high = ideal;
+    repeat (60) begin
+      value = (low + high) / 2.0;
+      if ($abs(value * (1.0 + 1.0 / (open_loop_gain(value) * beta))) < $abs(ideal)) low = value;
+      else high = value;
+    end
+    return (low + high) / 2.0;
   endfunction
 
   // One transfer
   // ideal is the output at infinite gain, beta the feedback factor, start the
   // output when the phase begins and duration the time the phase is high (ns).
-  // The gain is taken at the settled output, so a few fixed-point passes
-  // solve for it.
   function automatic real transfer(input real ideal, input real beta, input real start,
                                    input real duration);
     real settled;
-    settled = ideal;
-    repeat (4) settled = ideal / (1.0 + 1.0 / (open_loop_gain(settled) * beta));
+    settled = settled_output(ideal, beta);
     return settled + (start - settled) * $exp(-duration / TAU);
   endfunction

@@ -100,11 +100,29 @@ def open_loop_gain(curve, swing):
     return 10 ** (np.interp(swing, curve[0], curve[1]) / 20)
 
 
+def settled_output(ideal, beta, curve):
+    """Output where output (1 + 1/(A beta)) meets the ideal, as ota_transfer.svh."""
+    def loaded(value):
+        return value * (1 + 1 / (open_loop_gain(curve, value) * beta))
+
+    value = ideal
+    for _ in range(2):
+        value = ideal / (1 + 1 / (open_loop_gain(curve, value) * beta))
+    if abs(loaded(value) - ideal) <= 1e-9 * abs(ideal):
+        return value
+    low, high = 0.0, ideal
+    for _ in range(60):
+        value = (low + high) / 2
+        if abs(loaded(value)) < abs(ideal):
+            low = value
+        else:
+            high = value
+    return (low + high) / 2
+
+
 def transfer(ideal, beta, start, duration, tau, curve):
     """One charge transfer, as ota_transfer.svh computes it."""
-    settled = ideal
-    for _ in range(4):
-        settled = ideal / (1 + 1 / (open_loop_gain(curve, settled) * beta))
+    settled = settled_output(ideal, beta, curve)
     return settled + (start - settled) * math.exp(-duration / tau)
 
 

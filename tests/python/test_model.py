@@ -191,3 +191,13 @@ def test_the_edge_deck_ties_each_trim_bit(signoff_env):
         assert f"Vt{bit} trim{bit} 0 {level}" in text.splitlines()
     with pytest.raises(ValueError):
         edge.edge_deck(16)
+
+
+def test_a_transfer_past_the_gain_collapse_stops_where_a_beta_reaches_one():
+    # The gain falls from 80 dB at 0.6 V to 0 dB at 1.0 V, where the output
+    # can rise no further, so a 1.9 V ideal lands just under 1 V.
+    curve = (np.array([-1.0, -0.6, 0.0, 0.6, 1.0]), np.array([0.0, 80.0, 80.0, 80.0, 0.0]))
+    value = model.transfer(1.9, 1.0, 0.0, model.PHASE_HIGH, model.SETTLED_TAU, curve)
+    assert 0.9 < value < 1.0
+    assert value * (1 + 1 / model.open_loop_gain(curve, value)) == pytest.approx(1.9, rel=1e-9)
+    assert model.transfer(-1.9, 1.0, 0.0, model.PHASE_HIGH, model.SETTLED_TAU, curve) == pytest.approx(-value)
