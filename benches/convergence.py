@@ -13,6 +13,10 @@ CONFIG = ROOT / "signoff" / "channel_filter.toml"
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+.*)$", re.M)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
+# The edge bench is a command bench, and its whole-filter run at the mid
+# trim code is the deck that is checked.
+COMMAND_DECKS = {"edge": {"deck": "benches/edge.sp", "post": "python3 benches/read_tone.py edge"}}
+
 
 def seconds(text):
     return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
@@ -29,7 +33,7 @@ def fine_deck(deck):
 
 def main(bench, corner="typical"):
     benches = {b["name"]: b for b in tomllib.loads(CONFIG.read_text())["bench"]}
-    entry = benches[bench]
+    entry = COMMAND_DECKS.get(bench, benches[bench])
     folder = ROOT / "build" / "convergence"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}_fine.sp"

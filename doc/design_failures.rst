@@ -585,3 +585,75 @@ machine it would still take more than the 120 minutes that CI is given, so
 the cost stands in the pending list. Raising xtrtol from 7 to 30 cut a
 3 us record by 30 % but moved the edge figure at typical from 0.284 to
 0.243 dB (signoff sim, schematic), so it is not used.
+
+21 Model transfer past the gain collapse
+========================================
+
+The first model found the settled output of each transfer by four
+fixed-point passes of v = q / (1 + 1/(A(v) beta)). Past 0.6 V differential
+the OTA gain falls by 10 to 20 dB per 0.1 V (gain bench, typical), and there
+the passes swung between a value near the ideal and one near the collapse.
+With C13 of cell 1 at 2 units in place of 5 (tests/faults/c13_count_slip.patch)
+the model read a THD of -51.1 dBc at 23.3 kHz, where the phase-2 output of
+cell 1 peaks near 1.1 V and the OTA has 13 dB left. The transfer now checks
+the fixed point and falls back to a bisection of v (1 + 1/(A(v) beta)) = q,
+and the same fault reads -26.2 dBc (model bench, typical, schematic).
+
+22 OTA gain over swing at slow_hot
+==================================
+
+At slow_hot the OTA gain bench gives 71.1 dB at zero swing, 61.7 dB at 0.5 V
+and 45.8 dB at 0.6 V differential, against 76.7, 75.7 and 73.7 dB at typical.
+The cells use up to 0.49 V differential at 0.6 Vpp out. The model's THD at
+0.6 Vpp out is -60.1 dBc at slow_hot (236.7 kHz), against -80.2 dBc at
+typical and -80.9 dBc at slow_cold (model bench, schematic). The row is met
+with 10 dB to spare at slow_hot, and the OTA rework for 76 dB over the swing
+at every corner would restore the margin.
+
+23 Model against transistors at the passband edge
+=================================================
+
+The model follows the measured taps of the six blocks, and its response
+equals the one that those taps give within 0.001 dB. At fs/20 it lies within
+0.03 dB of the whole filter on transistors at typical, slow_hot and slow_cold.
+At the passband edge it reads more loss than the transistors, as the table
+below shows. Model figures are from the model bench, transistor figures from
+the edge bench at typical and from the CI run of the earlier edge deck at the
+other corners (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model at fs/20 (dB)
+     - transistors at fs/20 (dB)
+     - model at fs/5 (dB)
+     - transistors at fs/5 (dB)
+   * - typical
+     - -0.123
+     - -0.110
+     - -0.440
+     - -0.284
+   * - slow_hot
+     - -0.740
+     - -0.746
+     - -2.576
+     - -2.22
+   * - slow_cold
+     - -0.168
+     - -0.135
+     - -0.736
+     - -0.372
+
+The CI run printed magnitudes, and their sign is taken to be that of the
+model, as the typical edge run confirms. The gap of 0.16 dB at typical meets the agreement row,
+while the gaps of about 0.36 dB at slow_hot and slow_cold would miss it. With
+each block's taps set to the ideal in turn, the summer and cell 5 carry most
+of the edge error (0.15 dB each at typical, 0.37 and 0.18 dB at slow_cold),
+because the edge lies beside the pole pair and the edge gain moves about
+0.4 dB per percent of loop tap there. The tap benches feed the loop blocks
+through 1 kohm from ideal phase lines, while in the filter the neighbouring
+OTAs drive them on the phases of the logic, and a loop tap that differs by
+0.2 to 0.4 % between the two would explain the gap. A tap bench of the summer
+and cell 5 together, driven from the cell OTAs on the logic's phase timing, is
+the next step.
