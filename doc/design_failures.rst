@@ -657,3 +657,40 @@ OTAs drive them on the phases of the logic, and a loop tap that differs by
 0.2 to 0.4 % between the two would explain the gap. A tap bench of the summer
 and cell 5 together, driven from the cell OTAs on the logic's phase timing, is
 the next step.
+
+24 Trim at typical over the mismatch samples
+============================================
+
+The model trims every part at typical to code 10. The table below gives the
+edge bench at typical and in its three mismatch samples (signoff sim,
+schematic, code from the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - error at code 8 (dB)
+     - error at code 10 (dB)
+     - model against transistors (dB)
+   * - nominal
+     - 0.284
+     - 0.279
+     - 0.156
+   * - sample 1
+     - 0.204
+     - 0.199
+     - 0.198
+   * - sample 2
+     - 0.336
+     - 0.336
+     - 0.172
+   * - sample 3
+     - 0.333
+     - 0.325
+     - 0.213
+
+Two samples miss the trimmed limit of 0.3 dB and one misses the agreement
+limit of 0.2 dB. The trim moves the pole angle, at which the edge gain is
+stationary, so it takes at most 0.008 dB off the gain error and cannot
+restore what the OTA gain costs. The gain error is the one to close, through
+the OTA rework for 76 dB over the swing at every corner.
