@@ -646,7 +646,10 @@ other corners (schematic).
      - -0.372
 
 The CI run printed magnitudes, and their sign is taken to be that of the
-model, as the typical edge run confirms. The gap of 0.16 dB at typical meets the agreement row,
+model, as the typical edge run confirms. Read as the edge bench reads the
+transistors (raised-cosine onset, 20 samples after 16, pole pair fitted), the
+model gives its steady-state edge gain within 0.0001 dB at all three corners,
+so the short reading is not the cause. The gap of 0.16 dB at typical meets the agreement row,
 while the gaps of about 0.36 dB at slow_hot and slow_cold would miss it. With
 each block's taps set to the ideal in turn, the summer and cell 5 carry most
 of the edge error (0.15 dB each at typical, 0.37 and 0.18 dB at slow_cold),

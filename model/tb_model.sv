@@ -13,7 +13,7 @@ module tb_model;
   logic       p1 = 1'b0, p2 = 1'b0, p3 = 1'b0, p4 = 1'b0;
   logic [3:0] trim;
   real        vin = 0.0, vout;
-  real        frequency, amplitude;
+  real        frequency, amplitude, onset = 0.0, rise = 0.0;
   int         samples, code, file;
   string      path;
 
@@ -24,7 +24,16 @@ module tb_model;
 `endif
 
   // Input tone, taken when phase 1 falls
-  always @(negedge p1) vin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1.0e-9);
+  // With +onset and +rise (ns) it starts as the whole-filter benches start it,
+  // with a raised-cosine envelope.
+  function automatic real envelope(input real now);
+    if (now < onset) return 0.0;
+    if (now < onset + rise) return 0.5 * (1.0 - $cos(PI * (now - onset) / rise));
+    return 1.0;
+  endfunction
+
+  always @(negedge p1)
+    vin = amplitude * envelope($realtime) * $sin(2.0 * PI * frequency * ($realtime - onset) * 1.0e-9);
 
   // Each phase falls on a clock edge and the next rises GAP later
   task automatic run_phase(input int index);
@@ -39,6 +48,8 @@ module tb_model;
       $fatal(1);
     end
     if (!$value$plusargs("trim=%d", code)) code = 8;
+    if ($value$plusargs("onset=%f", onset) != $value$plusargs("rise=%f", rise))
+      $fatal(1, "tb_model: +onset and +rise go together");
     trim = code[3:0];
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "tb_model: cannot write %s", path);

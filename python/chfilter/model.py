@@ -352,12 +352,17 @@ class Model:
             raise ModelError(f"model compile failed:\n{result.stderr}")
         self.runs = 0
 
-    def run(self, frequency, amplitude, samples, code=8):
-        """Output samples (time, value) of one tone run."""
+    def run(self, frequency, amplitude, samples, code=8, onset=None):
+        """Output samples (time, value) of one tone run.
+
+        onset is the (start, rise) of a raised-cosine envelope in seconds.
+        """
         self.runs += 1
         path = self.folder / f"tone_{self.runs}.txt"
         command = ["vvp", "-n", str(self.image), f"+frequency={frequency:.9g}", f"+amplitude={amplitude:.9g}",
                    f"+samples={samples}", f"+trim={code}", f"+out={path}"]
+        if onset is not None:
+            command += [f"+onset={onset[0] * 1e9:.6f}", f"+rise={onset[1] * 1e9:.6f}"]
         result = subprocess.run(command, capture_output=True, text=True, cwd=self.folder)
         if result.returncode != 0 or "fatal" in result.stdout.lower() or not path.is_file():
             raise ModelError(f"model run failed:\n{result.stdout}{result.stderr}")

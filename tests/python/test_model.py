@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from chfilter import counts, model, response, taps, trim
+from chfilter import counts, model, readout, response, taps, tone, trim
 
 from .test_sizing import ROOT
 
@@ -127,6 +127,18 @@ def test_the_model_with_its_defaults_is_the_ideal_filter_at_each_code(tmp_path):
     for code in (0, 15):
         expected = complex(trim.part_response(trim.EDGE, code=code))
         assert filter_model.response(trim.EDGE, code=code) == pytest.approx(expected, rel=1e-6)
+
+
+def test_the_model_read_as_the_edge_bench_reads_gives_its_steady_gain(tmp_path):
+    # Raised-cosine onset at 0.75 us over 1 us, 20 samples read after 16,
+    # the pole-pair transient fitted beside the tone
+    filter_model = model.Model(tmp_path, measured=False)
+    time, values = filter_model.run(trim.EDGE, 0.2, 40, onset=(0.75e-6, 1e-6))
+    window = time > 0.75e-6 + 16 / response.SAMPLE_RATE
+    output, _ = tone.fitted_tone(values[window][:20], trim.EDGE, response.SAMPLE_RATE, response.poles()[0])
+    read = output / readout.input_phasor(0.2, trim.EDGE, 0.75e-6, time[window][0])
+    assert read == pytest.approx(filter_model.response(trim.EDGE), rel=1e-4)
+    assert np.max(np.abs(values[time < 0.75e-6])) == 0.0
 
 
 def synthetic_taps():
