@@ -32,7 +32,7 @@ NETLISTS = {
     "cell5": "den_cell.spice",
     "summer": "summer.spice",
 }
-CMIM = re.compile(r"^XC(C\w+?)([pn])\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$")
+CMIM = re.compile(r"^XC(C\w+?)([pn])(?:_\w+)?\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u(?:\s+\$.*)?$")
 GAIN_LINE = re.compile(r"^vod\s+(\S+)\s+gain_db\s+(\S+)\s*$")
 
 
@@ -47,7 +47,9 @@ class ModelError(ValueError):
 def capacitors(path):
     """Mean of both sides of every cap_cmim branch in a cell netlist (F).
 
-    The value is that of netlist.py's square plate, area and edge terms.
+    A branch is the sum of its unit plates, each valued as netlist.py sizes
+    a square plate, area and edge terms. Every plate of a side must join the
+    same two nodes.
     """
     path = Path(path)
     if not path.is_file():
@@ -55,16 +57,23 @@ def capacitors(path):
     sides = {}
     for line in path.read_text().splitlines():
         match = CMIM.match(line.strip())
-        if match:
-            name, width, length = match.group(1), float(match.group(3)) * 1e-6, float(match.group(4)) * 1e-6
-            value = 1.5e-3 * width * length + 40e-12 * 2 * (width + length)
-            sides.setdefault(name, []).append(value)
+        if not match:
+            continue
+        name, side, plates = match.group(1), match.group(2), match.group(3, 4)
+        width, length = float(match.group(5)) * 1e-6, float(match.group(6)) * 1e-6
+        value = 1.5e-3 * width * length + 40e-12 * 2 * (width + length)
+        entry = sides.setdefault(name, {}).setdefault(side, [plates, 0.0])
+        if entry[0] != plates:
+            raise ModelError(f"{path}: a plate of {name}{side} joins {plates}, the others {entry[0]}")
+        entry[1] += value
     if not sides:
         raise ModelError(f"{path}: no cap_cmim branches")
-    for name, values in sides.items():
-        if len(values) != 2:
-            raise ModelError(f"{path}: {name} has {len(values)} sides, expected 2")
-    return {name: float(np.mean(values)) for name, values in sides.items()}
+    out = {}
+    for name, found in sides.items():
+        if set(found) != {"p", "n"}:
+            raise ModelError(f"{path}: {name} has sides {sorted(found)}, expected p and n")
+        out[name] = (found["p"][1] + found["n"][1]) / 2
+    return out
 
 
 # ----------------------------------------------------------------------------

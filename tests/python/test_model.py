@@ -28,10 +28,21 @@ def cell_values(name):
 # netlists and gain curve
 # ----------------------------------------------------------------------------
 
-def test_capacitors_read_both_plates(tmp_path):
+def test_capacitors_add_the_unit_plates_of_both_sides(tmp_path):
     path = tmp_path / "cell.spice"
-    path.write_text("XCC10p a b cap_cmim w=10.000u l=10.000u\nXCC10n c d cap_cmim w=10.000u l=10.000u\n")
-    assert model.capacitors(path)["C10"] == pytest.approx(151.6e-15, rel=1e-9)
+    path.write_text("XCC10p_1 a b cap_cmim w=10.000u l=10.000u\nXCC10p_2 a b cap_cmim w=10.000u l=10.000u\n"
+                    "XCC10p_f a b cap_cmim w=5.000u l=5.000u  $ 0.250 unit\n"
+                    "XCC10n_1 c d cap_cmim w=20.000u l=10.000u\nXCC10n_2 c d cap_cmim w=5.000u l=5.000u\n")
+    # 151.6 fF per 10 um plate, 38.3 fF per 5 um plate, 306.4 fF for 20 um by 10 um
+    assert model.capacitors(path)["C10"] == pytest.approx((2 * 151.6 + 38.3 + 306.4 + 38.3) / 2 * 1e-15, rel=1e-9)
+
+
+def test_a_plate_on_other_nodes_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("XCC10p_1 a b cap_cmim w=10.000u l=10.000u\nXCC10p_2 a x cap_cmim w=10.000u l=10.000u\n"
+                    "XCC10n_1 c d cap_cmim w=10.000u l=10.000u\n")
+    with pytest.raises(model.ModelError):
+        model.capacitors(path)
 
 
 def test_a_branch_with_one_side_or_no_netlist_fails(tmp_path):
