@@ -694,10 +694,44 @@ and the same fault reads -26.2 dBc (model bench, typical, schematic).
 At slow_hot the OTA gain bench gives 71.1 dB at zero swing, 61.7 dB at 0.5 V
 and 45.8 dB at 0.6 V differential, against 76.7, 75.7 and 73.7 dB at typical.
 The cells use up to 0.49 V differential at 0.6 Vpp out. The model's THD at
-0.6 Vpp out is -60.1 dBc at slow_hot (236.7 kHz), against -80.2 dBc at
-typical and -80.9 dBc at slow_cold (model bench, schematic). The row is met
-with 10 dB to spare at slow_hot, and the OTA rework for 76 dB over the swing
-at every corner would restore the margin.
+0.6 Vpp out is given below (model bench, schematic). The first four runs are
+of commit a895119, the last two of the merge 59cbcd3 with the unit capacitor
+arrays and the stiffer output common-mode buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - corner
+     - THD (dBc)
+     - worst tone (kHz)
+   * - a895119
+     - typical
+     - -80.2
+     - 266.7
+   * - a895119
+     - slow_hot
+     - -60.1
+     - 236.7
+   * - a895119
+     - slow_cold
+     - -80.9
+     - 266.7
+   * - a895119
+     - fast_hot
+     - -79.0
+     - 266.7
+   * - 59cbcd3
+     - typical
+     - -80.4
+     - 266.7
+   * - 59cbcd3
+     - slow_hot
+     - -60.4
+     - 236.7
+
+The row is met with 10 dB to spare at slow_hot, and the OTA rework for 76 dB
+over the swing at every corner would restore the margin.
 
 26 Model against transistors at the passband edge
 =================================================
@@ -706,9 +740,9 @@ The model follows the measured taps of the six blocks, and its response
 equals the one that those taps give within 0.001 dB. At fs/20 it lies within
 0.03 dB of the whole filter on transistors at typical, slow_hot and slow_cold.
 At the passband edge it reads more loss than the transistors, as the table
-below shows. Model figures are from the model bench, transistor figures from
-the edge bench at typical and from the CI run of the earlier edge deck at the
-other corners (schematic).
+below shows for commit a895119. Model figures are from the model bench,
+transistor figures from the edge bench at typical and from the CI run of the
+earlier edge deck at the other corners (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -753,9 +787,9 @@ the next step.
 27 Trim at typical over the mismatch samples
 ============================================
 
-The model trims every part at typical to code 10. The table below gives the
-edge bench at typical and in its three mismatch samples (signoff sim,
-schematic, code from the model).
+On commit a895119 the model trims every part at typical to code 10. The
+table below gives the edge bench at typical and in its three mismatch samples
+(signoff sim, schematic, code from the model).
 
 .. list-table::
    :header-rows: 1
@@ -786,3 +820,33 @@ limit of 0.2 dB. The trim moves the pole angle, at which the edge gain is
 stationary, so it takes at most 0.008 dB off the gain error and cannot
 restore what the OTA gain costs. The gain error is the one to close, through
 the OTA rework for 76 dB over the swing at every corner.
+
+28 Summer taps after the common-mode buffer change
+==================================================
+
+With the stiffer output common-mode buffer and the larger CMFB sampling
+capacitor of 576b6bf, the summer's taps at typical fall from 0.38 % to 1.01 %
+below their ratio, while the cell taps move by 0.25 % at most (tap runs of the
+model bench, schematic). The edge bench of the merge 59cbcd3 at typical gives
+the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - trim code from the model
+     - 11
+   * - edge error at code 8, transistors
+     - 0.577 dB
+   * - edge error at code 11, transistors
+     - 0.570 dB
+   * - model against transistors at code 8
+     - 0.152 dB
+   * - model edge gain, transistor edge gain, ideal
+     - -4.792, -4.640, -4.063 dB
+
+The model stays within the agreement limit and follows the loss, but the
+edge now misses the trimmed limit at typical. The summer's OTA loses gain
+to the new CMFB load, and its output sits inside the pole loop, where the
+edge gain moves about 0.4 dB per percent of loop tap.
