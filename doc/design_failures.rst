@@ -847,6 +847,7 @@ the figures below.
      - -4.792, -4.640, -4.063 dB
 
 The model stays within the agreement limit and follows the loss, but the
-edge now misses the trimmed limit at typical. The summer's OTA loses gain
-to the new CMFB load, and its output sits inside the pole loop, where the
-edge gain moves about 0.4 dB per percent of loop tap.
+edge now misses the trimmed limit at typical. The summer sits inside the pole
+loop, where the edge gain moves about 0.4 dB per percent of loop tap, so its
+0.6 % is most of the 0.29 dB that the edge lost. Why the change costs the
+summer more than the cells has not been run down yet.
