@@ -827,27 +827,44 @@ the OTA rework for 76 dB over the swing at every corner.
 With the stiffer output common-mode buffer and the larger CMFB sampling
 capacitor of 576b6bf, the summer's taps at typical fall from 0.38 % to 1.01 %
 below their ratio, while the cell taps move by 0.25 % at most (tap runs of the
-model bench, schematic). The edge bench of the merge 59cbcd3 at typical gives
-the figures below.
+model bench, schematic). The edge bench of the merge 59cbcd3 gives the figures below (signoff sim,
+schematic, nominal samples, code from the model).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - value
-   * - trim code from the model
+   * - corner
+     - code
+     - error at code 8 (dB)
+     - error at the code (dB)
+     - model against transistors (dB)
+     - model, transistor edge gain (dB)
+   * - typical
      - 11
-   * - edge error at code 8, transistors
-     - 0.577 dB
-   * - edge error at code 11, transistors
-     - 0.570 dB
-   * - model against transistors at code 8
-     - 0.152 dB
-   * - model edge gain, transistor edge gain, ideal
-     - -4.792, -4.640, -4.063 dB
+     - 0.577
+     - 0.570
+     - 0.152
+     - -4.792, -4.640
+   * - slow_hot
+     - 15
+     - 2.730
+     - 2.736
+     - 0.393
+     - -7.186, -6.793
+   * - fast_hot
+     - 9
+     - 0.412
+     - 0.409
+     - 0.174
+     - -4.650, -4.475
 
-The model stays within the agreement limit and follows the loss, but the
-edge now misses the trimmed limit at typical. The summer sits inside the pole
+The ideal edge gain is -4.063 dB. At slow_hot the model trims to the end of
+the bank, where the complex error is least although the gain error grows by
+0.006 dB, because the error there is almost all gain.
+
+The model stays within the agreement limit at typical and fast_hot and
+follows the loss, but misses it at slow_hot, and the edge misses the trimmed
+limit at all three corners. The summer sits inside the pole
 loop, where the edge gain moves about 0.4 dB per percent of loop tap, so its
 0.6 % is most of the 0.29 dB that the edge lost. Why the change costs the
 summer more than the cells has not been run down yet.
