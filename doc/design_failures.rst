@@ -695,7 +695,7 @@ At slow_hot the OTA gain bench gives 71.1 dB at zero swing, 61.7 dB at 0.5 V
 and 45.8 dB at 0.6 V differential, against 76.7, 75.7 and 73.7 dB at typical.
 The cells use up to 0.49 V differential at 0.6 Vpp out. The model's THD at
 0.6 Vpp out is given below (model bench, schematic). The first four runs are
-of commit a895119, the last two of the merge 59cbcd3 with the unit capacitor
+of commit a895119, the last four of the merge 59cbcd3 with the unit capacitor
 arrays and the stiffer output common-mode buffer.
 
 .. list-table::
@@ -729,6 +729,14 @@ arrays and the stiffer output common-mode buffer.
      - slow_hot
      - -60.4
      - 236.7
+   * - 59cbcd3
+     - slow_cold
+     - -81.0
+     - 266.7
+   * - 59cbcd3
+     - fast_hot
+     - -79.2
+     - 266.7
 
 The row is met with 10 dB to spare at slow_hot, and the OTA rework for 76 dB
 over the swing at every corner would restore the margin.
@@ -851,6 +859,12 @@ schematic, nominal samples, code from the model).
      - 2.736
      - 0.393
      - -7.186, -6.793
+   * - slow_cold
+     - 10
+     - 0.715
+     - 0.710
+     - 0.282
+     - -5.060, -4.778
    * - fast_hot
      - 9
      - 0.412
@@ -863,8 +877,8 @@ the bank, where the complex error is least although the gain error grows by
 0.006 dB, because the error there is almost all gain.
 
 The model stays within the agreement limit at typical and fast_hot and
-follows the loss, but misses it at slow_hot, and the edge misses the trimmed
-limit at all three corners. The summer sits inside the pole
+follows the loss, but misses it at slow_hot and slow_cold, and the edge
+misses the trimmed limit at every corner. The summer sits inside the pole
 loop, where the edge gain moves about 0.4 dB per percent of loop tap, so its
 0.6 % is most of the 0.29 dB that the edge lost. Why the change costs the
 summer more than the cells has not been run down yet.
