@@ -636,7 +636,7 @@ during the reset. These were the attempts, each one wake-up bench at typical
 
 The OTA of Section 24 replaced this change. Its common-mode loop crossed into
 the NMOS booster's resonance with cs at 300 fF, so cs is back at 100 fF x k
-there, and the wake-up with that OTA is given in Section 28.
+there, and the wake-up with that OTA is given in Section 33.
 
 23 Cost per simulated microsecond
 =================================
@@ -822,3 +822,211 @@ with the output compensation cut from 0.7 to 0.3 pF x k (tap_summer,
 slow_hot, schematic). The OTA has 88 dB at slow_hot, so its gain and speed
 account for little of the remaining slow_hot error, whose cause is still
 open.
+
+28 Model transfer past the gain collapse
+========================================
+
+The first model found the settled output of each transfer by four
+fixed-point passes of v = q / (1 + 1/(A(v) beta)). Past 0.6 V differential
+the OTA gain falls by 10 to 20 dB per 0.1 V (gain bench, typical), and there
+the passes swung between a value near the ideal and one near the collapse.
+With C13 of cell 1 at 2 units in place of 5 (tests/faults/c13_count_slip.patch)
+the model read a THD of -51.1 dBc at 23.3 kHz, where the phase-2 output of
+cell 1 peaks near 1.1 V and the OTA has 13 dB left. The transfer now checks
+the fixed point and falls back to a bisection of v (1 + 1/(A(v) beta)) = q,
+and the same fault reads -26.2 dBc (model bench, typical, schematic).
+
+29 OTA gain over swing at slow_hot
+==================================
+
+At slow_hot the OTA gain bench gives 71.1 dB at zero swing, 61.7 dB at 0.5 V
+and 45.8 dB at 0.6 V differential, against 76.7, 75.7 and 73.7 dB at typical.
+The cells use up to 0.49 V differential at 0.6 Vpp out. The model's THD at
+0.6 Vpp out is given below (model bench, schematic). The first four runs are
+of commit a895119, the last four of the merge 59cbcd3 with the unit capacitor
+arrays and the stiffer output common-mode buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - corner
+     - THD (dBc)
+     - worst tone (kHz)
+   * - a895119
+     - typical
+     - -80.2
+     - 266.7
+   * - a895119
+     - slow_hot
+     - -60.1
+     - 236.7
+   * - a895119
+     - slow_cold
+     - -80.9
+     - 266.7
+   * - a895119
+     - fast_hot
+     - -79.0
+     - 266.7
+   * - 59cbcd3
+     - typical
+     - -80.4
+     - 266.7
+   * - 59cbcd3
+     - slow_hot
+     - -60.4
+     - 236.7
+   * - 59cbcd3
+     - slow_cold
+     - -81.0
+     - 266.7
+   * - 59cbcd3
+     - fast_hot
+     - -79.2
+     - 266.7
+
+The row is met with 10 dB to spare at slow_hot, and the OTA rework for 76 dB
+over the swing at every corner would restore the margin.
+
+30 Model against transistors at the passband edge
+=================================================
+
+The model follows the measured taps of the six blocks, and its response
+equals the one that those taps give within 0.001 dB. At fs/20 it lies within
+0.03 dB of the whole filter on transistors at typical, slow_hot and slow_cold.
+At the passband edge it reads more loss than the transistors, as the table
+below shows for commit a895119. Model figures are from the model bench,
+transistor figures from the edge bench at typical and from the CI run of the
+earlier edge deck at the other corners (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model at fs/20 (dB)
+     - transistors at fs/20 (dB)
+     - model at fs/5 (dB)
+     - transistors at fs/5 (dB)
+   * - typical
+     - -0.123
+     - -0.110
+     - -0.440
+     - -0.284
+   * - slow_hot
+     - -0.740
+     - -0.746
+     - -2.576
+     - -2.22
+   * - slow_cold
+     - -0.168
+     - -0.135
+     - -0.736
+     - -0.372
+
+The CI run printed magnitudes, and their sign is taken to be that of the
+model, as the typical edge run confirms. Read as the edge bench reads the
+transistors (raised-cosine onset, 20 samples after 16, pole pair fitted), the
+model gives its steady-state edge gain within 0.0001 dB at all three corners,
+so the short reading is not the cause. The gap of 0.16 dB at typical meets the agreement row,
+while the gaps of about 0.36 dB at slow_hot and slow_cold would miss it. With
+each block's taps set to the ideal in turn, the summer and cell 5 carry most
+of the edge error (0.15 dB each at typical, 0.37 and 0.18 dB at slow_cold),
+because the edge lies beside the pole pair and the edge gain moves about
+0.4 dB per percent of loop tap there. The tap benches feed the loop blocks
+through 1 kohm from ideal phase lines, while in the filter the neighbouring
+OTAs drive them on the phases of the logic, and a loop tap that differs by
+0.2 to 0.4 % between the two would explain the gap. A tap bench of the summer
+and cell 5 together, driven from the cell OTAs on the logic's phase timing, is
+the next step.
+
+31 Trim at typical over the mismatch samples
+============================================
+
+On commit a895119 the model trims every part at typical to code 10. The
+table below gives the edge bench at typical and in its three mismatch samples
+(signoff sim, schematic, code from the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - error at code 8 (dB)
+     - error at code 10 (dB)
+     - model against transistors (dB)
+   * - nominal
+     - 0.284
+     - 0.279
+     - 0.156
+   * - sample 1
+     - 0.204
+     - 0.199
+     - 0.198
+   * - sample 2
+     - 0.336
+     - 0.336
+     - 0.172
+   * - sample 3
+     - 0.333
+     - 0.325
+     - 0.213
+
+Two samples miss the trimmed limit of 0.3 dB and one misses the agreement
+limit of 0.2 dB. The trim moves the pole angle, at which the edge gain is
+stationary, so it takes at most 0.008 dB off the gain error and cannot
+restore what the OTA gain costs. The gain error is the one to close, through
+the OTA rework for 76 dB over the swing at every corner.
+
+32 Summer taps after the common-mode buffer change
+==================================================
+
+With the stiffer output common-mode buffer and the larger CMFB sampling
+capacitor of 576b6bf, the summer's taps at typical fall from 0.38 % to 1.01 %
+below their ratio, while the cell taps move by 0.25 % at most (tap runs of the
+model bench, schematic). The edge bench of the merge 59cbcd3 gives the figures below (signoff sim,
+schematic, nominal samples, code from the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - error at code 8 (dB)
+     - error at the code (dB)
+     - model against transistors (dB)
+     - model, transistor edge gain (dB)
+   * - typical
+     - 11
+     - 0.577
+     - 0.570
+     - 0.152
+     - -4.792, -4.640
+   * - slow_hot
+     - 15
+     - 2.730
+     - 2.736
+     - 0.393
+     - -7.186, -6.793
+   * - slow_cold
+     - 10
+     - 0.715
+     - 0.710
+     - 0.282
+     - -5.060, -4.778
+   * - fast_hot
+     - 9
+     - 0.412
+     - 0.409
+     - 0.174
+     - -4.650, -4.475
+
+The ideal edge gain is -4.063 dB. At slow_hot the model trims to the end of
+the bank, where the complex error is least although the gain error grows by
+0.006 dB, because the error there is almost all gain.
+
+The model stays within the agreement limit at typical and fast_hot and
+follows the loss, but misses it at slow_hot and slow_cold, and the edge
+misses the trimmed limit at every corner. The summer sits inside the pole
+loop, where the edge gain moves about 0.4 dB per percent of loop tap, so its
+0.6 % is most of the 0.29 dB that the edge lost. Why the change costs the
+summer more than the cells has not been run down yet.
