@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells response logic-compare logic-alone taps convergence test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells layout rules layout-picture response logic-compare logic-alone taps convergence test check signoff pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -76,10 +76,25 @@ cells:
 	PYTHONPATH=python $(PYTHON) -m chfilter.netlist cells
 
 # ----------------------------------------------------------------------------
+# drawn denominator cell
+# ----------------------------------------------------------------------------
+
+# Always rebuilt, in two seconds, so that a patched script is never skipped.
+layout:
+	$(PYTHON) layout/den_cell.py
+
+# LU.b and the wide-line spacing rules, measured by the project's own script
+rules: layout
+	PYTHONPATH=python $(PYTHON) -m chfilter.rules build/layout/den_cell.gds
+
+layout-picture: layout
+	$(PYTHON) layout/picture.py build/layout/den_cell.gds doc/den_cell_layout.png
+
+# ----------------------------------------------------------------------------
 # main job: the whole filter at typical against the ideal
 # ----------------------------------------------------------------------------
 
-response: setup logic
+response: setup logic layout
 	signoff sim $(CONFIG) response --corner typical
 
 # ----------------------------------------------------------------------------
@@ -88,7 +103,7 @@ response: setup logic
 
 # Short response record with the logic as transistors at a 0.5 ns step and
 # through d_cosim, compared strobe by strobe
-logic-compare: logic
+logic-compare: logic layout
 	signoff sim benches/logic_compare.toml response_short --corner typical --out build/compare/transistors
 	signoff sim benches/logic_compare.toml response_short_cosim --corner typical --out build/compare/cosim
 	$(PYTHON) benches/compare_held.py build/compare/transistors/spec/response_short/typical/response_short.dat \
@@ -99,7 +114,7 @@ logic-compare: logic
 TAP_BENCHES := tap_cell1 tap_cell3 tap_cell4 tap_cell2 tap_cell5 tap_summer
 CORNERS     := typical slow_hot slow_cold fast_hot
 
-taps: logic
+taps: logic layout
 	for corner in $(CORNERS); do for bench in $(TAP_BENCHES); do \
 	  signoff sim benches/taps.toml $$bench --corner $$corner --out build/taps/$$corner/$$bench || exit 1; done; \
 	  PYTHONPATH=python $(PYTHON) -m chfilter.taps $$corner $(TAP_BENCHES:%=build/taps/$$corner/%); done
@@ -114,7 +129,7 @@ logic-alone: logic
 
 # Each whole-filter bench at typical with the step halved and reltol ten
 # times tighter
-convergence: logic
+convergence: logic layout
 	for bench in response edge stopband wakeup startup; do $(PYTHON) benches/convergence.py $$bench; done
 
 # ----------------------------------------------------------------------------
@@ -127,14 +142,14 @@ test: setup
 # Every configuration in signoff/, the locked limits files being includes
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test logic signoff pending
+check: test logic layout rules signoff pending
 
 clean:
 	rm -rf build

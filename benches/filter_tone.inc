@@ -8,7 +8,6 @@
 .include $ROOT/cells/fir_cell2.spice
 .include $ROOT/cells/fir_cell3.spice
 .include $ROOT/cells/fir_cell4.spice
-.include $ROOT/cells/den_cell.spice
 .include $ROOT/cells/summer.spice
 .include $ROOT/cells/channel_filter.spice
 .include $ROOT/benches/chip_pins.inc

@@ -15,6 +15,7 @@ from chfilter import loops, margin, noise, spice, tone  # noqa: E402
 
 LOOP_DECK = ROOT / "benches" / "ota_loop.sp"
 NOISE_DECK = ROOT / "benches" / "ota_noise.sp"
+CELL_DECK = ROOT / "benches" / "den_cell_loop.sp"
 
 
 class BenchError(RuntimeError):
@@ -74,6 +75,13 @@ def phase_lines(loop, plot):
              ("clp", loop.cl), ("cln", loop.cl)]
     lines = [f"* {loop.phase}"] + [f"alter {name} c = {value:.6g}" for name, value in sides]
     lines.append(f"alter rsh r = {1e15 if loop.differential else 200:.6g}")
+    more, plot = sweep_lines(loop, plot)
+    return lines + more, plot
+
+
+def sweep_lines(loop, plot):
+    """Closed and opened sweeps of one phase's loops, written to its records."""
+    lines = []
     if loop.differential:
         lines += ["alter idp acmag = 0.5", "alter idn acmag = 0.5", "alter icp acmag = 0", "alter icn acmag = 0",
                   AC_SWEEP, "let zdm_closed = v(outp) - v(outn)",
@@ -108,6 +116,68 @@ def block_deck(block, block_loops):
     return text.replace(marker, marker + "\n".join(lines) + "\n")
 
 
+def cell_phase_lines(loop, plot, vdd):
+    """One phase of the extracted cell held, its next stage on the outputs."""
+    level = int(loop.phase[-1])
+    load = next_load(loop)
+    lines = [f"* {loop.phase}"]
+    lines += [f"alter vph{index} dc = {vdd if index == level else 0:.4g}" for index in range(1, 5)]
+    lines += [f"alter clp c = {load + 1e-18:.6g}", f"alter cln c = {load + 1e-18:.6g}",
+              "op",
+              "let out_cm = (v(outp) + v(outn)) / 2 - v(vcmo)",
+              "let vg_dm = v(xp.vgp) - v(xp.vgn)",
+              f'echo "op_{loop.phase}_cm_v = $&out_cm"',
+              f'echo "op_{loop.phase}_vg_dm_v = $&vg_dm"']
+    more, plot = sweep_lines(loop, plot)
+    return lines + more, plot
+
+
+def next_load(loop):
+    """Capacitance outside the cell that its outputs charge in this phase."""
+    entry = loops.schedule(loop.block)[loop.phase]
+    if entry is None or "next" not in entry[2]:
+        return 0.0
+    return loops.next_stage(loop.block, loop.phase)
+
+
+# Operating point of the held cell: output common mode against vcmo, and the
+# virtual grounds against each other
+CELL_CM_SHIFT = 0.02
+CELL_VG_OFFSET = 0.01
+
+
+def run_cell_loops(folder):
+    """Margins of the OTA inside the extracted denominator cell, phase by phase."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cell_loops = [loop for loop in loops.loops() if loop.block == "cell5"]
+    text = deck(CELL_DECK, {})
+    marker = "* phases\n"
+    if text.count(marker) != 1:
+        raise BenchError(f"{CELL_DECK.name} has no single '* phases' line")
+    lines, plot = [], 0
+    for loop in cell_loops:
+        more, plot = cell_phase_lines(loop, plot, vdd)
+        lines += more
+    figures = simulate("den_cell", text.replace(marker, marker + "\n".join(lines) + "\n"), folder)
+    results = []
+    for loop in cell_loops:
+        run = f"den_cell_{loop.phase}"
+        shift = need(figures, f"op_{loop.phase}_cm_v", run)
+        offset = need(figures, f"op_{loop.phase}_vg_dm_v", run)
+        if abs(shift) > CELL_CM_SHIFT or abs(offset) > CELL_VG_OFFSET:
+            raise BenchError(f"{run}: operating point off (output common mode {shift*1e3:.1f} mV from vcmo, "
+                             f"virtual grounds {offset*1e3:.1f} mV apart)")
+        try:
+            _, cm = margin.crossover(*margin.read_loop(folder / f"{loop.phase}_cm.dat"))
+            dm, crossing = None, None
+            if loop.differential:
+                crossing, dm = margin.crossover(*margin.read_loop(folder / f"{loop.phase}_dm.dat"))
+        except tone.RecordError as error:
+            raise BenchError(f"{run}: {error}") from None
+        results.append((loop, dm, cm, crossing))
+    return results
+
+
 def run_loops(folder):
     """Differential and common-mode margin of every loop, with crossovers."""
     results = []
@@ -134,8 +204,8 @@ def run_loops(folder):
     return results
 
 
-def stability(folder):
-    results = run_loops(folder)
+def stability(folder, results=None):
+    results = run_loops(folder) if results is None else results
     worst_dm = min(results, key=lambda r: r[1] if r[1] is not None else math.inf)
     worst_cm = min(results, key=lambda r: r[2])
     for loop, dm, cm, _ in results:
@@ -146,6 +216,10 @@ def stability(folder):
     print(f"phase_margin_deg = {min(worst_dm[1], worst_cm[2]):.2f}")
     print(f"# least margin: {worst_dm[0].block} {worst_dm[0].phase} (dm), "
           f"{worst_cm[0].block} {worst_cm[0].phase} (cm)")
+
+
+def cell_stability(folder):
+    stability(folder, run_cell_loops(folder))
 
 
 def ota_noise(folder):
@@ -168,7 +242,7 @@ def ota_noise(folder):
 
 def main(mode):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / mode
-    {"stability": stability, "noise": ota_noise}[mode](folder)
+    {"stability": stability, "noise": ota_noise, "cell": cell_stability}[mode](folder)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,6 @@ Channel filter short record, transistor logic
 .include $ROOT/cells/fir_cell2.spice
 .include $ROOT/cells/fir_cell3.spice
 .include $ROOT/cells/fir_cell4.spice
-.include $ROOT/cells/den_cell.spice
 .include $ROOT/cells/summer.spice
 .include $ROOT/cells/channel_filter.spice
 

@@ -3,7 +3,6 @@ FIR cell 5 taps from one-sample pulses
 * tap_cell5.sp  taps of the pole cell on transistors
 *-----------------------------------------------------------------------------
 
-.include $ROOT/cells/den_cell.spice
 .include $ROOT/benches/tap_common.inc
 
 * pulse timing

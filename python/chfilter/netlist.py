@@ -25,6 +25,9 @@ VG_WIRE = 20e-15
 OUT_WIRE = 30e-15
 PLATE_WIRE = 5e-15
 
+# Drawn cells are simulated extracted, so their wire loads are left out.
+DRAWN = {"den_cell"}
+
 # OTA width multiplier per block, the settling gm of the sizing table scaled
 # to 4.3 mA of OTA current in all at 0.51 mA and 2.27 mS per unit of k
 OTA_SCALE = {"cell1": 0.85, "cell3": 1.2, "cell4": 1.6, "cell2": 2.15,
@@ -218,6 +221,8 @@ def amplifier(block, ota_scale):
     block.section("common-mode reset of the virtual grounds")
     block.switch("vgp", "vcmi", "hr", 1e-12)
     block.switch("vgn", "vcmi", "hr", 1e-12)
+    if block.name in DRAWN:
+        return
     block.section("wire load estimates")
     for node, value in (("vgp", VG_WIRE), ("vgn", VG_WIRE), ("outp", OUT_WIRE), ("outn", OUT_WIRE)):
         block.lines.append(f"CW{node} {node} vss {value*1e15:.0f}f  $ estimate")

@@ -1,0 +1,72 @@
+OTA loop gains of the drawn denominator cell in every phase
+*-----------------------------------------------------------------------------
+* den_cell_loop.sp  loop gains of the OTA inside the extracted den_cell
+*-----------------------------------------------------------------------------
+
+* The cell is driven whole, each phase held in turn, so its own switches and
+* capacitors make the feedback network of that phase. The loops are broken
+* at the OTA's own nets inside the cell (xp.vgp, xp.vgn, xp.xa_cmc).
+
+* supplies and references
+Vdd  vdd  0 {vdd}
+Vddh vddh 0 {vddh}
+Ven  en   0 {vdd}
+Iref vdd iref 10u
+XB iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
+
+* phases held by benches/loops.py, reset low, trim code 8
+Vph1 ph1 0 0
+Vph2 ph2 0 0
+Vph3 ph3 0 0
+Vph4 ph4 0 0
+Vrst cmrst 0 0
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 {vdd}
+
+* summer outputs at rest
+Vinp inp vcmo 0
+Vinn inn vcmo 0
+
+XP inp inn outp outn ph1 ph2 ph3 ph4 cmrst trim0 trim1 trim2 trim3 ib6 vcmi vcmo en vdd vddh 0 den_cell
+
+* next stage, set per phase
+Clp outp 0 1e-18
+Cln outn 0 1e-18
+
+* DC paths for the capacitor-only nodes, bench only
+* The virtual grounds get resistive feedback through 1 Gohm that holds them
+* at vcmi, and the CMFB node a servo through 100 Mohm that holds the output
+* common mode at vcmo. Neither path matters near the loop crossovers.
+Bvg   vgdc 0 V = 2 * v(vcmi) - v(vcmo)
+Bcm   cmdc 0 V = 0.3 + 500 * ((v(outp) + v(outn)) / 2 - v(vcmo))
+Rfbp  xp.vgp outn 1e9
+Rfbn  xp.vgn outp 1e9
+Rvgp  xp.vgp vgdc 1e9
+Rvgn  xp.vgn vgdc 1e9
+Rcm   xp.xa_cmc cmdc 1e8
+
+* loop openers, set to 1 F to break a loop at AC
+Copp xp.vgp 0 1e-18
+Copn xp.vgn 0 1e-18
+Coc  xp.xa_cmc 0 1e-18
+
+* output current injection
+Idp 0 outp dc 0 ac 0.5
+Idn 0 outn dc 0 ac 0.5 180
+Icp 0 outp dc 0 ac 0
+Icn 0 outn dc 0 ac 0
+
+* Plates that no switch holds in a phase float at DC, so every node gets
+* 1 Tohm to ground.
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Each phase's loops follow here, one block of lines per phase written by
+* benches/loops.py.
+* phases
+.endc
+.end
