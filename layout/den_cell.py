@@ -375,7 +375,7 @@ def stack(rows):
     return channels
 
 
-def draw(layout, top, kit, rows, ports, fault=None):
+def draw(layout, top, kit, rows, ports):
     channels = stack(rows)
     cell = layout.cell(top)
 
@@ -434,10 +434,9 @@ def draw(layout, top, kit, rows, ports, fault=None):
         low, high = min(ys) - 0.6, max(ys) + 0.6
         box("Metal4", trunk_x - width / 2, low, trunk_x + width / 2, high)
         if net in ports:
-            label = fault.get(net, net) if fault else net
             pin = pya.DBox(trunk_x - width / 2, high - 1.0, trunk_x + width / 2, high)
             cell.shapes(layout.layer(50, 2)).insert(pin)
-            cell.shapes(layout.layer(50, 25)).insert(pya.DText(label, pya.DTrans(pin.center().x, pin.center().y)))
+            cell.shapes(layout.layer(50, 25)).insert(pya.DText(net, pya.DTrans(pin.center().x, pin.center().y)))
     return channels, trunks
 
 
