@@ -38,6 +38,7 @@ DEVICE_GAP      = 1.0     # between device boxes in a row
 ROW_LENGTH      = 240.0   # a row wraps beyond this
 TAP_MARGIN      = 1.5     # tap strip beyond the first and last device
 TRACK_SPACE     = 0.5
+TRUNK_SPACE     = 1.2     # wider than the tracks, for less coupling over the long runs
 TRACK_WIDTH     = 0.3
 POWER_WIDTH     = 1.2
 TRUNK_WIDTH     = 0.4
@@ -401,7 +402,7 @@ def draw(layout, top, kit, rows, ports):
     for net in trunk_nets:
         width = POWER_TRUNK if net in POWER else TRUNK_WIDTH
         trunks[net] = (x - width / 2, width)
-        x -= width + TRACK_SPACE
+        x -= width + TRUNK_SPACE
 
     for number, channel in enumerate(channels):
         row = channel["row"]
@@ -459,28 +460,6 @@ def build(cell_name, sources, out):
     kit = Kit(layout)
     rows = []
 
-    # transistor rows by kind and bulk, hv switches first
-    mos = [device for device in devices if device.kind in ("nmos", "pmos", "nmosHV", "pmosHV")]
-    order = {"nmosHV": 0, "nmos": 1, "pmos": 2, "pmosHV": 3}
-    classes = sorted({(device.kind, device.nets[3]) for device in mos},
-                     key=lambda kb: (order[kb[0]], kb[1] not in POWER, kb[1]))
-    for kind, bulk in classes:
-        units = mos_units([device for device in mos if (device.kind, device.nets[3]) == (kind, bulk)])
-        line, length = [], 0.0
-        for unit in units:
-            width = snap(unit.device.l) * unit.ng + 0.9 * (unit.ng + 1) + DEVICE_GAP
-            if line and length + width > ROW_LENGTH:
-                rows.append(mos_row(kit, kind, bulk, line))
-                line, length = [], 0.0
-            line.append(unit)
-            length += width
-        if line:
-            rows.append(mos_row(kit, kind, bulk, line))
-
-    resistors = [device for device in devices if device.kind.startswith("r")]
-    if resistors:
-        rows.append(resistor_row(kit, resistors))
-
     # capacitors of the families in one common-centroid array, the rest in rows
     caps = [device for device in devices if device.kind == "cmim"]
     groups, loose = {}, []
@@ -511,6 +490,28 @@ def build(cell_name, sources, out):
             line.append(device)
             length += width
         rows.append(cap_row_loose(kit, line))
+
+    # transistor rows by kind and bulk, the hv switches next to the capacitors
+    mos = [device for device in devices if device.kind in ("nmos", "pmos", "nmosHV", "pmosHV")]
+    order = {"nmosHV": 0, "nmos": 1, "pmos": 2, "pmosHV": 3}
+    classes = sorted({(device.kind, device.nets[3]) for device in mos},
+                     key=lambda kb: (order[kb[0]], kb[1] not in POWER, kb[1]))
+    for kind, bulk in classes:
+        units = mos_units([device for device in mos if (device.kind, device.nets[3]) == (kind, bulk)])
+        line, length = [], 0.0
+        for unit in units:
+            width = snap(unit.device.l) * unit.ng + 0.9 * (unit.ng + 1) + DEVICE_GAP
+            if line and length + width > ROW_LENGTH:
+                rows.append(mos_row(kit, kind, bulk, line))
+                line, length = [], 0.0
+            line.append(unit)
+            length += width
+        if line:
+            rows.append(mos_row(kit, kind, bulk, line))
+
+    resistors = [device for device in devices if device.kind.startswith("r")]
+    if resistors:
+        rows.append(resistor_row(kit, resistors))
 
     channels, trunks = draw(layout, top, kit, rows, ports)
     out.parent.mkdir(parents=True, exist_ok=True)
