@@ -523,7 +523,7 @@ def build(cell_name, sources, out):
     print(f"{cell_name}: {len(devices)} devices, {sum(len(r.instances) for r in rows)} PCell instances, "
           f"{len(rows)} rows, {len(trunks)} trunks, {frame.width():.1f} x {frame.height():.1f} um")
     if ideal:
-        print(f"{cell_name}: {len(ideal)} ideal elements in the schematic are not drawn")
+        print(f"{cell_name}: {len(ideal)} estimate capacitors of the schematic left to extraction")
     return layout
 
 

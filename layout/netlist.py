@@ -56,7 +56,7 @@ class Subckt:
     defaults: dict
     params: list = field(default_factory=list)      # (name, expression) in order
     elements: list = field(default_factory=list)    # (name, nodes, model, params)
-    ideal: list = field(default_factory=list)       # names of C, R and L elements
+    ideal: list = field(default_factory=list)       # names of the estimate capacitors
 
 
 @dataclass
@@ -106,7 +106,7 @@ def parse(paths):
                 params = dict(t.split("=", 1) for t in tokens if "=" in t)
                 current.elements.append((positional[0].lower(), [n.lower() for n in positional[1:-1]],
                                          positional[-1].lower(), params))
-            elif head[0] in "crl":
+            elif head[0] == "c":
                 current.ideal.append(head)
             else:
                 raise NetlistError(f"{path}: element kind not handled: {tokens[0]}")
@@ -149,13 +149,13 @@ def flatten(subckts, top):
 
 
 def drawn_schematic(paths, title):
-    """The cells' SPICE without the ideal estimates, which the layout replaces."""
+    """The cells' SPICE without the estimate capacitors, which extraction replaces."""
     rule = "*" + "-" * 77
     out = [rule, f"* {title}", rule]
     for path in paths:
         out += ["", f"* from {Path(path).name}"]
         for line in logical_lines(path):
-            if line.lstrip()[0].lower() in "crl":
+            if line.lstrip()[0].lower() == "c":
                 continue
             out.append(line)
     return "\n".join(out) + "\n"
