@@ -43,14 +43,16 @@ def deck(template, values):
     return "\n".join(out) + "\n"
 
 
-def simulate(name, text, folder):
+def simulate(name, text, folder, states_checked=False):
     try:
         figures = spice.run(name, text, folder)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
-    # A failed operating point silently turns into a transient one.
+    # A failed operating point silently turns into a transient one, which can
+    # leave a latch between its states. Where the caller checks every latch
+    # itself, the transient one stands.
     log = (folder / f"{name}.log").read_text().lower()
-    if "transient op" in log or "gmin stepping failed" in log:
+    if not states_checked and ("transient op" in log or "gmin stepping failed" in log):
         raise BenchError(f"{name}: the operating point fell back to a transient")
     return figures
 
@@ -128,6 +130,8 @@ def cell_phase_lines(loop, plot, vdd):
               "let vg_dm = v(xp.vgp) - v(xp.vgn)",
               f'echo "op_{loop.phase}_cm_v = $&out_cm"',
               f'echo "op_{loop.phase}_vg_dm_v = $&vg_dm"']
+    for line in DRIVEN_LINES:
+        lines += [f"let line_{line} = v(xp.{line})", f'echo "op_{loop.phase}_{line}_v = $&line_{line}"']
     more, plot = sweep_lines(loop, plot)
     return lines + more, plot
 
@@ -140,10 +144,25 @@ def next_load(loop):
     return loops.next_stage(loop.block, loop.phase)
 
 
-# Operating point of the held cell: output common mode against vcmo, and the
-# virtual grounds against each other
+# Operating point of the held cell: output common mode against vcmo, the
+# virtual grounds against each other, and every driven line of the cell at
+# the rail of its state, trim code 8
 CELL_CM_SHIFT = 0.02
 CELL_VG_OFFSET = 0.01
+DRIVEN_LINES = ("h1", "h2", "h3", "h4", "l1", "l2", "l3", "l4", "hr", "g0", "g1", "g2", "g3")
+TRIM_HIGH = ("g3",)
+RAIL_SHARE = 0.1
+
+
+def check_lines(figures, loop, vddh):
+    """Every phase, late and trim line at its rail; a latch between states fails."""
+    level = loop.phase[-1]
+    for line in DRIVEN_LINES:
+        value = need(figures, f"op_{loop.phase}_{line}_v", f"den_cell_{loop.phase}")
+        high = line in TRIM_HIGH or (line[0] in "hl" and line[1:] == level)
+        target = vddh if high else 0.0
+        if abs(value - target) > RAIL_SHARE * vddh:
+            raise BenchError(f"den_cell_{loop.phase}: {line} at {value:.3f} V, not at {target:.2f} V")
 
 
 def run_cell_loops(folder):
@@ -158,12 +177,16 @@ def run_cell_loops(folder):
     for loop in cell_loops:
         more, plot = cell_phase_lines(loop, plot, vdd)
         lines += more
-    figures = simulate("den_cell", text.replace(marker, marker + "\n".join(lines) + "\n"), folder)
+    figures = simulate("den_cell", text.replace(marker, marker + "\n".join(lines) + "\n"), folder,
+                       states_checked=True)
+    vddh = float(os.environ["SIGNOFF_VDDH"])
     results = []
     for loop in cell_loops:
         run = f"den_cell_{loop.phase}"
+        check_lines(figures, loop, vddh)
         shift = need(figures, f"op_{loop.phase}_cm_v", run)
-        offset = need(figures, f"op_{loop.phase}_vg_dm_v", run)
+        # With the outputs shorted there is no differential loop to hold them.
+        offset = need(figures, f"op_{loop.phase}_vg_dm_v", run) if loop.differential else 0.0
         if abs(shift) > CELL_CM_SHIFT or abs(offset) > CELL_VG_OFFSET:
             raise BenchError(f"{run}: operating point off (output common mode {shift*1e3:.1f} mV from vcmo, "
                              f"virtual grounds {offset*1e3:.1f} mV apart)")
