@@ -39,6 +39,7 @@ ROW_LENGTH      = 240.0   # a row wraps beyond this
 TAP_MARGIN      = 1.5     # tap strip beyond the first and last device
 TRACK_SPACE     = 0.5
 TRUNK_SPACE     = 1.2     # wider than the tracks, for less coupling over the long runs
+RISER_LEFT      = -2.0    # risers stay right of the trunk field
 TRACK_WIDTH     = 0.3
 POWER_WIDTH     = 1.2
 TRUNK_WIDTH     = 0.4
@@ -51,6 +52,10 @@ POWER           = ("vss", "vdd", "vddh")
 # Pairs drawn as single-finger units in the order ABBA, so that both halves
 # see the same gradients.
 INTERDIGITATED = (("xa/xinp", "xa/xinn"), ("xa/xsnkn", "xa/xsnkp"))
+
+# Row order of the blocks: the cell's own switches and the trim bank beside
+# the capacitors, the amplifier last, the drivers between
+BLOCK_ORDER = {"": 0, "trim_bank": 0, "ota": 2}
 
 # Capacitor families drawn common-centroid in one array with a dummy ring
 ARRAY_FAMILIES = ("c10", "c12", "c13", "c21", "c22")
@@ -394,15 +399,32 @@ def draw(layout, top, kit, rows, ports):
     for number, channel in enumerate(channels):
         for net in channel["tracks"]:
             reach.setdefault(net, []).append(number)
-    trunk_nets = [net for net in sorted(reach) if len(reach[net]) > 1 or net in ports]
+    vertical = [net for net in sorted(reach) if len(reach[net]) > 1 or net in ports]
     missing = [port for port in ports if port not in reach]
     if missing:
         raise LayoutError(f"ports with no device: {missing}")
+
+    # Nets of the capacitor rows take trunks in the field left of every row,
+    # because the array leaves no room between its units. Every other net
+    # rises beside its own terminals, which keeps local nets short.
+    in_array = {net for number, channel in enumerate(channels) if channel["row"].kind == "cmim"
+                for net in channel["tracks"]}
     trunks, x = {}, -3.0
-    for net in trunk_nets:
+    for net in vertical:
+        if net in in_array:
+            width = POWER_TRUNK if net in POWER else TRUNK_WIDTH
+            trunks[net] = (x - width / 2, width)
+            x -= width + TRUNK_SPACE
+    terminal_x = {}
+    for row in rows:
+        for terminal in row.terminals:
+            terminal_x.setdefault(terminal.net, []).append(terminal.x)
+    placed = []
+    for net in sorted((n for n in vertical if n not in in_array), key=lambda n: (n not in POWER, n)):
+        ys = [channels[number]["tracks"][net][0] for number in reach[net]]
         width = POWER_TRUNK if net in POWER else TRUNK_WIDTH
-        trunks[net] = (x - width / 2, width)
-        x -= width + TRUNK_SPACE
+        xs = sorted(terminal_x[net])
+        trunks[net] = (riser_place(placed, xs[len(xs) // 2], width, min(ys) - 0.6, max(ys) + 0.6), width)
 
     for number, channel in enumerate(channels):
         row = channel["row"]
@@ -425,9 +447,13 @@ def draw(layout, top, kit, rows, ports):
             if net in trunks:
                 trunk_x, trunk_w = trunks[net]
                 left = min(left, trunk_x - trunk_w / 2)
+                right = max(right, trunk_x + trunk_w / 2)
                 for vx in via_positions(trunk_x, trunk_w):
                     for vy in via_positions(track_y, width):
                         box("Via3", vx - VIA_SIZE / 2, vy - VIA_SIZE / 2, vx + VIA_SIZE / 2, vy + VIA_SIZE / 2)
+            if right - left < 0.8:
+                middle = snap((left + right) / 2)
+                left, right = middle - 0.4, middle + 0.4
             box("Metal3", left, track_y - width / 2, right, track_y + width / 2)
 
     for net, (trunk_x, width) in trunks.items():
@@ -439,6 +465,23 @@ def draw(layout, top, kit, rows, ports):
             cell.shapes(layout.layer(50, 2)).insert(pin)
             cell.shapes(layout.layer(50, 25)).insert(pya.DText(net, pya.DTrans(pin.center().x, pin.center().y)))
     return channels, trunks
+
+
+def riser_place(placed, preferred, width, low, high):
+    """Nearest free x for a vertical Metal4 riser over this span, in steps."""
+    step = TRUNK_WIDTH + TRUNK_SPACE
+    for count in range(2000):
+        offset = (count + 1) // 2 * step * (1 if count % 2 else -1)
+        x = snap(preferred + offset)
+        if x - width / 2 < RISER_LEFT:
+            continue
+        clear = all(x + width / 2 + TRUNK_SPACE <= ox - ow / 2 or ox + ow / 2 + TRUNK_SPACE <= x - width / 2
+                    or high + TRUNK_SPACE <= olow or ohigh + TRUNK_SPACE <= low
+                    for ox, ow, olow, ohigh in placed)
+        if clear:
+            placed.append((x, width, low, high))
+            return x
+    raise LayoutError("no room for a riser")
 
 
 def via_positions(centre, width):
@@ -491,13 +534,18 @@ def build(cell_name, sources, out):
             length += width
         rows.append(cap_row_loose(kit, line))
 
-    # transistor rows by kind and bulk, the hv switches next to the capacitors
+    # transistor rows of each block by kind and bulk, the switches next to
+    # the capacitors and the amplifier last
     mos = [device for device in devices if device.kind in ("nmos", "pmos", "nmosHV", "pmosHV")]
     order = {"nmosHV": 0, "nmos": 1, "pmos": 2, "pmosHV": 3}
-    classes = sorted({(device.kind, device.nets[3]) for device in mos},
-                     key=lambda kb: (order[kb[0]], kb[1] not in POWER, kb[1]))
-    for kind, bulk in classes:
-        units = mos_units([device for device in mos if (device.kind, device.nets[3]) == (kind, bulk)])
+    first = {}
+    for device in mos:
+        first.setdefault(device.block, len(first))
+    blocks = sorted(first, key=lambda b: (BLOCK_ORDER.get(b, 1), first[b]))
+    classes = sorted({(device.block, device.kind, device.nets[3]) for device in mos},
+                     key=lambda c: (blocks.index(c[0]), order[c[1]], c[2] not in POWER, c[2]))
+    for block, kind, bulk in classes:
+        units = mos_units([device for device in mos if (device.block, device.kind, device.nets[3]) == (block, kind, bulk)])
         line, length = [], 0.0
         for unit in units:
             width = snap(unit.device.l) * unit.ng + 0.9 * (unit.ng + 1) + DEVICE_GAP

@@ -67,6 +67,7 @@ class Device:
     w: float           # um
     l: float           # um
     ng: int = 1
+    block: str = ""    # subcircuit of the top cell's instance that holds it
 
 
 def logical_lines(path):
@@ -119,7 +120,7 @@ def flatten(subckts, top):
         raise NetlistError(f"no subcircuit {top}")
     devices, ideal = [], []
 
-    def walk(cell, nets, scope, prefix):
+    def walk(cell, nets, scope, prefix, block=""):
         scope = dict(scope)
         for name, expression in cell.params:
             scope[name] = evaluate(expression, scope)
@@ -132,13 +133,13 @@ def flatten(subckts, top):
                     raise NetlistError(f"{prefix}{name}: {len(nodes)} nodes for {len(child.ports)} ports of {model}")
                 inner = {key: evaluate(value, {}) for key, value in child.defaults.items()}
                 inner.update({key: evaluate(value, scope) for key, value in params.items()})
-                walk(child, dict(zip(child.ports, mapped)), inner, f"{prefix}{name}/")
+                walk(child, dict(zip(child.ports, mapped)), inner, f"{prefix}{name}/", block or model)
             elif model in MODELS:
                 values = {key.lower(): evaluate(value, scope) for key, value in params.items()}
                 if "m" in values and values["m"] != 1:
                     raise NetlistError(f"{prefix}{name}: m is not drawn")
                 devices.append(Device(prefix + name, MODELS[model], mapped[:4] if model.startswith("sg13") else mapped,
-                                      values["w"] * 1e6, values["l"] * 1e6, int(round(values.get("ng", 1)))))
+                                      values["w"] * 1e6, values["l"] * 1e6, int(round(values.get("ng", 1))), block))
             else:
                 raise NetlistError(f"{prefix}{name}: unknown model {model}")
 
