@@ -537,7 +537,7 @@ def build(cell_name, sources, out):
     # transistor rows of each block by kind and bulk, the switches next to
     # the capacitors and the amplifier last
     mos = [device for device in devices if device.kind in ("nmos", "pmos", "nmosHV", "pmosHV")]
-    order = {"nmosHV": 0, "nmos": 1, "pmos": 2, "pmosHV": 3}
+    order = {"nmosHV": 0, "pmosHV": 1, "nmos": 2, "pmos": 3}
     first = {}
     for device in mos:
         first.setdefault(device.block, len(first))
