@@ -36,15 +36,18 @@ Clp outp 0 1e-18
 Cln outn 0 1e-18
 
 * DC paths for the capacitor-only nodes, bench only
-* The virtual grounds get resistive feedback through 1 Gohm that holds them
-* at vcmi, and the CMFB node a servo through 100 Mohm that holds the output
-* common mode at vcmo. Neither path matters near the loop crossovers.
+* The virtual grounds get resistive feedback that holds them at vcmi, and
+* the CMFB node a servo through 100 Mohm that holds the output common mode
+* at vcmo. The feedback is 1 Mohm because the off switches leak some 16 nA
+* out of each virtual ground at 85 C, which moved them 100 mV through the
+* 1 Gohm of the block deck. Against the 9 pF on each virtual ground it
+* matters only well below the loop crossovers.
 Bvg   vgdc 0 V = 2 * v(vcmi) - v(vcmo)
 Bcm   cmdc 0 V = 0.3 + 500 * ((v(outp) + v(outn)) / 2 - v(vcmo))
-Rfbp  xp.vgp outn 1e9
-Rfbn  xp.vgn outp 1e9
-Rvgp  xp.vgp vgdc 1e9
-Rvgn  xp.vgn vgdc 1e9
+Rfbp  xp.vgp outn 1e6
+Rfbn  xp.vgn outp 1e6
+Rvgp  xp.vgp vgdc 1e6
+Rvgn  xp.vgn vgdc 1e6
 Rcm   xp.xa_cmc cmdc 1e8
 
 * loop openers, set to 1 F to break a loop at AC
@@ -59,8 +62,9 @@ Icp 0 outp dc 0 ac 0
 Icn 0 outn dc 0 ac 0
 
 * Plates that no switch holds in a phase float at DC, so every node gets
-* 1 Tohm to ground.
-.options method=gear reltol=1e-4 rshunt=1e12
+* 1 Gohm to ground. With 1 Tohm the operating point fell back to a transient
+* one at the hot corners, which stops before the 9 pF plates settle.
+.options method=gear reltol=1e-4 rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames

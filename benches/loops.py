@@ -128,8 +128,10 @@ def cell_phase_lines(loop, plot, vdd):
               "op",
               "let out_cm = (v(outp) + v(outn)) / 2 - v(vcmo)",
               "let vg_dm = v(xp.vgp) - v(xp.vgn)",
+              "let vg_cm = (v(xp.vgp) + v(xp.vgn)) / 2 - v(vcmi)",
               f'echo "op_{loop.phase}_cm_v = $&out_cm"',
-              f'echo "op_{loop.phase}_vg_dm_v = $&vg_dm"']
+              f'echo "op_{loop.phase}_vg_dm_v = $&vg_dm"',
+              f'echo "op_{loop.phase}_vg_cm_v = $&vg_cm"']
     for line in DRIVEN_LINES:
         lines += [f"let line_{line} = v(xp.{line})", f'echo "op_{loop.phase}_{line}_v = $&line_{line}"']
     more, plot = sweep_lines(loop, plot)
@@ -145,8 +147,8 @@ def next_load(loop):
 
 
 # Operating point of the held cell: output common mode against vcmo, the
-# virtual grounds against each other, and every driven line of the cell at
-# the rail of its state, trim code 8
+# virtual grounds against each other and against vcmi, and every driven
+# line of the cell at the rail of its state, trim code 8
 CELL_CM_SHIFT = 0.02
 CELL_VG_OFFSET = 0.01
 DRIVEN_LINES = ("h1", "h2", "h3", "h4", "l1", "l2", "l3", "l4", "hr", "g0", "g1", "g2", "g3")
@@ -187,9 +189,10 @@ def run_cell_loops(folder):
         shift = need(figures, f"op_{loop.phase}_cm_v", run)
         # With the outputs shorted there is no differential loop to hold them.
         offset = need(figures, f"op_{loop.phase}_vg_dm_v", run) if loop.differential else 0.0
-        if abs(shift) > CELL_CM_SHIFT or abs(offset) > CELL_VG_OFFSET:
+        ground = need(figures, f"op_{loop.phase}_vg_cm_v", run)
+        if abs(shift) > CELL_CM_SHIFT or abs(offset) > CELL_VG_OFFSET or abs(ground) > CELL_CM_SHIFT:
             raise BenchError(f"{run}: operating point off (output common mode {shift*1e3:.1f} mV from vcmo, "
-                             f"virtual grounds {offset*1e3:.1f} mV apart)")
+                             f"virtual grounds {offset*1e3:.1f} mV apart and {ground*1e3:.1f} mV from vcmi)")
         try:
             _, cm = margin.crossover(*margin.read_loop(folder / f"{loop.phase}_cm.dat"))
             dm, crossing = None, None
