@@ -45,6 +45,8 @@ Rsn  cm inn 1k
 
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
+* chgtol stays at its default here, because 1e-13 left a 3 mV wander on the
+* common modes that these benches read.
 .options klu xmu=0.45
 .control
 set wr_singlescale

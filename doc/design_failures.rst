@@ -585,3 +585,240 @@ machine it would still take more than the 120 minutes that CI is given, so
 the cost stands in the pending list. Raising xtrtol from 7 to 30 cut a
 3 us record by 30 % but moved the edge figure at typical from 0.284 to
 0.243 dB (signoff sim, schematic), so it is not used.
+
+21 Output common-mode buffer too weak
+=====================================
+
+The start-up runs of Section 18 showed that vcmo was wrong in every order at
+slow_cold, not only with the core rail first. Read at 3 us in the clean-clone
+CI run of 1b9a6f0 (schematic), it sat at 0.662 V with both rails together
+against 0.54 V set by its divider, and at 0.598 V against 0.66 V at fast_hot.
+A run of the core-first order at slow_cold with the buffer's inner nodes saved
+(signoff sim, schematic) showed the cause. The follower's drain sat at the
+rail, so the pull-down gate stopped at 0.567 V and the pull-down could sink no
+more than its quiescent current, while the switched capacitors pumped charge
+into vcmo and it drifted up by about 50 mV per microsecond. In a flipped
+follower the bias current is also all that the output can source.
+
+The bias of the buffer went from 10 to 50 uA, the follower from 4.5 to
+22.5 um at the same density, and the pull-down from 10 to 40 um. In the same
+run vcmo then settled at 0.521 V with the core rail first and 0.519 V with
+both rails together, and the start-up bench at slow_cold counted no failure
+(signoff sim, schematic, with the CMFB change of Section 22), against two.
+The core current rose from 3.76 to 3.81 mA at slow_cold.
+
+22 Slow common-mode settling after release
+==========================================
+
+In the wake-up bench at typical (clean-clone CI run of 1b9a6f0, schematic) the
+pole cell's output common mode fell by a factor of 0.67 per sample after the
+release, from 16.7 mV at 563 ns to 5.0 mV at 1313 ns, so wake-up took
+1313 ns. 0.67 is cc/(cc + cs) of the switched-capacitor CMFB, refreshed once
+per sample, and the error it removes is that of the replica that sets cmc
+during the reset. These were the attempts, each one wake-up bench at typical
+(signoff sim, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cs against cc
+     - last common mode within 5 mV
+     - wake-up
+   * - 0.5 (as built)
+     - pole cell, 1313 ns
+     - 1313.5 ns
+   * - 2
+     - pole cell, 1063 ns
+     - 1063.5 ns
+   * - 4, with the buffer of Section 21
+     - summer, 813 ns
+     - 813.5 ns
+
+The OTA of Section 24 replaced this change. Its common-mode loop crossed into
+the NMOS booster's resonance with cs at 300 fF, so cs is back at 100 fF x k
+there, and the wake-up with that OTA is given in Section 28.
+
+23 Cost per simulated microsecond
+=================================
+
+A 3 us record of the response deck at typical (signoff sim, schematic,
+co-simulated logic) took 176 s with 5459 accepted and 1018 rejected time
+points, 87 % of it in device evaluation. The options were tried on that
+record, with the held outputs compared strobe by strobe against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - options
+     - CPU seconds
+     - largest held difference
+   * - as built (reltol 1e-3, chgtol 1e-14, 2 ns step limit)
+     - 176
+     - reference
+   * - 5 ns step limit
+     - 161
+     - 2 uV
+   * - chgtol 1e-13
+     - 133
+     - 1 uV
+   * - chgtol 1e-13, 5 ns step limit
+     - 121
+     - 2 uV
+   * - the same with vntol 1e-5, abstol 1e-10
+     - 121
+     - 2 uV
+   * - chgtol 1e-12
+     - 25
+     - no strobe left, the phases were lost
+
+The whole-filter decks now use chgtol 1e-13 and a 5 ns step limit. The full
+response record at typical moved from 0.1079 to 0.1064 dB with them. Reading
+fewer samples at the edge was also tried on the CI records of 1b9a6f0: 16
+instead of 20 samples moved the edge figure by up to 0.015 dB (slow_cold), and
+a shorter settling made the fit fail, so the records stay as they are.
+
+The common modes did not take the same options. In the wake-up bench at
+slow_hot (signoff sim, schematic, en just before a clock edge) the pole
+cell's output common mode wandered by 2 to 4 mV from sample to sample with
+chgtol 1e-13 and the 5 ns limit, and wake-up read 1253 ns. The same run with
+the default chgtol and the 2 ns limit decayed smoothly (8.7, 4.0, 1.8, 0.8 mV
+at successive samples) and read 1003 ns. The small CMFB and gate nodes carry
+charges near 0.1 fC, so the wake-up and start-up decks keep the default
+options. The differential held outputs did not show the wander.
+
+24 OTA gain over the swing at 1.08 V
+====================================
+
+The OTA of the first cut gave 71.1 dB at zero output, 61.7 dB at +/-0.25 V
+and 45.8 dB at +/-0.3 V per side at slow_hot (OTA gain bench, k = 1,
+schematic). Its operating points at that corner showed the NMOS side to be
+the limit. The folding sinks sat at 0.186 V with a saturation voltage of
+0.187 V (intrinsic gain 12), the input device of each NMOS booster had
+0.17 V across it and gave 26 dB, and at 0.29 V on the output the NMOS
+cascode had 0.105 V and an intrinsic gain of 4.7.
+
+The OTA of the interrupted rework was taken as it stood. It has thick-oxide
+sinks, tail and sources, a wider input pair (300 um by 0.3 um per k), folded
+NMOS boosters with thick-oxide cascodes and PMOS loads, and 0.7 pF x k of
+output compensation. Its gain over the swing is given in the table below
+(benches/blocks.toml ota_gain, k = 1, schematic, vcmo from the bias
+generator). The curve is symmetric to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcmo
+     - 0 V
+     - +/-0.15 V
+     - +/-0.25 V
+     - +/-0.3 V
+   * - typical
+     - 0.588 V
+     - 97.3 dB
+     - 97.0 dB
+     - 96.1 dB
+     - 93.5 dB
+   * - slow_hot
+     - 0.516 V
+     - 87.7 dB
+     - 87.2 dB
+     - 79.6 dB
+     - 57.0 dB
+   * - slow_cold
+     - 0.522 V
+     - 96.6 dB
+     - 96.3 dB
+     - 95.6 dB
+     - 92.4 dB
+   * - fast_hot
+     - 0.591 V
+     - 94.6 dB
+     - 94.3 dB
+     - 90.8 dB
+     - 81.0 dB
+
+The swing that the cells use (0.25 V per side) therefore holds 76 dB at
+every corner. At slow_hot the plan's +/-0.3 V does not. There the low output
+reaches 0.216 V, while the folding node is held at 0.20 V, so the NMOS
+cascode is left with 15 mV. Each 0.1 % of gain error in the pole loop moves
+the passband edge about 0.03 dB (``sizing.edge_shift``), so 79.6 dB with a
+feedback factor of 0.4 costs 0.008 dB.
+
+PMOS sources 1.5 times wider (57 uA instead of 37 uA per side at slow_hot)
+were tried for slew. They took the gain at +/-0.25 V down to 76.6 dB at
+slow_hot, and moved the summer's taps by only 0.09 % (tap_summer, slow_hot,
+schematic), so they were not kept.
+
+25 OTA noise and its estimate
+=============================
+
+The noise bench took the 1 MHz density, which holds flicker noise, as the
+white level of the whole aliased band. The estimate now folds the white
+floor (the least density from 1 to 30 MHz) over pi fc / 2 and adds the excess
+of the 1 kHz to 800 kHz density over that floor without folding. The bench's
+1 Gohm and 100 Mohm DC paths are noiseless, because below 10 kHz their
+current noise on the virtual grounds outweighed the OTA. The noise bench
+prints the five largest device contributions at the white floor, weighted
+by each block's share of the OTA noise.
+
+With the OTA of Section 24 the noise bench gives the figures below (noise
+bench at 85 C, schematic). The input pair makes 39 to 43 % of the OTA noise
+power at the white floor, the sinks 24 to 27 % and the PMOS sources about
+7 %. At k = 1.6 and slow_hot the white floor is 6.5 nV/rtHz and the in-band
+density 14.5 nV/rtHz, and 80 % of the 1 kHz density comes from the input
+pair's flicker noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kT/C
+     - OTA
+     - total
+   * - typical
+     - 200.1 uVrms
+     - 314.6 uVrms
+     - 372.8 uVrms
+   * - slow_hot
+     - 200.1 uVrms
+     - 317.9 uVrms
+     - 375.7 uVrms
+   * - slow_cold
+     - 200.1 uVrms
+     - 317.9 uVrms
+     - 375.7 uVrms
+   * - fast_hot
+     - 200.1 uVrms
+     - 351.7 uVrms
+     - 404.6 uVrms
+
+The 250 uVrms limit is missed. With 200 uVrms of kT/C it leaves 150 uVrms
+for the OTAs, half of the present figure. A lower figure needs less folded
+noise (lower crossovers, which settling forbids at the present currents),
+more input gm per unit of noise, and a larger input pair area for the
+flicker part.
+
+26 OTA leakage in power-down
+============================
+
+The powerdown bench read 3.31 uA at fast_hot against 2 uA, most of it from
+wide thin-oxide OTA devices with the full rail across them. In the OTA of
+Section 24 every path from vdd to vss passes a thick-oxide device, and every
+bias mirror reaches its diode through a thick-oxide switch on en. One OTA at
+k = 2.15 in power-down draws 0.040 uA at fast_hot against 0.470 uA before
+(ota_powerdown, schematic). The powerdown bench reads 1.21 uA at fast_hot
+(1.19 uA on vdd, schematic).
+
+27 Passband error at slow_hot
+=============================
+
+With the OTA of Section 24 the response bench gives 0.011 dB at typical
+(4.588 mA on vdd) and 0.305 dB at slow_hot (3.913 mA), against 0.3 dB, from
+0.110 and 0.746 dB before (schematic). At slow_hot cell 5's taps are 1.08 and
+1.36 % low and the summer's 1.79 % (tap benches, schematic). The summer's
+taps moved by 0.09 % with 1.5 times the PMOS source current and by 0.10 %
+with the output compensation cut from 0.7 to 0.3 pF x k (tap_summer,
+slow_hot, schematic). The OTA has 88 dB at slow_hot, so its gain and speed
+account for little of the remaining slow_hot error, whose cause is still
+open.
