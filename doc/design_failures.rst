@@ -822,3 +822,39 @@ with the output compensation cut from 0.7 to 0.3 pF x k (tap_summer,
 slow_hot, schematic). The OTA has 88 dB at slow_hot, so its gain and speed
 account for little of the remaining slow_hot error, whose cause is still
 open.
+
+28 Wiring of the first denominator layout
+=========================================
+
+The first layout of the denominator cell gave every net that left its
+channel a Metal4 trunk in one field left of all rows, and placed the
+transistors in rows by kind alone. The tracks of a net then ran from its
+devices to the field and back, so the level-shifter nodes of the phase
+drivers carried 250 to 300 fF each against 1 fF in the schematic, and the
+cell 17.4 pF of wiring in all (extracted, layout of e5ae337). With that
+cell extracted, the response bench read 0.577 dB at typical against 0.110 dB
+on the schematic, and 0.333 mA on vddh against 0.160 mA (response, typical,
+OTA before Section 24).
+
+The trunk field now serves only the nets that reach the capacitor array. Every
+other net rises on Metal4 beside its own terminals, the rows are grouped by
+block, and the thick-oxide rows of a block sit side by side. The
+level-shifter nodes came down to 17 to 63 fF and the wiring to 9.7 pF, and
+the response bench read 0.102 dB and 0.189 mA on vddh (ca9d756, same OTA).
+
+29 Operating point of the extracted cell's loop bench
+=====================================================
+
+The cell's loop bench first held the virtual grounds through 1 Gohm, as the
+block deck does, and shunted every node with 1 Tohm. At slow_hot and fast_hot
+the operating point then fell back to a transient one, which ends long before
+the 9 pF plates settle through 1 Gohm: the virtual grounds sat at 0.50 V
+against 0.41 V for vcmi, the input pair's tail was squeezed, and two phases
+read a common-mode loop gain of 13 dB at 100 kHz against 54 dB, with 54.0
+and 44.7 deg of margin. A direct operating point with 1 Gohm shunts put the
+virtual grounds 80 mV low instead, because the off switches leak about 16 nA
+out of each at 85 C. With 1 Mohm on the virtual grounds and 1 Gohm shunts the
+operating point converges at every corner, the virtual grounds sit within
+12 mV of vcmi, and the bench checks that, and every driven line at its rail,
+in each phase. The margins read 72.5 to 75.6 deg (ca9d756, OTA before
+Section 24).
