@@ -851,9 +851,9 @@ the operating point then fell back to a transient one, which ends long before
 the 9 pF plates settle through 1 Gohm: the virtual grounds sat at 0.50 V
 against 0.41 V for vcmi, the input pair's tail was squeezed, and two phases
 read a common-mode loop gain of 13 dB at 100 kHz against 54 dB, with 54.0
-and 44.7 deg of margin. A direct operating point with 1 Gohm shunts put the
-virtual grounds 80 mV low instead, because the off switches leak about 16 nA
-out of each at 85 C. With 1 Mohm on the virtual grounds and 1 Gohm shunts the
+and 44.7 deg of margin. With 1 Gohm shunts the operating point converged
+directly, but through 10 Mohm the virtual grounds sat 80 mV low, because the
+off switches leak about 16 nA out of each at 85 C. With 1 Mohm on the virtual grounds and 1 Gohm shunts the
 operating point converges at every corner, the virtual grounds sit within
 12 mV of vcmi, and the bench checks that, and every driven line at its rail,
 in each phase. The margins read 72.5 to 75.6 deg (ca9d756, OTA before
