@@ -41,8 +41,9 @@ Cln outn 0 1e-18
 * at vcmo. The feedback is 1 Mohm because the off switches leak some 16 nA
 * out of each virtual ground at 85 C, which moved them 100 mV through the
 * 1 Gohm of the block deck. Against the 9 pF on each virtual ground it
-* matters only well below the loop crossovers.
-Bvg   vgdc 0 V = 2 * v(vcmi) - v(vcmo)
+* matters only well below the loop crossovers. The leakage still moved
+* their common mode 21 mV at fast_hot, so vgdc also servoes it onto vcmi.
+Bvg   vgdc 0 V = 2 * v(vcmi) - v(vcmo) + 100 * (v(vcmi) - (v(xp.vgp) + v(xp.vgn)) / 2)
 Bcm   cmdc 0 V = 0.3 + 500 * ((v(outp) + v(outn)) / 2 - v(vcmo))
 Rfbp  xp.vgp outn 1e6
 Rfbn  xp.vgn outp 1e6

@@ -858,3 +858,17 @@ operating point converges at every corner, the virtual grounds sit within
 12 mV of vcmi, and the bench checks that, and every driven line at its rail,
 in each phase. The margins read 72.5 to 75.6 deg (ca9d756, OTA before
 Section 24).
+
+30 Common-mode margin of the drawn cell in its idle phase
+=========================================================
+
+With the OTA of Section 24 the cell's loop bench reads 55.4, 56.0, 57.6 and
+54.7 deg at typical, slow_hot, slow_cold and fast_hot (fe35dc7, extracted,
+signoff sim), so fast_hot misses the 55 deg row. Every differential loop has
+79 deg or more. The least margin is the common-mode loop of phase 3, in which
+the outputs are shorted and ckb holds cs across cc, so the CMFB node sees
+both capacitors from the outputs. The block deck holds cka high in every
+phase and so never meets this state; its cell 5 rows read 61.8 deg and more
+at typical with the earlier OTA (stability, typical, schematic). The
+response bench with the cell extracted reads 0.017 dB at typical and 0.192 mA
+on vddh, against 0.011 dB on the schematic (Section 27).

@@ -53,15 +53,15 @@ The table gives the figure of every row, all from the schematic on transistors w
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
 | flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
 
-The next table gives the drawn denominator cell's own figures, from its layout as the script now draws it. The loop bench holds each phase of the whole extracted cell in turn, and the response run simulates every other block from its schematic.
+The next table gives the drawn denominator cell's own figures, from its layout as the script now draws it. The loop bench holds each phase of the whole extracted cell in turn, and the response run simulates every other block from its schematic. The least margin is the common-mode loop of the idle phase 3, where the outputs are shorted and cs lies across cc (doc/design_failures.rst, Section 30).
 
 | figure | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
 | DRC (kit deck) and LVS | 0 errors, match | 0 errors, match | | | | signoff run --only drc,lvs,pex,faults |
 | LU.b and wide-line spacing (own script) | 0 | 0 | | | | make rules |
-| stability, least phase margin of the cell's OTA | 55 deg | 72.9 | 75.6 | 75.6 | 72.5 | signoff sim, den_cell |
-| function_typical with the cell extracted | 0.3 dB | 0.102 | | | | signoff sim, response |
-| active_driver with the cell extracted | 0.3 mA | 0.189 | | | | signoff sim, response |
+| stability, least phase margin of the cell's OTA | 55 deg | 55.4 | 56.0 | 57.6 | 54.7 (missed) | signoff sim, den_cell |
+| function_typical with the cell extracted | 0.3 dB | 0.017 | | | | signoff sim, response |
+| active_driver with the cell extracted | 0.3 mA | 0.192 | | | | signoff sim, response |
 
 The trimmed edge rows and the model rows wait for the real-number model. Every row that misses, and every part not built yet, stands in signoff/pending with its reason.
 
