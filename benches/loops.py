@@ -15,6 +15,7 @@ from chfilter import loops, margin, noise, spice, tone  # noqa: E402
 
 LOOP_DECK = ROOT / "benches" / "ota_loop.sp"
 NOISE_DECK = ROOT / "benches" / "ota_noise.sp"
+CELL_DECK = ROOT / "benches" / "den_cell_loop.sp"
 
 
 class BenchError(RuntimeError):
@@ -42,14 +43,16 @@ def deck(template, values):
     return "\n".join(out) + "\n"
 
 
-def simulate(name, text, folder):
+def simulate(name, text, folder, states_checked=False):
     try:
         figures = spice.run(name, text, folder)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
-    # A failed operating point silently turns into a transient one.
+    # A failed operating point silently turns into a transient one, which can
+    # leave a latch between its states. Where the caller checks every latch
+    # itself, the transient one stands.
     log = (folder / f"{name}.log").read_text().lower()
-    if "transient op" in log or "gmin stepping failed" in log:
+    if not states_checked and ("transient op" in log or "gmin stepping failed" in log):
         raise BenchError(f"{name}: the operating point fell back to a transient")
     return figures
 
@@ -74,6 +77,13 @@ def phase_lines(loop, plot):
              ("clp", loop.cl), ("cln", loop.cl)]
     lines = [f"* {loop.phase}"] + [f"alter {name} c = {value:.6g}" for name, value in sides]
     lines.append(f"alter rsh r = {1e15 if loop.differential else 200:.6g}")
+    more, plot = sweep_lines(loop, plot)
+    return lines + more, plot
+
+
+def sweep_lines(loop, plot):
+    """Closed and opened sweeps of one phase's loops, written to its records."""
+    lines = []
     if loop.differential:
         lines += ["alter idp acmag = 0.5", "alter idn acmag = 0.5", "alter icp acmag = 0", "alter icn acmag = 0",
                   AC_SWEEP, "let zdm_closed = v(outp) - v(outn)",
@@ -108,6 +118,92 @@ def block_deck(block, block_loops):
     return text.replace(marker, marker + "\n".join(lines) + "\n")
 
 
+def cell_phase_lines(loop, plot, vdd):
+    """One phase of the extracted cell held, its next stage on the outputs."""
+    level = int(loop.phase[-1])
+    load = next_load(loop)
+    lines = [f"* {loop.phase}"]
+    lines += [f"alter vph{index} dc = {vdd if index == level else 0:.4g}" for index in range(1, 5)]
+    lines += [f"alter clp c = {load + 1e-18:.6g}", f"alter cln c = {load + 1e-18:.6g}",
+              "op",
+              "let out_cm = (v(outp) + v(outn)) / 2 - v(vcmo)",
+              "let vg_dm = v(xp.vgp) - v(xp.vgn)",
+              "let vg_cm = (v(xp.vgp) + v(xp.vgn)) / 2 - v(vcmi)",
+              f'echo "op_{loop.phase}_cm_v = $&out_cm"',
+              f'echo "op_{loop.phase}_vg_dm_v = $&vg_dm"',
+              f'echo "op_{loop.phase}_vg_cm_v = $&vg_cm"']
+    for line in DRIVEN_LINES:
+        lines += [f"let line_{line} = v(xp.{line})", f'echo "op_{loop.phase}_{line}_v = $&line_{line}"']
+    more, plot = sweep_lines(loop, plot)
+    return lines + more, plot
+
+
+def next_load(loop):
+    """Capacitance outside the cell that its outputs charge in this phase."""
+    entry = loops.schedule(loop.block)[loop.phase]
+    if entry is None or "next" not in entry[2]:
+        return 0.0
+    return loops.next_stage(loop.block, loop.phase)
+
+
+# Operating point of the held cell: output common mode against vcmo, the
+# virtual grounds against each other and against vcmi, and every driven
+# line of the cell at the rail of its state, trim code 8
+CELL_CM_SHIFT = 0.02
+CELL_VG_OFFSET = 0.01
+DRIVEN_LINES = ("h1", "h2", "h3", "h4", "l1", "l2", "l3", "l4", "hr", "g0", "g1", "g2", "g3")
+TRIM_HIGH = ("g3",)
+RAIL_SHARE = 0.1
+
+
+def check_lines(figures, loop, vddh):
+    """Every phase, late and trim line at its rail; a latch between states fails."""
+    level = loop.phase[-1]
+    for line in DRIVEN_LINES:
+        value = need(figures, f"op_{loop.phase}_{line}_v", f"den_cell_{loop.phase}")
+        high = line in TRIM_HIGH or (line[0] in "hl" and line[1:] == level)
+        target = vddh if high else 0.0
+        if abs(value - target) > RAIL_SHARE * vddh:
+            raise BenchError(f"den_cell_{loop.phase}: {line} at {value:.3f} V, not at {target:.2f} V")
+
+
+def run_cell_loops(folder):
+    """Margins of the OTA inside the extracted denominator cell, phase by phase."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cell_loops = [loop for loop in loops.loops() if loop.block == "cell5"]
+    text = deck(CELL_DECK, {})
+    marker = "* phases\n"
+    if text.count(marker) != 1:
+        raise BenchError(f"{CELL_DECK.name} has no single '* phases' line")
+    lines, plot = [], 0
+    for loop in cell_loops:
+        more, plot = cell_phase_lines(loop, plot, vdd)
+        lines += more
+    figures = simulate("den_cell", text.replace(marker, marker + "\n".join(lines) + "\n"), folder,
+                       states_checked=True)
+    vddh = float(os.environ["SIGNOFF_VDDH"])
+    results = []
+    for loop in cell_loops:
+        run = f"den_cell_{loop.phase}"
+        check_lines(figures, loop, vddh)
+        shift = need(figures, f"op_{loop.phase}_cm_v", run)
+        # With the outputs shorted there is no differential loop to hold them.
+        offset = need(figures, f"op_{loop.phase}_vg_dm_v", run) if loop.differential else 0.0
+        ground = need(figures, f"op_{loop.phase}_vg_cm_v", run)
+        if abs(shift) > CELL_CM_SHIFT or abs(offset) > CELL_VG_OFFSET or abs(ground) > CELL_CM_SHIFT:
+            raise BenchError(f"{run}: operating point off (output common mode {shift*1e3:.1f} mV from vcmo, "
+                             f"virtual grounds {offset*1e3:.1f} mV apart and {ground*1e3:.1f} mV from vcmi)")
+        try:
+            _, cm = margin.crossover(*margin.read_loop(folder / f"{loop.phase}_cm.dat"))
+            dm, crossing = None, None
+            if loop.differential:
+                crossing, dm = margin.crossover(*margin.read_loop(folder / f"{loop.phase}_dm.dat"))
+        except tone.RecordError as error:
+            raise BenchError(f"{run}: {error}") from None
+        results.append((loop, dm, cm, crossing))
+    return results
+
+
 def run_loops(folder):
     """Differential and common-mode margin of every loop, with crossovers."""
     results = []
@@ -134,8 +230,8 @@ def run_loops(folder):
     return results
 
 
-def stability(folder):
-    results = run_loops(folder)
+def stability(folder, results=None):
+    results = run_loops(folder) if results is None else results
     worst_dm = min(results, key=lambda r: r[1] if r[1] is not None else math.inf)
     worst_cm = min(results, key=lambda r: r[2])
     for loop, dm, cm, _ in results:
@@ -146,6 +242,10 @@ def stability(folder):
     print(f"phase_margin_deg = {min(worst_dm[1], worst_cm[2]):.2f}")
     print(f"# least margin: {worst_dm[0].block} {worst_dm[0].phase} (dm), "
           f"{worst_cm[0].block} {worst_cm[0].phase} (cm)")
+
+
+def cell_stability(folder):
+    stability(folder, run_cell_loops(folder))
 
 
 def ota_noise(folder):
@@ -181,7 +281,7 @@ def ota_noise(folder):
 
 def main(mode):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / mode
-    {"stability": stability, "noise": ota_noise}[mode](folder)
+    {"stability": stability, "noise": ota_noise, "cell": cell_stability}[mode](folder)
 
 
 if __name__ == "__main__":

@@ -636,7 +636,7 @@ during the reset. These were the attempts, each one wake-up bench at typical
 
 The OTA of Section 24 replaced this change. Its common-mode loop crossed into
 the NMOS booster's resonance with cs at 300 fF, so cs is back at 100 fF x k
-there, and the wake-up with that OTA is given in Section 33.
+there, and the wake-up with that OTA is given in Section 36.
 
 23 Cost per simulated microsecond
 =================================
@@ -1030,3 +1030,53 @@ misses the trimmed limit at every corner. The summer sits inside the pole
 loop, where the edge gain moves about 0.4 dB per percent of loop tap, so its
 0.6 % is most of the 0.29 dB that the edge lost. Why the change costs the
 summer more than the cells has not been run down yet.
+
+33 Wiring of the first denominator layout
+=========================================
+
+The first layout of the denominator cell gave every net that left its
+channel a Metal4 trunk in one field left of all rows, and placed the
+transistors in rows by kind alone. The tracks of a net then ran from its
+devices to the field and back, so the level-shifter nodes of the phase
+drivers carried 250 to 300 fF each against 1 fF in the schematic, and the
+cell 17.4 pF of wiring in all (extracted, layout of e5ae337). With that
+cell extracted, the response bench read 0.577 dB at typical against 0.110 dB
+on the schematic, and 0.333 mA on vddh against 0.160 mA (response, typical,
+OTA before Section 24).
+
+The trunk field now serves only the nets that reach the capacitor array. Every
+other net rises on Metal4 beside its own terminals, the rows are grouped by
+block, and the thick-oxide rows of a block sit side by side. The
+level-shifter nodes came down to 17 to 63 fF and the wiring to 9.7 pF, and
+the response bench read 0.102 dB and 0.189 mA on vddh (ca9d756, same OTA).
+
+34 Operating point of the extracted cell's loop bench
+=====================================================
+
+The cell's loop bench first held the virtual grounds through 1 Gohm, as the
+block deck does, and shunted every node with 1 Tohm. At slow_hot and fast_hot
+the operating point then fell back to a transient one, which ends long before
+the 9 pF plates settle through 1 Gohm: the virtual grounds sat at 0.50 V
+against 0.41 V for vcmi, the input pair's tail was squeezed, and two phases
+read a common-mode loop gain of 13 dB at 100 kHz against 54 dB, with 54.0
+and 44.7 deg of margin. With 1 Gohm shunts the operating point converged
+directly, but through 10 Mohm the virtual grounds sat 80 mV low, because the
+off switches leak about 16 nA out of each at 85 C. With 1 Mohm on the virtual grounds and 1 Gohm shunts the
+operating point converges at every corner, the virtual grounds sit within
+12 mV of vcmi, and the bench checks that, and every driven line at its rail,
+in each phase. The margins read 72.5 to 75.6 deg (ca9d756, OTA before
+Section 24).
+
+35 Common-mode margin of the drawn cell in its idle phase
+=========================================================
+
+With the OTA of Section 24 the cell's loop bench reads 55.4, 56.0, 57.6 and
+54.7 deg at typical, slow_hot, slow_cold and fast_hot (fe35dc7, extracted,
+signoff sim), so fast_hot misses the 55 deg row. Every differential loop has
+79 deg or more. The least margin is the common-mode loop of phase 3, in which
+the outputs are shorted and ckb holds cs across cc, so the CMFB node sees
+both capacitors from the outputs. The block deck holds cka high in every
+phase and so never meets this state; its cell 5 rows read 61.8 deg and more
+at typical with the earlier OTA (stability, typical, schematic). The
+response bench with the cell extracted reads 0.017 dB at typical and 0.192 mA
+on vddh, against 0.011 dB on the schematic (Section 27).

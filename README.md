@@ -53,6 +53,16 @@ The table gives the figure of every row, all from the schematic on transistors w
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
 | flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
 
+The next table gives the drawn denominator cell's own figures, from its layout as the script now draws it. The loop bench holds each phase of the whole extracted cell in turn, and the response run simulates every other block from its schematic. The least margin is the common-mode loop of the idle phase 3, where the outputs are shorted and cs lies across cc (doc/design_failures.rst, Section 30).
+
+| figure | limit | typical | slow_hot | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|---|
+| DRC (kit deck) and LVS | 0 errors, match | 0 errors, match | | | | signoff run --only drc,lvs,pex,faults |
+| LU.b and wide-line spacing (own script) | 0 | 0 | | | | make rules |
+| stability, least phase margin of the cell's OTA | 55 deg | 55.4 | 56.0 | 57.6 | 54.7 (missed) | signoff sim, den_cell |
+| function_typical with the cell extracted | 0.3 dB | 0.017 | | | | signoff sim, response |
+| active_driver with the cell extracted | 0.3 mA | 0.192 | | | | signoff sim, response |
+
 The trimmed edge rows and the model rows wait for the real-number model. Every row that misses, and every part not built yet, stands in signoff/pending with its reason.
 
 The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner (benches/logic_alone.sp, 4.6 to 7.8 uA while running), drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
@@ -67,11 +77,13 @@ On a fresh machine, this command installs the Python packages, synthesises the p
 
     make response
 
-This command installs the Python packages, runs the Python tests, synthesises the logic, runs `signoff run` on every configuration in signoff/ and prints the pending list. Continuous integration (.ci/run) calls it after checking the tools.
+This command installs the Python packages, runs the Python tests, synthesises the logic, draws the denominator cell and measures the project's own rules on it, runs `signoff run` on every configuration in signoff/ and prints the pending list. Continuous integration (.ci/run) calls it after checking the tools.
 
     make check
 
 Every whole-filter bench except the power-down one runs the phase generator in Icarus through ngspice's d_cosim (cells/phase_gen_cosim.spice in place of build/logic/phase_gen.spice). `make logic` compiles the gate netlist for it and writes one SDF file for each corner into build/logic/cosim. The delay scales in rtl/cosim_corners.txt and the edge times and currents in the cell file come from the logic_alone bench on transistors. A 5 us record at typical took 43 CPU seconds per simulated microsecond against 100 with the logic as transistors at a 0.5 ns step, and the held outputs of the two differed by 0.26 mV at most (`make logic-compare`, one machine, same load).
+
+The denominator cell is the one drawn block. `make layout` runs layout/den_cell.py, which reads the cell's device list from its SPICE files (flattened through ota, phase_driver, phase_delay and trim_bank), places the kit's PCells in rows by block and kind and wires them with one strap per terminal and one Metal3 track per net in the channel beside each row. A net that leaves its channel rises on Metal4 beside its own terminals, or in a trunk field left of the rows where it reaches the capacitor array. The capacitor units of C10, C12, C13, C21 and C22 share one common-centroid array inside a ring of dummy units, and the OTA's input pair and folding sinks are interdigitated. The script writes build/layout/den_cell.gds and build/layout/den_cell_lvs.spice, the schematic that LVS compares, which is the same SPICE with its wire and plate estimates left out. `make rules` measures LU.b and the wide-line spacing rules on the GDS with python/chfilter/rules.py and fails on any violation, and `make layout-picture` renews doc/den_cell_layout.png. Once drawn, the cell is simulated extracted in every whole-filter bench, and signoff/den_cell.toml checks its DRC, LVS and the phase margin of its OTA (benches/den_cell_loop.sp, each phase of the whole extracted cell held in turn).
 
 These make targets run records that CI leaves out: `make logic-alone` (the logic alone, on transistors and co-simulated, at every corner), `make taps` (the three taps of every cell and the summer at every corner, and the whole-filter errors that they predict) and `make convergence` (each whole-filter bench at typical with the step halved and reltol ten times tighter).
 
@@ -83,6 +95,7 @@ These make targets run records that CI leaves out: `make logic-alone` (the logic
 | rtl/ | phase generator and its synthesis script |
 | python/chfilter/ | ideal response, sizing, netlist generator, tone reading, noise estimate, trim procedure |
 | benches/ | ngspice decks and the scripts that read them |
+| layout/ | layout script of the denominator cell, its netlist reader and the picture script |
 | tests/ | Python tests, logic testbenches, planted faults |
 | flow/ | OpenROAD flow set-up of the phase generator |
 | signoff/ | sign-off configuration, locked limits and the pending list |
