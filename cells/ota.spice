@@ -82,8 +82,10 @@ xoff14 bc1p   en     vdd    vdd   sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.3p   ad
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* tail 300 uA x k, hv for leakage, 0.16 V saturation inside its 0.25 V margin
-xtail  ntail  vbp    vdd    vdd   sg13_hv_pmos w={480u*k} l=0.45u ng={ceil(48*k-1e-6)} as={144p*k} ad={144p*k} ps={480u*k+2u} pd={480u*k+2u}
+* Tail 330 uA x k, hv for leakage, 0.16 V saturation inside its 0.25 V margin.
+* 10 % more than 300 uA cut the slow_hot settling error of the summer from
+* 1.79 to 1.46 %.
+xtail  ntail  vbp    vdd    vdd   sg13_hv_pmos w={530u*k} l=0.45u ng={ceil(53*k-1e-6)} as={159p*k} ad={159p*k} ps={530u*k+2u} pd={530u*k+2u}
 * weak inversion (gm/Id 17 to 27 over the corners), L=0.3u for less flicker
 * and drain conductance
 xinp   foldn  inp    ntail  ntail sg13_lv_pmos w={300u*k} l=0.3u  ng={ceil(30*k-1e-6)} as={90p*k}  ad={90p*k}  ps={300u*k+2u} pd={300u*k+2u}
@@ -175,7 +177,7 @@ xc8p   gcpp   cc1p   vss    vss   sg13_lv_nmos w={2u*k}   l=4u    ng=1          
 * booster references, so the replica sink sits near the folding node voltage.
 xrsc   nrsc   vbs    vdd    vdd   sg13_hv_pmos w={16.25u*k} l=0.45u ng={ceil(1.625*k-1e-6)} as={4.88p*k} ad={4.88p*k} ps={16.25u*k+2u} pd={16.25u*k+2u}
 xrcp   vcmr   nrp    nrsc   vdd   sg13_lv_pmos w={11.2u*k}  l=0.5u  ng={ceil(1.12*k-1e-6)}  as={3.36p*k} ad={3.36p*k} ps={11.2u*k+2u}  pd={11.2u*k+2u}
-xrtl   nrtl   vbp    vdd    vdd   sg13_hv_pmos w={30u*k}    l=0.45u ng={ceil(3*k-1e-6)}     as={9p*k}    ad={9p*k}    ps={30u*k+2u}    pd={30u*k+2u}
+xrtl   nrtl   vbp    vdd    vdd   sg13_hv_pmos w={33.1u*k}  l=0.45u ng={ceil(3.31*k-1e-6)}  as={9.94p*k} ad={9.94p*k} ps={33.1u*k+2u}  pd={33.1u*k+2u}
 xrin   nrsk   vcmi   nrtl   nrtl  sg13_lv_pmos w={37.5u*k}  l=0.3u  ng={ceil(3.75*k-1e-6)}  as={11.25p*k} ad={11.25p*k} ps={37.5u*k+2u} pd={37.5u*k+2u}
 xrcn   vcmr   nrn    nrsk   vss   sg13_lv_nmos w={10u*k}    l=0.5u  ng={ceil(1*k-1e-6)}     as={3p*k}    ad={3p*k}    ps={10u*k+2u}    pd={10u*k+2u}
 xrsk   nrsk   vcmr   vss    vss   sg13_hv_nmos w={25u*k}    l=1u    ng={ceil(2.5*k-1e-6)}   as={7.5p*k}  ad={7.5p*k}  ps={25u*k+2u}    pd={25u*k+2u}
@@ -183,14 +185,15 @@ xrsk   nrsk   vcmr   vss    vss   sg13_hv_nmos w={25u*k}    l=1u    ng={ceil(2.5
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------------
-* cc 200 fF x k from each output to cmc, cs 100 fF x k refreshed to vcmo and
-* vcmr. At 300 fF the common-mode loop of the idle phases crossed at 140 MHz,
+* cc and cs 200 fF x k each, cs refreshed to vcmo and vcmr. With cs at 100 fF
+* the loop took a third of the error per cycle, which slowed the wake-up. At
+* 300 fF of cc the common-mode loop of the idle phases crossed at 140 MHz,
 * into the NMOS booster's resonance (32 deg), and at 100 fF the summer's
 * common-mode loop crossed between its second pole and zero (49 deg).
 xccp   outp   cmc    cap_cmim w={11.55u*sqrt(k)} l={11.55u*sqrt(k)}
 xccn   outn   cmc    cap_cmim w={11.55u*sqrt(k)} l={11.55u*sqrt(k)}
-xcsp   csp1   csp2   cap_cmim w={8.16u*sqrt(k)} l={8.16u*sqrt(k)}
-xcsn   csn1   csn2   cap_cmim w={8.16u*sqrt(k)} l={8.16u*sqrt(k)}
+xcsp   csp1   csp2   cap_cmim w={11.55u*sqrt(k)} l={11.55u*sqrt(k)}
+xcsn   csn1   csn2   cap_cmim w={11.55u*sqrt(k)} l={11.55u*sqrt(k)}
 
 * core-rail inverted clocks for the PMOS switches on the cmc side
 xkap   ckab   cka    vdd    vdd   sg13_hv_pmos w=0.6u  l=0.45u ng=1 as=0.18p  ad=0.18p  ps=2.6u  pd=2.6u
