@@ -600,9 +600,11 @@ cascode had 0.105 V and an intrinsic gain of 4.7.
 The OTA of the interrupted rework was taken as it stood. It has thick-oxide
 sinks, tail and sources, a wider input pair (300 um by 0.3 um per k), folded
 NMOS boosters with thick-oxide cascodes and PMOS loads, and 0.7 pF x k of
-output compensation. Its gain over the swing is given in the table below
-(benches/blocks.toml ota_gain, k = 1, schematic, vcmo from the bias
-generator). The curve is symmetric to the printed digits.
+output compensation. It gave 87.7 dB at zero and 79.6 dB at +/-0.25 V at
+slow_hot. Section 24 then raised its tail current by 10 % and Section 25
+doubled its CMFB sampling capacitors. The table gives the gain of that final
+OTA over the swing (benches/blocks.toml ota_gain, k = 1, schematic, vcmo
+from the bias generator). The curve is symmetric to the printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -615,40 +617,35 @@ generator). The curve is symmetric to the printed digits.
      - +/-0.3 V
    * - typical
      - 0.588 V
-     - 97.3 dB
-     - 97.0 dB
-     - 96.1 dB
-     - 93.5 dB
+     - 97.1 dB
+     - 96.8 dB
+     - 95.9 dB
+     - 93.3 dB
    * - slow_hot
      - 0.516 V
-     - 87.7 dB
-     - 87.2 dB
-     - 79.6 dB
-     - 57.0 dB
+     - 87.4 dB
+     - 86.9 dB
+     - 79.3 dB
+     - 56.7 dB
    * - slow_cold
      - 0.522 V
-     - 96.6 dB
      - 96.3 dB
-     - 95.6 dB
-     - 92.4 dB
+     - 96.0 dB
+     - 95.3 dB
+     - 92.2 dB
    * - fast_hot
      - 0.591 V
-     - 94.6 dB
-     - 94.3 dB
-     - 90.8 dB
-     - 81.0 dB
+     - 94.4 dB
+     - 94.0 dB
+     - 90.5 dB
+     - 80.7 dB
 
 The swing that the cells use (0.25 V per side) therefore holds 76 dB at
 every corner. At slow_hot the plan's +/-0.3 V does not. There the low output
 reaches 0.216 V, while the folding node is held at 0.20 V, so the NMOS
 cascode is left with 15 mV. Each 0.1 % of gain error in the pole loop moves
-the passband edge about 0.03 dB (``sizing.edge_shift``), so 79.6 dB with a
+the passband edge about 0.03 dB (``sizing.edge_shift``), so 79.3 dB with a
 feedback factor of 0.4 costs 0.008 dB.
-
-PMOS sources 1.5 times wider (57 uA instead of 37 uA per side at slow_hot)
-were tried for slew. They took the gain at +/-0.25 V down to 76.6 dB at
-slow_hot, and moved the summer's taps by only 0.09 % (tap_summer, slow_hot,
-schematic), so they were not kept.
 
 22 OTA noise and its estimate
 =============================
@@ -662,12 +659,15 @@ current noise on the virtual grounds outweighed the OTA. The noise bench
 prints the five largest device contributions at the white floor, weighted
 by each block's share of the OTA noise.
 
-With the OTA of Section 21 the noise bench gives the figures below (noise
-bench at 85 C, schematic). The input pair makes 39 to 43 % of the OTA noise
-power at the white floor, the sinks 24 to 27 % and the PMOS sources about
-7 %. At k = 1.6 and slow_hot the white floor is 6.5 nV/rtHz and the in-band
-density 14.5 nV/rtHz, and 80 % of the 1 kHz density comes from the input
-pair's flicker noise.
+With the final OTA the noise bench gives the figures below (noise bench at
+85 C, schematic). The input pair makes 38 to 43 % of the OTA noise power at
+the white floor, the sinks 23 to 27 % and each of the other devices 3.3 % or
+less. At
+k = 1.6 and slow_hot the white floor is 6.4 nV/rtHz and the in-band density
+14.5 nV/rtHz, and 80 % of the 1 kHz density comes from the input pair's
+flicker noise. Set to the white floor alone, the in-band density would take
+the OTA figure at slow_hot from 318 to 279 uVrms (OTA of Section 21 before
+the tail change, same runs).
 
 .. list-table::
    :header-rows: 1
@@ -678,47 +678,90 @@ pair's flicker noise.
      - total
    * - typical
      - 200.1 uVrms
-     - 314.6 uVrms
-     - 372.8 uVrms
+     - 318.1 uVrms
+     - 375.8 uVrms
    * - slow_hot
      - 200.1 uVrms
-     - 317.9 uVrms
-     - 375.7 uVrms
+     - 323.4 uVrms
+     - 380.3 uVrms
    * - slow_cold
      - 200.1 uVrms
-     - 317.9 uVrms
-     - 375.7 uVrms
+     - 323.4 uVrms
+     - 380.3 uVrms
    * - fast_hot
      - 200.1 uVrms
-     - 351.7 uVrms
-     - 404.6 uVrms
+     - 355.7 uVrms
+     - 408.1 uVrms
 
 The 250 uVrms limit is missed. With 200 uVrms of kT/C it leaves 150 uVrms
-for the OTAs, half of the present figure. A lower figure needs less folded
-noise (lower crossovers, which settling forbids at the present currents),
-more input gm per unit of noise, and a larger input pair area for the
-flicker part.
+for the OTAs, half of the present figure, and most of the OTA figure is white
+noise folded from crossovers of 7 to 47 MHz. A lower figure needs less
+folded noise (lower crossovers, which settling forbids at the present
+currents), more input gm per unit of noise, and a larger input pair area for
+the flicker part.
 
 23 OTA leakage in power-down
 ============================
 
 The powerdown bench read 3.31 uA at fast_hot against 2 uA, most of it from
-wide thin-oxide OTA devices with the full rail across them. In the OTA of
-Section 21 every path from vdd to vss passes a thick-oxide device, and every
-bias mirror reaches its diode through a thick-oxide switch on en. One OTA at
-k = 2.15 in power-down draws 0.040 uA at fast_hot against 0.470 uA before
-(ota_powerdown, schematic). The powerdown bench reads 1.21 uA at fast_hot
-(1.19 uA on vdd, schematic).
+wide thin-oxide OTA devices with the full rail across them. In the reworked
+OTA every path from vdd to vss passes a thick-oxide device, and every bias
+mirror reaches its diode through a thick-oxide switch on en. One OTA at
+k = 2.15 in power-down draws 0.044 uA at fast_hot against 0.470 uA before
+(ota_powerdown, schematic). The powerdown bench reads 1.22 uA at fast_hot
+(1.19 uA on vdd, schematic, final OTA).
 
 24 Passband error at slow_hot
 =============================
 
-With the OTA of Section 21 the response bench gives 0.011 dB at typical
-(4.588 mA on vdd) and 0.305 dB at slow_hot (3.913 mA), against 0.3 dB, from
-0.110 and 0.746 dB before (schematic). At slow_hot cell 5's taps are 1.08 and
-1.36 % low and the summer's 1.79 % (tap benches, schematic). The summer's
-taps moved by 0.09 % with 1.5 times the PMOS source current and by 0.10 %
-with the output compensation cut from 0.7 to 0.3 pF x k (tap_summer,
-slow_hot, schematic). The OTA has 88 dB at slow_hot, so its gain and speed
-account for little of the remaining slow_hot error, whose cause is still
-open.
+With the OTA of Section 21 as taken, the response bench gave 0.011 dB at
+typical (4.588 mA on vdd) and 0.305 dB at slow_hot against 0.3 dB, from
+0.110 and 0.746 dB before (schematic). The tap benches at slow_hot predicted
+-0.342 dB at fs/20, spread over every block (0.06 dB for each numerator
+cell, 0.11 dB for the summer). The summer's output was still rising with a
+time constant of about 26 ns at the end of phase 3, while at typical it had
+settled within 15 ns. The table lists the changes tried on the summer's taps
+at slow_hot (tap_summer, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - summer taps
+     - kept
+   * - none, OTA of Section 21
+     - 1.79 % low
+     -
+   * - PMOS sources 1.5 times wider (57 uA instead of 37 uA)
+     - 1.70 % low, gain at +/-0.25 V 76.6 dB
+     - no
+   * - output compensation 0.3 pF x k instead of 0.7
+     - 1.69 % low, common-mode margin 48.9 deg at slow_hot
+     - no
+   * - every booster current doubled
+     - 1.83 % low
+     - no
+   * - tail 330 uA x k instead of 300
+     - 1.46 % low
+     - yes
+
+The OTA of Section 21 at the summer's scale, alone with 4 pF of feedback,
+input and load capacitance, settles a 0.1 V step to 0.006 % in 50 ns at
+slow_hot. The error is therefore
+the linear settling of the OTAs into their real loads, which only more
+transconductance shortens. The tail change costs 0.28 mA on vdd at typical.
+With it and the capacitors of Section 25, the response bench gives 0.0026 dB
+at typical (4.867 mA on vdd) and 0.219 dB at slow_hot (schematic).
+
+25 Common-mode wake-up
+======================
+
+With the OTA of Section 21 the wake-up bench gave 1626 ns at typical
+(schematic), against 1314 ns in the CI run of the first OTA. The pole cell's
+output common mode settled last, closing from about 25 mV to 5 mV over a
+microsecond, because the switched-capacitor CMFB with cs at half of cc takes
+only a third of its error per cycle. With cs equal to cc (200 fF x k) the
+bench gives 1378 ns at typical (final OTA, schematic). The release step of
+the OTA common-mode bench rose with it (8.0 mV at typical, 31.8 mV at
+slow_hot, 129.7 mV at slow_cold, against 4.4, 19.7 and 75.6 mV with the
+smaller cs).
