@@ -765,3 +765,16 @@ bench gives 1378 ns at typical (final OTA, schematic). The release step of
 the OTA common-mode bench rose with it (8.0 mV at typical, 31.8 mV at
 slow_hot, 129.7 mV at slow_cold, against 4.4, 19.7 and 75.6 mV with the
 smaller cs).
+
+At slow_hot the wake-up bench gives 1878 ns (1753 ns in the CI run of the
+first OTA). At slow_cold it gives no figure, with the OTA as taken from the
+rework (cs 100 fF x k) and with the final OTA alike, because the output
+common mode is still rising at the end of the 2.6 us record (schematic). A
+run of the same deck that saves the references (final OTA, slow_cold,
+schematic) shows the cause outside the OTA's own loop. vcmo from the bias
+generator sits at 0.65 to 0.86 V instead of 0.52 V, and vcmi wanders between
+0.33 and 0.51 V. Each OTA holds its CMFB node within 10 mV of its replica
+reference, and the outputs follow vcmo 0.04 to 0.14 V above it. In the OTA
+block benches, with the bias generator and one OTA, vcmo stays at 0.522 V
+at slow_cold. The loading of the vcmo and vcmi buffers by six reworked OTAs
+and the cells' switches at slow_cold is therefore the next thing to examine.
