@@ -778,3 +778,8 @@ reference, and the outputs follow vcmo 0.04 to 0.14 V above it. In the OTA
 block benches, with the bias generator and one OTA, vcmo stays at 0.522 V
 at slow_cold. The loading of the vcmo and vcmi buffers by six reworked OTAs
 and the cells' switches at slow_cold is therefore the next thing to examine.
+
+The response bench at slow_cold with the final OTA gives no figure either
+(schematic, 745 CPU s), because its output samples do not fit a tone beside
+one pole pair, where the CI run of the first OTA gave 0.135 dB. The function
+rows at slow_cold are therefore lost with this OTA until the references hold.
