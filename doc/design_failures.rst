@@ -636,7 +636,7 @@ during the reset. These were the attempts, each one wake-up bench at typical
 
 The OTA of Section 24 replaced this change. Its common-mode loop crossed into
 the NMOS booster's resonance with cs at 300 fF, so cs is back at 100 fF x k
-there, and the wake-up with that OTA is given in Section 36.
+there, and the wake-up with that OTA is given in Sections 36 and 37.
 
 23 Cost per simulated microsecond
 =================================
@@ -813,15 +813,44 @@ k = 2.15 in power-down draws 0.040 uA at fast_hot against 0.470 uA before
 27 Passband error at slow_hot
 =============================
 
-With the OTA of Section 24 the response bench gives 0.011 dB at typical
-(4.588 mA on vdd) and 0.305 dB at slow_hot (3.913 mA), against 0.3 dB, from
-0.110 and 0.746 dB before (schematic). At slow_hot cell 5's taps are 1.08 and
-1.36 % low and the summer's 1.79 % (tap benches, schematic). The summer's
-taps moved by 0.09 % with 1.5 times the PMOS source current and by 0.10 %
-with the output compensation cut from 0.7 to 0.3 pF x k (tap_summer,
-slow_hot, schematic). The OTA has 88 dB at slow_hot, so its gain and speed
-account for little of the remaining slow_hot error, whose cause is still
-open.
+With the OTA of Section 24 as taken, the response bench gave 0.011 dB at
+typical (4.588 mA on vdd) and 0.305 dB at slow_hot against 0.3 dB, from
+0.110 and 0.746 dB before (schematic). The tap benches at slow_hot predicted
+-0.342 dB at fs/20, spread over every block (0.06 dB for each numerator
+cell, 0.11 dB for the summer). The summer's output was still rising with a
+time constant of about 26 ns at the end of phase 3, while at typical it had
+settled within 15 ns. The table lists the changes tried on the summer's taps
+at slow_hot (tap_summer, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - summer taps
+     - kept
+   * - none, OTA of Section 24
+     - 1.79 % low
+     -
+   * - PMOS sources 1.5 times wider (57 uA instead of 37 uA)
+     - 1.70 % low, gain at +/-0.25 V 76.6 dB
+     - no
+   * - output compensation 0.3 pF x k instead of 0.7
+     - 1.69 % low, common-mode margin 48.9 deg at slow_hot
+     - no
+   * - every booster current doubled
+     - 1.83 % low
+     - no
+   * - tail 330 uA x k instead of 300
+     - 1.46 % low
+     - yes
+
+The OTA of Section 24 at the summer's scale, alone with 4 pF of feedback,
+input and load capacitance, settles a 0.1 V step to 0.006 % in 50 ns at
+slow_hot. The error is therefore
+the linear settling of the OTAs into their real loads, which only more
+transconductance shortens. The tail change costs 0.28 mA on vdd at typical.
+With it and the capacitors of Section 25, the response bench gives 0.0026 dB
+at typical (4.867 mA on vdd) and 0.219 dB at slow_hot (schematic).
 
 28 Model transfer past the gain collapse
 ========================================
@@ -1080,3 +1109,34 @@ phase and so never meets this state; its cell 5 rows read 61.8 deg and more
 at typical with the earlier OTA (stability, typical, schematic). The
 response bench with the cell extracted reads 0.017 dB at typical and 0.192 mA
 on vddh, against 0.011 dB on the schematic (Section 27).
+
+36 Common-mode wake-up with the reworked OTA
+============================================
+
+With the OTA of Section 24 the wake-up bench gave 1626 ns at typical
+(schematic), against 1314 ns in the CI run of the first OTA. The pole cell's
+output common mode settled last, closing from about 25 mV to 5 mV over a
+microsecond, because the switched-capacitor CMFB with cs at half of cc takes
+only a third of its error per cycle. With cs equal to cc (200 fF x k) the
+bench gives 1378 ns at typical (final OTA, schematic). The release step of
+the OTA common-mode bench rose with it (8.0 mV at typical, 31.8 mV at
+slow_hot, 129.7 mV at slow_cold, against 4.4, 19.7 and 75.6 mV with the
+smaller cs).
+
+At slow_hot the wake-up bench gives 1878 ns (1753 ns in the CI run of the
+first OTA). At slow_cold it gives no figure, with the OTA as taken from the
+rework (cs 100 fF x k) and with the final OTA alike, because the output
+common mode is still rising at the end of the 2.6 us record (schematic). A
+run of the same deck that saves the references (final OTA, slow_cold,
+schematic) shows the cause outside the OTA's own loop. vcmo from the bias
+generator sits at 0.65 to 0.86 V instead of 0.52 V, and vcmi wanders between
+0.33 and 0.51 V. Each OTA holds its CMFB node within 10 mV of its replica
+reference, and the outputs follow vcmo 0.04 to 0.14 V above it. In the OTA
+block benches, with the bias generator and one OTA, vcmo stays at 0.522 V
+at slow_cold. The loading of the vcmo and vcmi buffers by six reworked OTAs
+and the cells' switches at slow_cold is therefore the next thing to examine.
+
+The response bench at slow_cold with the final OTA gives no figure either
+(schematic, 745 CPU s), because its output samples do not fit a tone beside
+one pole pair, where the CI run of the first OTA gave 0.135 dB. The function
+rows at slow_cold are therefore lost with this OTA until the references hold.
