@@ -1140,3 +1140,37 @@ The response bench at slow_cold with the final OTA gives no figure either
 (schematic, 745 CPU s), because its output samples do not fit a tone beside
 one pole pair, where the CI run of the first OTA gave 0.135 dB. The function
 rows at slow_cold are therefore lost with this OTA until the references hold.
+
+37 Two CMFB banks
+=================
+
+Cs larger than 100 fF x k in any one phase is ruled out by the common-mode
+loop of the reworked OTA (Section 36), and larger reset switches on the
+outputs (16 um against 4 um) cut the error during the reset from 51.5 to
+12.7 mV in the OTA common-mode bench at slow_hot but left the wake-up at
+slow_hot at 1563.7 ns (signoff sim, schematic). A second bank of cs, refreshed
+in ckb and put across cc in cka, refreshes cc twice a sample with 100 fF x k
+in each phase. In the wake-up bench at slow_hot the common modes then close
+by about 0.45 per sample instead of 0.65, and wake-up went from 1563.7 to
+1188.8 ns, still over 1000 ns (signoff sim, schematic). The least common-mode
+margin of the stability bench at slow_hot was 62.6 deg with it. The row stays
+in the pending list. What is left is the 25 to 34 mV common-mode step at the
+release, which the CMFB then removes sample by sample.
+
+38 Start-up with the driver rail late
+=====================================
+
+With the reworked OTA and the buffer of Section 21, the core-first order at
+slow_cold failed again (startup bench, signoff sim, schematic): the core
+current ended at 2.78 mA against 3.64 mA, every OTA output sat near the core
+rail, vcmo rose to 0.84 V and the tails carried no current. The sequencer had
+released the common-mode reset before the driver rail arrived, so the reset
+switches never acted and the outputs started where the first phases left
+them. A supply sense (cells/supply_ok.spice) now holds the phase generator's
+enable low until vddh is a thick-oxide threshold above vdd, about 2.0 to
+2.2 V over the corners (its own bench, schematic). It draws current only
+while enabled, and a few picoamperes at fast_hot. A first sense with two
+stacked thick-oxide NMOS never pulled its node below the diode's threshold
+and held the filter off at slow_cold. With the sense, the start-up bench at
+slow_cold counted no failure, with 3.636 to 3.638 mA in all three orders and
+vcmo at 0.521 to 0.522 V (signoff sim, schematic).
