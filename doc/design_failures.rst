@@ -1168,8 +1168,8 @@ released the common-mode reset before the driver rail arrived, so the reset
 switches never acted and the outputs started where the first phases left
 them. A supply sense (cells/supply_ok.spice) now holds the phase generator's
 enable low until vddh is a thick-oxide threshold above vdd, about 2.0 to
-2.2 V over the corners (its own bench, schematic). It draws current only
-while enabled, and a few picoamperes at fast_hot. A first sense with two
+2.2 V over the corners (its own bench, schematic). Its pull-down flows only
+while enabled, and it drew 9 nA from vdd at fast_hot with vddh up. A first sense with two
 stacked thick-oxide NMOS never pulled its node below the diode's threshold
 and held the filter off at slow_cold. With the sense, the start-up bench at
 slow_cold counted no failure, with 3.636 to 3.638 mA in all three orders and
