@@ -36,7 +36,7 @@ covers it. Status says whether that coverage exists in this revision.
        before trim.
      - ``test_every_transfer_has_beta_of_0_4``, ``test_implemented_keeps_each_ratio``,
        edge bench (pre-trim error) at every corner, OTA gain bench
-     - covered, edge row with the model pending
+     - covered, the edge rows are missed and pending
    * - R2
      - high
      - Cell 5 sampling Y while the summer settles cascades three settlings,
@@ -56,7 +56,7 @@ covers it. Status says whether that coverage exists in this revision.
        +/-0.3 V per side.
      - ``test_swing_of_every_node``, ``test_order_1234_swings_higher``, OTA gain
        bench; THD from the model
-     - covered except THD (model not built)
+     - covered, THD from the model bench
    * - R4
      - high
      - 130 pF per side of kT/C capacitance plus 140 uVrms of OTA noise gives
@@ -83,7 +83,7 @@ covers it. Status says whether that coverage exists in this revision.
      - The kit clock gate comes first, latched by the raw en, and every
        flip-flop sits behind it in reset.
      - powerdown bench with the clock running
-     - covered, the row is missed (leakage) and pending
+     - covered, thick-oxide current paths in the OTA
    * - R7
      - high
      - In a .ac or .noise deck the operating point fails and ngspice falls
@@ -107,7 +107,7 @@ covers it. Status says whether that coverage exists in this revision.
      - Count release from the bias enable and step en on both sides of an
        edge, keeping the later result.
      - wakeup bench, logic bench
-     - covered, the wake-up row is missed (1377 ns at typical) and pending
+     - covered, the wake-up row is missed and pending
    * - S1
      - medium
      - The error that the summer makes is multiplied by 1/(1 + F), which is
@@ -117,7 +117,7 @@ covers it. Status says whether that coverage exists in this revision.
      - The THD bench adds a tone at fs/15 and a sweep over the passband, and
        reports the worst result at each corner.
      - model bench
-     - not built (model)
+     - covered
    * - S2
      - medium
      - The output is valid once in four clock cycles, and after a wake-up
@@ -148,7 +148,7 @@ covers it. Status says whether that coverage exists in this revision.
        the edge phase. Its tests include an unknown path delay.
      - ``test_trim.py`` (delays of 0, 15 and 40 ns give the same code, and
        the uncorrected search is shown to pick another)
-     - covered on the procedure, its run on the model pending
+     - covered, run on the model in the edge bench
 
 2 Findings on the first cut
 ===========================
@@ -193,20 +193,20 @@ The table lists those findings in the same form.
      - One run of each whole-filter bench at typical with the step halved
        and reltol ten times tighter.
      - ``make convergence``
-     - target written, runs not recorded yet
+     - target written, runs not recorded on this design
    * - R13
      - high
      - The OTA gain falls to 45.8 dB at +/-0.3 V per side at slow_hot.
      - An OTA with 76 dB over the swing that each cell uses, at every corner.
-     - OTA gain bench at every corner, edge bench
-     - open
+     - OTA gain bench at every corner (``make blocks``), edge bench
+     - covered over +/-0.25 V per side, which the cells use; +/-0.3 V is missed at slow_hot
    * - R14
      - high
      - The OTAs make 414 uVrms of in-band noise against 120 uVrms budgeted.
      - OTA with an excess noise factor near 2, white floor for the aliased
        band.
-     - noise bench at 85 C
-     - open
+     - noise bench at 85 C, OTA noise deck with its largest devices
+     - covered, the row is missed and pending
    * - R15
      - high
      - No bench measures one cell, so the edge error cannot be traced.
@@ -218,12 +218,22 @@ The table lists those findings in the same form.
      - medium
      - The OTA block decks run only by hand.
      - Each block deck runs from the configuration or a make target.
-     - configuration benches
-     - open for the OTA gain, common-mode and noise decks
+     - benches/blocks.toml (``make blocks``)
+     - covered
    * - R17
      - medium
      - Every capacitor is one square plate, so ratios rest on perimeter
        terms and no common-centroid array can be drawn.
      - Arrays of repeated unit cap_cmim instances of one size per block.
-     - ratio test on the generated netlists, LVS of the drawn cell
-     - open
+     - ``test_netlist.py``, LVS of the drawn cell
+     - covered
+   * - R18
+     - high
+     - With the core rail 0.5 us before the driver rail, the sequencer
+       releases the common-mode reset before the switch drivers have a
+       supply, and at slow_cold every OTA output stays near the core rail.
+     - The enable of the phase generator waits for the driver rail
+       (cells/supply_ok.spice), and the output common-mode buffer sinks and
+       sources the switched load.
+     - startup bench at every corner
+     - covered
