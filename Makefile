@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells layout rules layout-picture response logic-compare logic-alone taps blocks crossings convergence mismatch30 test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells layout rules layout-picture response logic-compare logic-alone taps blocks crossings convergence mismatch30 plots test check signoff pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -140,6 +140,10 @@ crossings: logic layout
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
 	    > build/crossings/$$corner-$$bench.log 2>&1; head -1 build/crossings/$$corner-$$bench.log; \
 	done; done
+
+# Datasheet plots from the records of the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/channel_filter/spec
 
 # The logic alone on transistors at a 0.5 ns step and through d_cosim, at
 # every corner; cells/phase_gen_cosim.spice takes its edges and currents from

@@ -1174,3 +1174,21 @@ stacked thick-oxide NMOS never pulled its node below the diode's threshold
 and held the filter off at slow_cold. With the sense, the start-up bench at
 slow_cold counted no failure, with 3.636 to 3.638 mA in all three orders and
 vcmo at 0.521 to 0.522 V (signoff sim, schematic).
+
+39 Clean-clone run of the merged design
+=======================================
+
+The clean-clone CI run of 5562ad5 (53.5 minutes on 8 cores, 334.4
+CPU-minutes) ended SIGNOFF FAIL. The model and edge benches found no gain
+points, because the OTA gain bench now prints the swing per side where the
+model read the differential output, so the THD, edge and agreement rows had
+no figure and the count-slip fault could catch nothing. The model reads both
+forms now, and the model bench at typical gave -99.3 dB of THD (signoff sim).
+The compensation fault's patch no longer applied to the reworked OTA. It was
+written again, and on a patched copy the stability bench at typical read
+22.6 deg against 55 (signoff sim, schematic). With the drawn cell extracted,
+the response and stopband readings at typical, slow_hot and slow_cold refused
+their records or their transients stalled (on the bench's reference mirror at
+slow_cold in the response bench, on trim0 at 2.47 us in the start-up bench).
+Tying the trim pins through the chip pin model did not move the start-up
+stall. These rows stand in the pending list with what the run gave.

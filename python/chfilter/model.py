@@ -33,7 +33,8 @@ NETLISTS = {
     "summer": "summer.spice",
 }
 CMIM = re.compile(r"^XC(C\w+?)([pn])(?:_\w+)?\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u(?:\s+\$.*)?$")
-GAIN_LINE = re.compile(r"^vod\s+(\S+)\s+gain_db\s+(\S+)\s*$")
+# The gain bench prints the differential output (vod) or the swing per side.
+GAIN_LINE = re.compile(r"^(vod|swing)\s+(\S+)\s+gain_db\s+(\S+)(?:\s+held\s+[01])?\s*$")
 
 
 class ModelError(ValueError):
@@ -87,12 +88,12 @@ def gain_curve(log_text):
         match = GAIN_LINE.match(line.strip())
         if match:
             try:
-                swing, gain = float(match.group(1)), float(match.group(2))
+                swing, gain = float(match.group(2)), float(match.group(3))
             except ValueError:
                 raise ModelError(f"gain line '{line.strip()}' is not two numbers") from None
             if not (math.isfinite(swing) and math.isfinite(gain)):
                 raise ModelError(f"gain line '{line.strip()}' is not finite")
-            points[swing] = gain
+            points[2 * swing if match.group(1) == "swing" else swing] = gain
     if len(points) < 5 or 0.0 not in points:
         raise ModelError(f"{len(points)} gain points, 5 or more with one at zero swing needed")
     swing = np.array(sorted(points))

@@ -224,3 +224,11 @@ def test_a_transfer_past_the_gain_collapse_stops_where_a_beta_reaches_one():
     assert 0.9 < value < 1.0
     assert value * (1 + 1 / model.open_loop_gain(curve, value)) == pytest.approx(1.9, rel=1e-9)
     assert model.transfer(-1.9, 1.0, 0.0, model.PHASE_HIGH, model.SETTLED_TAU, curve) == pytest.approx(-value)
+
+
+def test_gain_curve_reads_the_swing_per_side():
+    lines = "\n".join(f"swing {side} gain_db {90 - 40 * abs(side)} held 1"
+                      for side in (-0.3, -0.15, 0, 0.15, 0.3))
+    swing, gain = model.gain_curve(lines)
+    assert list(swing) == [-0.6, -0.3, 0.0, 0.3, 0.6]
+    assert gain[0] == 90 - 40 * 0.3

@@ -1,0 +1,313 @@
+==========================================
+Channel-select filter: datasheet
+==========================================
+
+1 Description
+=============
+
+The channel-select filter is a fully differential switched-capacitor
+low-pass for the baseband of a low-power Bluetooth receiver on IHP SG13G2. It
+samples at 4 MS/s from a 16 MHz clock. Its response is the eight-zero,
+two-pole IIR function of the cited design (Design of CMOS IIR
+switched-capacitor filters using FIR sections, Section 4.2), with the
+passband edge at 800 kHz and the stopband edge at 1.2 MHz. Four second-order
+direct-form FIR cells in the order 1, 3, 4, 2 give the zeros. A fifth FIR cell
+(the pole cell) in the feedback path of an output summer gives the poles. Each
+FIR cell multiplexes one gain-boosted folded-cascode OTA over four clock
+phases of 62.5 ns, and the summer transfers once a sample over two phases.
+The switches are thick-oxide NMOS driven to the 3.3 V rail by level-shifting
+drivers. Every capacitor is an array of unit cap_cmim plates of one size per
+block. A 4-bit binary bank on C21 of the pole cell trims the passband edge by
+-4 % to +4 %. A SystemVerilog phase generator makes the phases and sequences
+the wake-up, and a supply sense holds it off until the driver rail is up.
+
+.. code-block:: text
+
+               +--------+   +--------+   +--------+   +--------+      +--------+
+    inp/inn -->| cell 1 |-->| cell 3 |-->| cell 4 |-->| cell 2 |--Cn->| summer |--+--> outp/outn
+               +--------+   +--------+   +--------+   +--------+  +-Cd>+--------+  |
+                                                                  |                |
+                                                                  |   +--------+   |
+                                                                  +---| cell 5 |<--+
+                                                                      +--------+
+                                                                       trim[3:0]
+    clk, en --> supply_ok --> phase_gen --> phases, bias_en, cmrst, ready, sample
+    iref    --> bias_gen  --> six OTA bias currents, vcmi, vcmo
+
+2 Ports
+=======
+
+The top cell is ``channel_filter`` (cells/channel_filter.spice). Its ports are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - inp, inn
+     - input
+     - differential input, common mode 0.5 to 0.7 V
+   * - outp, outn
+     - output
+     - differential output, valid at the falling edge of sample
+   * - clk
+     - input
+     - 16 MHz clock, 1.2 V logic
+   * - en
+     - input
+     - asynchronous enable, low for power-down
+   * - trim0 to trim3
+     - input
+     - static trim code of C21 in the pole cell, code 8 nominal
+   * - ready
+     - output
+     - high once the wake-up sequence has released the filter
+   * - sample
+     - output
+     - high during phase 3 once ready
+   * - iref
+     - input
+     - 10 uA reference current, sunk by the bias generator
+   * - vdd, vddh, vss
+     - supply
+     - core rail, switch-driver rail, ground
+
+3 Operating conditions
+======================
+
+The filter is specified over the conditions below. The sign-off corners
+combine them as typical (tt, 1.20 V, 3.3 V, 27 C), slow_hot (ss, 1.08 V,
+3.0 V, 85 C), slow_cold (ss, 1.08 V, 3.0 V, -40 C) and fast_hot (ff, 1.32 V,
+3.6 V, 85 C), with the capacitor and resistor corners following the process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - minimum
+     - typical
+     - maximum
+   * - vdd
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - vddh
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - clock
+     -
+     - 16 MHz
+     -
+   * - input common mode
+     - 0.5 V
+     - 0.6 V
+     - 0.7 V
+   * - reference current
+     -
+     - 10 uA
+     -
+
+Either rail may come up first. The enable of the phase generator is held low
+until vddh is about 2 V (one thick-oxide threshold) above vdd, so the
+common-mode reset always runs with the switch drivers powered.
+
+4 Specification
+===============
+
+The table below gives every row of the specification at every corner. The
+figures come from the clean-clone CI run of commit 5562ad5, on transistors
+with the logic co-simulated through d_cosim and the denominator cell
+extracted from its drawn layout, every other block from its schematic,
+unless the run column says otherwise. "No figure" means that the bench ran
+but its reading refused the record, and every such row stands in the pending
+list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - run
+   * - passband error at fs/20 (function rows)
+     - 0.3 dB
+     - 0.003
+     - no figure, fit refused
+     - no figure, transient stalled
+     - 0.027
+     - CI, response
+   * - edge error after trim
+     - 0.3 dB
+     - 0.57
+     - 2.74
+     - 0.71
+     - 0.41
+     - signoff sim, edge, schematic, before the drawn cell and the reworked OTA's last changes
+   * - edge error after trim, three mismatch samples
+     - 0.3 dB
+     - 0.20 to 0.34
+     -
+     -
+     -
+     - signoff sim, edge, schematic, first OTA
+   * - model against transistors at the edge
+     - 0.2 dB
+     - 0.15
+     - 0.39
+     - 0.28
+     - 0.17
+     - signoff sim, edge, schematic
+   * - stopband error at 1.2 MHz
+     - 3 dB
+     - no figure, fit refused
+     - no figure, fit refused
+     - no record
+     - 0.19
+     - CI, stopband
+   * - THD at 0.6 Vpp differential
+     - -50 dBc
+     - -99.3
+     - -60.4
+     - -81.0
+     - -79.2
+     - model; typical from signoff sim after the CI run, the others from the model bench before the merges
+   * - wake-up
+     - 1000 ns
+     - 1063
+     - 1189
+     - 1814
+     - 1313
+     - CI, wakeup
+   * - active current, vdd
+     - 5 mA
+     - 4.90
+     -
+     -
+     -
+     - CI, response
+   * - active current, vddh
+     - 0.3 mA
+     - 0.195
+     -
+     -
+     -
+     - CI, response
+   * - power-down current, both rails
+     - 2 uA
+     -
+     -
+     -
+     - 1.22
+     - CI, powerdown
+   * - in-band output noise at 85 C (estimate)
+     - 250 uVrms
+     - 375
+     - 380
+     - 380
+     - 408
+     - CI, noise
+   * - least phase margin, every OTA
+     - 55 deg
+     - 61.8
+     - 60.7
+     - 62.3
+     - 61.5
+     - CI, stability
+   * - least phase margin, extracted pole cell
+     - 55 deg
+     - 55.4
+     - 56.0
+     - 57.6
+     - 54.7
+     - signoff sim, den_cell, extracted
+   * - start-up failures, three supply orders
+     - 0
+     - 0
+     - 0
+     - no figure, transient stalled (0 before the cell was drawn)
+     - 0
+     - CI; the slow_cold 0 from signoff sim, schematic
+
+The rows that are missed are wake-up at every corner, noise at every corner,
+the edge after trim and the model's agreement at the slow corners, the
+extracted pole cell's margin at fast_hot, and the passband, stopband and
+start-up runs that gave no figure. Each stands in signoff/pending with its best
+figure. The trim moves the pole angle, and the edge gain is stationary in that
+angle, so the trim cannot restore edge gain lost to the OTAs.
+
+5 Response
+==========
+
+The magnitude against the ideal is shown below, with the transistor points of
+the CI run at each corner. The passband detail gives the error of those
+points against the ideal.
+
+.. image:: response.png
+
+.. image:: passband.png
+
+6 Noise
+=======
+
+The noise figure is an estimate. It adds the OTA noise from .noise, folded
+from its white floor over each loop's noise bandwidth and taken from the
+in-band density below the passband edge, to the kT/C noise of the
+capacitors read from the netlists, each shaped by the ideal response from its
+node to the output. The kT/C part is 200 uVrms in every corner. The OTAs add
+317 to 355 uVrms, mostly folded white noise of the input pair and the sinks.
+
+7 Wake-up and power-down
+========================
+
+In power-down every phase line is low, the bias generator opens the iref
+path, and every OTA current path passes a thick-oxide device, so the filter
+draws 1.22 uA at fast_hot with the clock running. After en rises, the phase
+generator enables the bias, holds the common-mode reset for six gated cycles
+and then releases the filter. The output common modes then close at about
+0.45 of their error per sample, and wake-up takes 1063 ns at typical. The
+waveform of the typical run is shown below.
+
+.. image:: wakeup.png
+
+8 Trim procedure
+================
+
+The trim procedure (python/chfilter/trim.py) applies the edge tone and the
+fs/20 tone, corrects the edge phase for the tester's path delay with the
+fs/20 phase, steps the code and keeps the code that minimises the complex
+error at the edge. In CI it runs on the real-number model at each corner,
+and the whole filter on transistors is then run at the chosen code. The plot
+gives the edge gain and phase over the codes for a nominal part and for C21
+off by 3 %, from the ideal.
+
+.. image:: trim.png
+
+9 Layout
+========
+
+Only the pole cell is drawn (layout/den_cell.py). Its devices are the kit's
+PCells in rows, wired by one strap per terminal and one track per net, with
+the capacitor units in one common-centroid array inside a ring of dummies.
+It is 549,000 um2, DRC-clean in the kit's deck and matched by LVS, and the
+project's own script finds no LU.b or wide-line spacing violation.
+
+.. image:: den_cell_layout.png
+
+10 Records outside CI
+=====================
+
+The block benches run at the corner crossings from ``make crossings`` on
+commit a86fe31. Every tap bench ran at fast_cold and fast_wcs with errors
+under 0.7 %, and the stability bench at fast_cold stopped on a transient
+operating point. The 30-sample mismatch run (``make mismatch30``) and the
+convergence runs (``make convergence``) were not run on this design.

@@ -35,39 +35,28 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-The table gives the figure of every row, all from the schematic on transistors with the logic co-simulated (no layout is extracted yet and the real-number model is not built). "CI" is the clean-clone run of .ci/run on commit 8a2cd39 with the merges before it, whose verdict was SIGNOFF FAIL only because the locked limits of the drawn cell had not been copied yet. The stopband figures were read again from that run's records after the reader learned to fit the aliased harmonics (doc/design_failures.rst, Section 19).
+The table gives the figure of every row from the clean-clone CI run of commit 5562ad5 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout, every other block from its schematic. That run ended SIGNOFF FAIL. Its model and edge benches read the OTA gain bench in a format that the bench no longer prints, and the compensation fault's patch no longer applied. Both were mended after it (the model bench at typical then gave -99.3 dB of THD, signoff sim), and the rows that it could not measure stand in signoff/pending. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.110 | 0.746 (missed) | 0.135 | 0.059 | CI, response |
-| edge_before_trim, edge error at code 8 (stretch row) | 0.3 dB | 0.284 | 2.22 | 0.372 | 0.226 | CI, edge |
-| edge_before_trim, three mismatch samples at typical | 0.3 dB | 0.204 to 0.336 | | | | CI, edge |
-| stopband, error at 1.2 MHz | 3 dB | 0.31 | 1.93 | 0.39 | 0.34 | CI records, stopband |
-| active_core, vdd current | 5 mA | 4.63 | | | | CI, response |
-| active_driver, vddh current | 0.3 mA | 0.160 | | | | CI, response |
-| wakeup | 1000 ns | 1314 (missed) | 1753 (missed) | 1189 (missed) | 1376 (missed) | CI, wakeup |
-| powerdown, both rails | 2 uA | | | | 3.31 (missed) | CI, powerdown |
-| noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 460 to 466 (missed) at every corner | | | | CI, noise |
-| stability, least phase margin | 55 deg | 56.4 | 56.9 | 56.2 | 55.5 | CI, stability |
-| startup, failures | 0 | 0 | 1 (missed) | 2 (missed) | 1 (missed) | CI, startup |
+| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.003 | no figure (fit) | no figure (stall) | 0.027 | CI, response |
+| stopband, error at 1.2 MHz | 3 dB | no figure (fit) | no figure (fit) | no record | 0.19 | CI, stopband |
+| active_core, vdd current | 5 mA | 4.90 | | | | CI, response |
+| active_driver, vddh current | 0.3 mA | 0.195 | | | | CI, response |
+| wakeup | 1000 ns | 1063 (missed) | 1189 (missed) | 1814 (missed) | 1313 (missed) | CI, wakeup |
+| powerdown, both rails | 2 uA | | | | 1.22 | CI, powerdown |
+| noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 375 (missed) | 380 (missed) | 380 (missed) | 408 (missed) | CI, noise |
+| stability, least phase margin of every OTA (schematic loops) | 55 deg | 61.8 | 60.7 | 62.3 | 61.5 | CI, stability |
+| startup, failures | 0 | 0 | 0 | no figure (stall) | 0 | CI, startup |
+| thd, from the model | -50 dBc | -99.3 | | | | signoff sim, model, after the mend |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
 | flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
+| den_cell DRC (kit deck), LVS | 0, match | 0 errors, match | | | | CI, den_cell |
+| den_cell stability, extracted | 55 deg | 55.4 | 56.0 | 57.6 | 54.7 (missed) | signoff sim, den_cell (fe35dc7) |
 
-The next table gives the drawn denominator cell's own figures, from its layout as the script now draws it. The loop bench holds each phase of the whole extracted cell in turn, and the response run simulates every other block from its schematic. The least margin is the common-mode loop of the idle phase 3, where the outputs are shorted and cs lies across cc (doc/design_failures.rst, Section 30).
+The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
 
-| figure | limit | typical | slow_hot | slow_cold | fast_hot | run |
-|---|---|---|---|---|---|---|
-| DRC (kit deck) and LVS | 0 errors, match | 0 errors, match | | | | signoff run --only drc,lvs,pex,faults |
-| LU.b and wide-line spacing (own script) | 0 | 0 | | | | make rules |
-| stability, least phase margin of the cell's OTA | 55 deg | 55.4 | 56.0 | 57.6 | 54.7 (missed) | signoff sim, den_cell |
-| function_typical with the cell extracted | 0.3 dB | 0.017 | | | | signoff sim, response |
-| active_driver with the cell extracted | 0.3 mA | 0.192 | | | | signoff sim, response |
-
-The trimmed edge rows and the model rows wait for the real-number model. Every row that misses, and every part not built yet, stands in signoff/pending with its reason.
-
-The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner (benches/logic_alone.sp, 4.6 to 7.8 uA while running), drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
-
-The final clean-clone CI run took 49.4 minutes on 8 cores and 298.6 CPU-minutes (as .ci/run prints them), against 82 minutes and 568 CPU-minutes for the first cut (doc/design_failures.rst, Section 20). It is still above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and that stands in the pending list.
+The CI run took 53.5 minutes on 8 cores and 334.4 CPU-minutes (as .ci/run prints them), against 82 minutes and 568 CPU-minutes for the first cut. It is above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and that stands in the pending list.
 
 ## 4 Set-up and use
 
@@ -85,7 +74,7 @@ Every whole-filter bench except the power-down one runs the phase generator in I
 
 The denominator cell is the one drawn block. `make layout` runs layout/den_cell.py, which reads the cell's device list from its SPICE files (flattened through ota, phase_driver, phase_delay and trim_bank), places the kit's PCells in rows by block and kind and wires them with one strap per terminal and one Metal3 track per net in the channel beside each row. A net that leaves its channel rises on Metal4 beside its own terminals, or in a trunk field left of the rows where it reaches the capacitor array. The capacitor units of C10, C12, C13, C21 and C22 share one common-centroid array inside a ring of dummy units, and the OTA's input pair and folding sinks are interdigitated. The script writes build/layout/den_cell.gds and build/layout/den_cell_lvs.spice, the schematic that LVS compares, which is the same SPICE with its wire and plate estimates left out. `make rules` measures LU.b and the wide-line spacing rules on the GDS with python/chfilter/rules.py and fails on any violation, and `make layout-picture` renews doc/den_cell_layout.png. Once drawn, the cell is simulated extracted in every whole-filter bench, and signoff/den_cell.toml checks its DRC, LVS and the phase margin of its OTA (benches/den_cell_loop.sp, each phase of the whole extracted cell held in turn).
 
-These make targets run records that CI leaves out: `make logic-alone` (the logic alone, on transistors and co-simulated, at every corner), `make taps` (the three taps of every cell and the summer at every corner, and the whole-filter errors that they predict) and `make convergence` (each whole-filter bench at typical with the step halved and reltol ten times tighter).
+These make targets run records that CI leaves out: `make logic-alone` (the logic alone, on transistors and co-simulated, at every corner), `make taps` (the three taps of every cell and the summer at every corner, and the whole-filter errors that they predict), `make blocks` (the OTA, bias, driver and switch decks at every corner), `make crossings` (each block's shortest bench at the corner crossings that CI leaves out), `make convergence` (each whole-filter bench at typical with the step halved and reltol ten times tighter) and `make mismatch30` (the edge bench over 30 fixed-seed mismatch samples). `make plots` renews the datasheet plots from the records of a sign-off run.
 
 ## 5 Repository
 
@@ -93,10 +82,11 @@ These make targets run records that CI leaves out: `make logic-alone` (the logic
 |---|---|
 | cells/ | SPICE subcircuits, one block a file; fir_cell1 to fir_cell4, den_cell and summer are generated by python/chfilter/netlist.py |
 | rtl/ | phase generator and its synthesis script |
-| python/chfilter/ | ideal response, sizing, netlist generator, tone reading, noise estimate, trim procedure |
+| python/chfilter/ | ideal response, sizing, netlist generator, tone reading, noise estimate, trim procedure, model parameters, layout rule script |
+| model/ | real-number SystemVerilog model of the cells, the summer and the filter |
 | benches/ | ngspice decks and the scripts that read them |
 | layout/ | layout script of the denominator cell, its netlist reader and the picture script |
 | tests/ | Python tests, logic testbenches, planted faults |
 | flow/ | OpenROAD flow set-up of the phase generator |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| doc/ | datasheet, model description, design review, design failures, plots and their script |
