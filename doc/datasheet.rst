@@ -249,8 +249,10 @@ angle, so the trim cannot restore edge gain lost to the OTAs.
 ==========
 
 The magnitude against the ideal is shown below, with the transistor points of
-the CI run at each corner. The passband detail gives the error of those
-points against the ideal.
+the CI run of 5562ad5 at each corner (schematic, denominator cell
+extracted). The passband detail gives the error of those points against the
+ideal. The model sweep is drawn where a run folder holds one; the CI run of
+5562ad5 did not, as its model bench failed.
 
 .. image:: response.png
 
@@ -263,19 +265,22 @@ The noise figure is an estimate. It adds the OTA noise from .noise, folded
 from its white floor over each loop's noise bandwidth and taken from the
 in-band density below the passband edge, to the kT/C noise of the
 capacitors read from the netlists, each shaped by the ideal response from its
-node to the output. The kT/C part is 200 uVrms in every corner. The OTAs add
-317 to 355 uVrms, mostly folded white noise of the input pair and the sinks.
+node to the output. In the noise bench of the CI run of 5562ad5 (schematic,
+denominator cell extracted) the kT/C part is 200 uVrms at every corner and the
+OTAs add 317 to 355 uVrms, mostly folded white noise of the input pair and
+the sinks.
 
 7 Wake-up and power-down
 ========================
 
 In power-down every phase line is low, the bias generator opens the iref
 path, and every OTA current path passes a thick-oxide device, so the filter
-draws 1.22 uA at fast_hot with the clock running. After en rises, the phase
+draws 1.22 uA at fast_hot with the clock running (powerdown bench, CI run of
+5562ad5, logic as transistors). After en rises, the phase
 generator enables the bias, holds the common-mode reset for six gated cycles
 and then releases the filter. The output common modes then close at about
-0.45 of their error per sample, and wake-up takes 1063 ns at typical. The
-waveform of the typical run is shown below.
+0.45 of their error per sample, and wake-up takes 1063 ns at typical (wakeup
+bench, CI run of 5562ad5). The waveform of that run is shown below.
 
 .. image:: wakeup.png
 
@@ -288,7 +293,8 @@ fs/20 phase, steps the code and keeps the code that minimises the complex
 error at the edge. In CI it runs on the real-number model at each corner,
 and the whole filter on transistors is then run at the chosen code. The plot
 gives the edge gain and phase over the codes for a nominal part and for C21
-off by 3 %, from the ideal.
+off by 3 %, computed from the ideal response (python/chfilter/trim.py), not
+from a simulation.
 
 .. image:: trim.png
 
@@ -298,16 +304,46 @@ off by 3 %, from the ideal.
 Only the pole cell is drawn (layout/den_cell.py). Its devices are the kit's
 PCells in rows, wired by one strap per terminal and one track per net, with
 the capacitor units in one common-centroid array inside a ring of dummies.
-It is 549,000 um2, DRC-clean in the kit's deck and matched by LVS, and the
-project's own script finds no LU.b or wide-line spacing violation.
+In the den_cell configuration of the CI run of 5562ad5 it is 549,000 um2,
+DRC-clean in the kit's deck and matched by LVS, and the project's own script
+(make rules, same run) finds no LU.b or wide-line spacing violation.
 
 .. image:: den_cell_layout.png
 
 10 Records outside CI
 =====================
 
-The block benches run at the corner crossings from ``make crossings`` on
-commit a86fe31. Every tap bench ran at fast_cold and fast_wcs with errors
-under 0.7 %, and the stability bench at fast_cold stopped on a transient
-operating point. The 30-sample mismatch run (``make mismatch30``) and the
+The block benches ran at the corner crossings from ``make crossings`` on
+commit a86fe31 (schematic, the reworked OTA before its larger tail and the
+second CMFB bank). Their results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - OTA gain over +/-0.25 V
+     - largest tap error
+     - least phase margin
+   * - fast_cold (ff, 1.32 V, -40 C)
+     - 102.3 dB
+     - 0.23 %
+     - no figure, operating point fell back to a transient
+   * - fast_hot_low (ff, 1.08 V, 85 C)
+     - 75.2 dB (missed)
+     - 0.39 %
+     - no figure, operating point off the transient
+   * - fast_wcs (ff, 1.32 V, 85 C, wcs passives)
+     - 96.6 dB
+     - 0.62 %
+     - 65.6 deg
+   * - slow_bcs (ss, 1.08 V, 85 C, bcs passives)
+     - 75.3 dB (missed)
+     - 0.83 %
+     - 63.6 deg
+
+At 1.08 V and 85 C the OTA falls just short of 76 dB over the cells' swing
+whatever the process, and two crossings gave no loop figure, so the
+crossings are not closed and stand in the pending list.
+
+The 30-sample mismatch run (``make mismatch30``) and the
 convergence runs (``make convergence``) were not run on this design.
