@@ -1192,3 +1192,16 @@ their records or their transients stalled (on the bench's reference mirror at
 slow_cold in the response bench, on trim0 at 2.47 us in the start-up bench).
 Tying the trim pins through the chip pin model did not move the start-up
 stall. These rows stand in the pending list with what the run gave.
+
+40 Clean-clone run with the model mended
+========================================
+
+The clean-clone CI run of 27744ef ended SIGNOFF FAIL in 100.8 minutes on 8
+cores and 603.2 CPU-minutes. With the denominator cell extracted the edge at
+typical reads 0.44 dB above the ideal before trim, and the trim on the model
+chose code 5 and left 0.45 dB (0.23 dB at fast_hot, code 4). At slow_hot and
+slow_cold the model refused its parameters, because its cell 5 taps missed
+the measured ones by 1.30, so THD, the edge and the agreement have no figure
+there, and the count-slip fault could not be judged. Two of the three typical
+mismatch samples stopped at 31 ns on the input node in the run at the trimmed
+code. These rows stand in the pending list.

@@ -56,7 +56,7 @@ The table gives the figure of every row from the clean-clone CI run of commit 55
 
 The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
 
-The CI run took 53.5 minutes on 8 cores and 334.4 CPU-minutes (as .ci/run prints them), against 82 minutes and 568 CPU-minutes for the first cut. It is above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and that stands in the pending list.
+The CI run of 5562ad5 took 53.5 minutes on 8 cores and 334.4 CPU-minutes (as .ci/run prints them), with the model and edge benches stopping early. With them mended, the clean-clone run of 27744ef took 100.8 minutes and 603.2 CPU-minutes, against 82 minutes and 568 CPU-minutes for the first cut. The edge bench now runs block runs and up to two whole-filter runs for every corner and sample. That is far above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list. The run of 27744ef also gave the edge after trim (0.45 dB at typical, 0.23 dB at fast_hot, 0.49 dB in one typical mismatch sample), the model's agreement (0.34 and 0.15 dB) and THD (-99.3 and -85.6 dBc at typical and fast_hot), and no figure for these rows at the slow corners, where the model refused its cell 5 taps; signoff/pending gives each.
 
 ## 4 Set-up and use
 
