@@ -34,8 +34,11 @@ Vt3 trim3 0 {vdd}
 XREF iref vdd iref_mirror
 
 * differential tone with a raised-cosine onset, 1 kohm per side
-Bsp srcp 0 V = vcmin + 0.25*ampdiff*sin(6.283185307*fin*(time-tstart))*(time < tstart ? 0 : (time < tstart+tonset ? (1-cos(3.14159265*(time-tstart)/tonset)) : 2))
-Bsn srcn 0 V = vcmin - 0.25*ampdiff*sin(6.283185307*fin*(time-tstart))*(time < tstart ? 0 : (time < tstart+tonset ? (1-cos(3.14159265*(time-tstart)/tonset)) : 2))
+* The input common mode follows the core rail up, as the previous stage's
+* would. Held at 0.6 V from time zero, it forward-biased the input
+* switches' junctions on the unpowered rail and stalled the time step.
+Bsp srcp 0 V = vcmin * min(1, max(0, v(vdd)) / {vdd}) + 0.25*ampdiff*sin(6.283185307*fin*(time-tstart))*(time < tstart ? 0 : (time < tstart+tonset ? (1-cos(3.14159265*(time-tstart)/tonset)) : 2))
+Bsn srcn 0 V = vcmin * min(1, max(0, v(vdd)) / {vdd}) - 0.25*ampdiff*sin(6.283185307*fin*(time-tstart))*(time < tstart ? 0 : (time < tstart+tonset ? (1-cos(3.14159265*(time-tstart)/tonset)) : 2))
 Rsp srcp inp 1k
 Rsn srcn inn 1k
 

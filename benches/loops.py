@@ -106,7 +106,7 @@ def sweep_lines(loop, plot):
 def block_deck(block, block_loops):
     """The loop deck of one OTA with every phase's loops appended."""
     first = block_loops[0]
-    text = deck(LOOP_DECK, {"cf": first.cf, "cin": first.cin, "cl": first.cl, "k": loops.ota_scale(block),
+    text = deck(LOOP_DECK, {"cf": first.cf, "cin": first.cin, "cl": first.cl, "k": loops.ota_scale(block), "kc": loops.ota_compensation(block),
                             "short": 0 if first.differential else 1})
     marker = "* phases\n"
     if text.count(marker) != 1:
@@ -254,7 +254,7 @@ def ota_noise(folder):
     for block in loops.BLOCKS:
         run = f"noise_{block}"
         place = folder / run
-        figures = simulate(run, deck(NOISE_DECK, {"k": loops.ota_scale(block)}), place)
+        figures = simulate(run, deck(NOISE_DECK, {"k": loops.ota_scale(block), "kc": loops.ota_compensation(block)}), place)
         white[block] = need(figures, "white_noise_nv", run) * 1e-9
         inband[block] = need(figures, "inband_noise_nv", run) * 1e-9
         floor = need(figures, "white_noise_hz", run)

@@ -8,6 +8,7 @@ OTA loop gains in every phase of a cell
 .param cin   = 5p
 .param cl    = 5p
 .param k     = 1
+.param kc    = 1
 .param short = 0
 
 * supplies and references
@@ -25,7 +26,7 @@ Bcka cka 0 V = time > 2.01u ? v(vddh) : v(ckap)
 Bckb ckb 0 V = time > 2.01u ? 0 : v(ckbp)
 Vrst rst 0 pulse(0 {vddh} 1n 0.5n 0.5n 300n 1)
 
-XA vgp vgn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k={k}
+XA vgp vgn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k={k} kc={kc}
 
 * feedback network
 Cfp vgp outn {cf+1e-18}

@@ -8,6 +8,7 @@ OTA input-referred noise
 .param cin   = 4p
 .param cl    = 4p
 .param k     = 1
+.param kc    = 1
 
 * supplies and references
 Vdd  vdd  0 {vdd}
@@ -24,7 +25,7 @@ Bcka cka 0 V = time > 2.01u ? v(vddh) : v(ckap)
 Bckb ckb 0 V = time > 2.01u ? 0 : v(ckbp)
 Vrst rst 0 pulse(0 {vddh} 1n 0.5n 0.5n 300n 1)
 
-XA xin vgn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k={k}
+XA xin vgn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k={k} kc={kc}
 
 * feedback network
 Cfp vgp outn {cf+1e-18}

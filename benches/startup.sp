@@ -28,17 +28,19 @@ Bclk clks 0 V = v(clk0) * v(vdd)
 XPC  clks clk chip_pin
 XPE  vdd  en  chip_pin
 
-* trim code 8 from the core rail
-Rt0 trim0 0 100
-Rt1 trim1 0 100
-Rt2 trim2 0 100
-Rt3 vdd trim3 100
+* trim code 8 from the core rail, each through its pin
+* A bare 100 ohm into the trim bank's gates stalled the time step on trim0
+* at slow_cold.
+XT0 0   trim0 chip_pin
+XT1 0   trim1 chip_pin
+XT2 0   trim2 chip_pin
+XT3 vdd trim3 chip_pin
 
 * reference current from a PMOS mirror on the core rail
 XREF iref vdd iref_mirror
 
-* inputs at common mode through 1 kohm
-Vcm  cm 0 0.6
+* inputs at common mode through 1 kohm, following the core rail up
+Bcm  cm 0 V = 0.6 * min(1, max(0, v(vdd)) / {vdd})
 Rsp  cm inp 1k
 Rsn  cm inn 1k
 

@@ -38,8 +38,8 @@ Vmir vmir 0 pwl(0 0 50n {vdd})
 XREF irefm vmir iref_mirror
 Viref irefm iref 0
 
-* inputs at common mode through 1 kohm
-Vcm  cm 0 0.6
+* inputs at common mode through 1 kohm, following the core rail up
+Bcm  cm 0 V = 0.6 * min(1, max(0, v(vdd)) / {vdd})
 Rsp  cm inp 1k
 Rsn  cm inn 1k
 

@@ -7,7 +7,7 @@
 * (sg13_hv) or sits behind one, so that power-down leaves no wide thin-oxide
 * device with the full rail across it.
 
-.subckt ota inp inn outp outn ibias vcmi vcmo cka ckb rst en vdd vss k=1
+.subckt ota inp inn outp outn ibias vcmi vcmo cka ckb rst en vdd vss k=1 kc=1
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -264,9 +264,10 @@ cwkb   ckbd   vss    5f
 * ------------------------------------------------------------------------------
 * Output compensation
 * ------------------------------------------------------------------------------
-* 0.7 pF x k per side. The light-load transfers (C12 into C13) cross over
-* near the NMOS booster's doublet without it.
-xcop   outp   vss    cap_cmim w={21.6u*sqrt(k)} l={21.6u*sqrt(k)}
-xcon   outn   vss    cap_cmim w={21.6u*sqrt(k)} l={21.6u*sqrt(k)}
+* 0.7 pF x k x kc per side. The light-load transfers (C12 into C13) cross
+* over near the NMOS booster's doublet without it. kc raises it where the
+* drawn wiring of the folding nodes has pulled that doublet down.
+xcop   outp   vss    cap_cmim w={21.6u*sqrt(k*kc)} l={21.6u*sqrt(k*kc)}
+xcon   outn   vss    cap_cmim w={21.6u*sqrt(k*kc)} l={21.6u*sqrt(k*kc)}
 
 .ends ota

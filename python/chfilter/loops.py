@@ -94,3 +94,7 @@ def loops():
 
 def ota_scale(block):
     return netlist.OTA_SCALE[block]
+
+
+def ota_compensation(block):
+    return netlist.OTA_COMPENSATION.get(block, 1.0)

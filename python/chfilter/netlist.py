@@ -33,6 +33,11 @@ DRAWN = {"den_cell"}
 OTA_SCALE = {"cell1": 0.85, "cell3": 1.2, "cell4": 1.6, "cell2": 2.15,
              "cell5": 1.6, "summer": 1.05}
 
+# Output compensation multiplier per block. The drawn cell 5 carries some
+# 270 fF of wiring on each folding node, which left its idle-phase
+# common-mode loop at 53 deg at fast_hot with 1.0 and 59 deg with 1.36.
+OTA_COMPENSATION = {"cell5": 1.36}
+
 OTHER = {"p": "n", "n": "p"}
 
 
@@ -215,9 +220,10 @@ def drivers(block):
     block.lines.append("XDR cmrst hr vdd vddh vss phase_driver k=1")
 
 
-def amplifier(block, ota_scale):
+def amplifier(block, ota_scale, compensation=1.0):
     block.section("amplifier")
-    block.lines.append(f"XA vgp vgn outp outn ibias vcmi vcmo h1 h3 hr en vdd vss ota k={ota_scale}")
+    extra = f" kc={compensation}" if compensation != 1.0 else ""
+    block.lines.append(f"XA vgp vgn outp outn ibias vcmi vcmo h1 h3 hr en vdd vss ota k={ota_scale}{extra}")
     block.section("common-mode reset of the virtual grounds")
     block.switch("vgp", "vcmi", "hr", 1e-12)
     block.switch("vgn", "vcmi", "hr", 1e-12)
@@ -262,7 +268,7 @@ def denominator():
     feedback_branch(block, "C22", c["C22"], ["h1"], ["h2"])
     block.section("output rest while idle")
     block.switch("outp", "outn", "h3", 1e-12)
-    amplifier(block, OTA_SCALE["cell5"])
+    amplifier(block, OTA_SCALE["cell5"], OTA_COMPENSATION["cell5"])
     drivers(block)
     block.section("trim bit drivers")
     block.lines += [f"XG{bit} trim{bit} g{bit} vdd vddh vss phase_driver k=1" for bit in range(4)]
