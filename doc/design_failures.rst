@@ -1205,3 +1205,73 @@ the measured ones by 1.30, so THD, the edge and the agreement have no figure
 there, and the count-slip fault could not be judged. Two of the three typical
 mismatch samples stopped at 31 ns on the input node in the run at the trimmed
 code. These rows stand in the pending list.
+
+41 Phase overlap in the drawn cell 5
+====================================
+
+In the CI run of 27744ef the tap run of the drawn cell 5 read its taps as
+0.04 and 0.28 at slow_hot and 0.15 and 0.18 at slow_cold, against -0.538 and
+0.769, so the model refused its parameters there and the slow_hot passband
+record was about 1 dB low and no longer fitted a tone beside one pole pair.
+The schematic cell read -0.534 and 0.761 at slow_hot (tap_cell5, signoff
+sim). Its phase lines, saved in the same tap run on the extracted cell,
+showed the cause. The drawn wiring puts 30 to 60 fF on the inner nodes of
+each phase driver, against 1 fF in the estimates, and slowed the falling
+edge of the gate lines more than the rising one, so h4 fell 4 ns after h1
+rose. The input inverter (xp0 4 um, xn0 2 um), the level-shifter pull-downs
+(4 um) and the pull-up of the middle stage (6 um x k) are now wider, and the
+estimates carry the drawn values. The driver bench with those loads reads
+2.9 ns falling against 6.6 ns rising at slow_hot (9.2 and 10.3 ns before,
+signoff sim, schematic). The extracted cell 5 now reads -0.543 and 0.771 at
+slow_hot and -0.554 and 0.779 at slow_cold, with 3.9 ns between h4 falling
+and h1 rising (tap_cell5, signoff sim, extracted). Power-down at fast_hot
+reads 1.29 uA (powerdown, signoff sim).
+
+42 Common-mode margin of the drawn cell, continued
+==================================================
+
+The idle-phase common-mode loop of Section 35 read 53.1 to 55.6 deg in the
+CI run of 27744ef. The extracted folding nodes carry some 285 fF of wiring,
+against a 15 fF estimate, which brings the NMOS booster's doublet down to
+the loop's crossover (77 MHz at fast_hot). These were the attempts, each the
+cell's loop bench at fast_hot (signoff sim, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - least margin
+   * - OTA of Section 24, fe35dc7
+     - 54.7 deg (53.1 deg in the CI run of 27744ef)
+   * - 0.4 pF more per output, on the bench only, to size the step
+     - 59.4 deg
+   * - output compensation 1.36 times larger in cell 5 (kc of the OTA)
+     - 59.0 deg
+
+With the last, the den_cell configuration reads 60.65, 59.63, 63.35 and
+59.00 deg at typical, slow_hot, slow_cold and fast_hot, DRC clean and LVS
+matched (signoff run of den_cell on 602029d). The other cells keep kc = 1.
+
+43 Time-step stalls at power-up
+===============================
+
+Three stalls of the CI runs came from bench stimulus that a chip does not
+give. The reference mirror's 10 uA source pulled the unpowered diode below
+ground (xref.mref at 40 ns, slow_cold), the inputs sat at 0.6 V on
+unpowered switch junctions (inp at 31 ns, two typical mismatch samples), and
+the start-up bench drove the trim bank's gates through a bare 100 ohm
+(trim0 at 2.47 us, slow_cold). The reference current now rises with its
+rail up to 0.7 V, the input common mode follows the core rail up, and the
+start-up bench drives the trim pins through the chip pin model. The response
+bench at slow_cold ran past the stall, and the start-up bench at slow_cold
+counted no failure in all three orders (signoff sim, extracted cell, before
+the driver change of Section 41).
+
+44 Cost of the tap runs
+=======================
+
+The model's tap runs hold the time step at 0.5 ns and take about 600 CPU s
+for each corner and sample, once in the model bench and once in the edge
+bench. With a 5 ns step they took 364 CPU s at typical, but the model's edge
+gain moved from -3.965 to -3.886 dB (model, signoff sim), which is 40 % of
+the agreement limit, so the 0.5 ns step stays.
