@@ -11,12 +11,13 @@ Cpad pin    0   1p
 .ends chip_pin
 
 * Reference current from a PMOS mirror on vdd, so its current counts on that
-* rail and stops when the bias generator opens its path. The current rises
-* with the rail up to 0.7 V, as a reference block's would. A fixed 10 uA
-* drove the unpowered mirror's diode below ground and stalled the time step
-* during the supply ramp at slow_cold.
+* rail and stops when the bias generator opens its path. Cref stands for the
+* wiring and decoupling of the reference line. Without it the diode node,
+* a few femtofarads under 10 uA, stalled the time step during the supply
+* ramp and at later phase edges.
 .subckt iref_mirror out supply
-Bref mref 0 I = 10u * min(1, max(0, v(supply)) / 0.7)
+Iref mref 0 10u
+Cref mref 0 200f
 XMR1 mref mref supply supply sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMR2 out  mref supply supply sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends iref_mirror
