@@ -10,16 +10,16 @@ Rdrv source pin 50
 Cpad pin    0   1p
 .ends chip_pin
 
-* Reference current from a PMOS mirror on vdd, so its current counts on that
-* rail and stops when the bias generator opens its path. Cref stands for the
-* wiring and decoupling of the reference line. Without it the diode node,
-* a few femtofarads under 10 uA, stalled the time step during the supply
-* ramp and at later phase edges.
+* Reference current as a PMOS output on vdd would give it, so its current
+* counts on that rail and stops when the bias generator opens its path. It
+* is behavioural, because the diode node of a transistor mirror, a few
+* femtofarads under 10 uA, stalled the time step during the supply ramp and
+* at later phase edges, with 200 fF on it as well. The current falls off
+* within 0.1 V of the rail, and is within 0.02 % of 10 uA at the pin's
+* operating point. Cpad is the pin's pad and ESD, as on the logic pins.
 .subckt iref_mirror out supply
-Iref mref 0 10u
-Cref mref 0 200f
-XMR1 mref mref supply supply sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR2 out  mref supply supply sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Bref supply out I = 10u * tanh((v(supply) - v(out)) / 0.1)
+Cpad out 0 1p
 .ends iref_mirror
 
 * Next stage, 1 pF taken on the sample strobe

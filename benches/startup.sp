@@ -28,13 +28,14 @@ Bclk clks 0 V = v(clk0) * v(vdd)
 XPC  clks clk chip_pin
 XPE  vdd  en  chip_pin
 
-* trim code 8 from the core rail, each through its pin
-* A bare 100 ohm into the trim bank's gates stalled the time step on trim0
-* at slow_cold.
-XT0 0   trim0 chip_pin
-XT1 0   trim1 chip_pin
-XT2 0   trim2 chip_pin
-XT3 vdd trim3 chip_pin
+* trim code 8 from the core rail
+* Stiff sources, because the trim drivers' level shifters resolve during the
+* vddh ramp, and with a resistive pin, bare or with its pad, that kick
+* stalled the time step on trim0.
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Et3 trim3 0 vdd 0 1
 
 * reference current from a PMOS mirror on the core rail
 XREF iref vdd iref_mirror

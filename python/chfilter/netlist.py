@@ -28,6 +28,10 @@ PLATE_WIRE = 5e-15
 # Drawn cells are simulated extracted, so their wire loads are left out.
 DRAWN = {"den_cell"}
 
+# Input-stage multiplier of the phase drivers inside a drawn cell, sized for
+# its extracted wiring
+DRAWN_DRIVER_INPUT = 4
+
 # OTA width multiplier per block, the settling gm of the sizing table scaled
 # to 4.3 mA of OTA current in all at 0.51 mA and 2.27 mS per unit of k
 OTA_SCALE = {"cell1": 0.85, "cell3": 1.2, "cell4": 1.6, "cell2": 2.15,
@@ -205,19 +209,23 @@ def driver_strength(block, line, wire=0.0):
     return max(1, math.ceil(load / DRIVER_LOAD)), load
 
 
+def driver_input(block):
+    return f" kin={DRAWN_DRIVER_INPUT}" if block.name in DRAWN else ""
+
+
 def drivers(block):
     """Local early and late phase drivers, sized by the gate load of each line."""
     block.section("phase drivers")
     for index in range(1, 5):
         strength, load = driver_strength(block, f"h{index}")
-        block.lines.append(f"XD{index} ph{index} h{index} vdd vddh vss phase_driver k={strength}"
+        block.lines.append(f"XD{index} ph{index} h{index} vdd vddh vss phase_driver k={strength}{driver_input(block)}"
                            f"  $ {load*1e15:.0f} fF of gates")
     block.section("late phase lines")
     for index in range(1, 5):
         strength, load = driver_strength(block, f"l{index}")
         block.lines.append(f"XE{index} h{index} l{index} vddh vss phase_delay k={strength}"
                            f"  $ {load*1e15:.0f} fF of gates")
-    block.lines.append("XDR cmrst hr vdd vddh vss phase_driver k=1")
+    block.lines.append(f"XDR cmrst hr vdd vddh vss phase_driver k=1{driver_input(block)}")
 
 
 def amplifier(block, ota_scale, compensation=1.0):
@@ -271,7 +279,7 @@ def denominator():
     amplifier(block, OTA_SCALE["cell5"], OTA_COMPENSATION["cell5"])
     drivers(block)
     block.section("trim bit drivers")
-    block.lines += [f"XG{bit} trim{bit} g{bit} vdd vddh vss phase_driver k=1" for bit in range(4)]
+    block.lines += [f"XG{bit} trim{bit} g{bit} vdd vddh vss phase_driver k=1{driver_input(block)}" for bit in range(4)]
     ports = "inp inn outp outn ph1 ph2 ph3 ph4 cmrst trim0 trim1 trim2 trim3 ibias vcmi vcmo en vdd vddh vss"
     return block, ports
 
