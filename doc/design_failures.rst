@@ -1218,9 +1218,10 @@ sim). Its phase lines, saved in the same tap run on the extracted cell,
 showed the cause. The drawn wiring puts 30 to 60 fF on the inner nodes of
 each phase driver, against 1 fF in the estimates, and slowed the falling
 edge of the gate lines more than the rising one, so h4 fell 4 ns after h1
-rose. The input inverter (xp0 4 um, xn0 2 um), the level-shifter pull-downs
-(4 um) and the pull-up of the middle stage (6 um x k) are now wider, and the
-estimates carry the drawn values. The driver bench with those loads reads
+rose. In the drawn cell's drivers the input inverter (xp0 4 um, xn0 2 um),
+the level-shifter pull-downs (4 um) and the pull-up of the middle stage
+(6 um x k) are now wider (kin = 4 of phase_driver). The driver bench with
+the drawn loads reads
 2.9 ns falling against 6.6 ns rising at slow_hot (9.2 and 10.3 ns before,
 signoff sim, schematic). The extracted cell 5 now reads -0.543 and 0.771 at
 slow_hot and -0.554 and 0.779 at slow_cold, with 3.9 ns between h4 falling
@@ -1275,3 +1276,70 @@ for each corner and sample, once in the model bench and once in the edge
 bench. With a 5 ns step they took 364 CPU s at typical, but the model's edge
 gain moved from -3.965 to -3.886 dB (model, signoff sim), which is 40 % of
 the agreement limit, so the 0.5 ns step stays.
+
+45 Stalls during the supply ramp after the driver change
+========================================================
+
+With the drivers of Section 41 and their drawn inner-node loads (60, 35, 60
+and 55 fF) in the schematic estimates, the stopband deck stalled at
+22.091 ns at typical, with vdd at 0.53 V, and the edge deck did so in the
+mismatch samples. The time and the trouble node did not move when the bench
+mirror's source rose with its rail, became a transistor-like sink, carried
+200 fF on its diode node, or became a behavioural PMOS output with a 1 pF
+pad, and the deck with the first driver sizes and the same estimates
+stalled at 26 ns. With the new sizes and 1 fF estimates in every driver the
+deck still stalled at slow_hot and fast_hot. The wider input stages are
+therefore kept to the drawn cell, whose drivers need them (kin = 4), and the
+other blocks keep the first driver and its 1 fF estimates, as in the CI run
+of 27744ef. The 200 fF version also stalled at 6.4 us on the mirror's diode node in an
+edge run with a halved step, so the bench reference is now a behavioural
+PMOS output (10 uA within 0.02 % at the pin) with the pin's 1 pF pad. The
+start-up bench with its trim pins through the chip pin model stalled at
+0.75 us on trim0 at typical while the trim drivers' level shifters resolved
+in the vddh ramp. Driven by stiff sources, the start-up bench counted no
+failure at typical, slow_hot and fast_hot (signoff sim, extracted cell).
+
+46 Edge figure against the integration options (R12)
+====================================================
+
+The edge deck at typical and code 8 was run with each option of the
+whole-filter decks tightened in turn (signoff sim, cell 5 extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - options
+     - edge error
+   * - as in CI (reltol 1e-3, chgtol 1e-13, 2 ns step, 5 ns limit)
+     - 0.460 dB
+   * - chgtol 1e-14
+     - 0.427 dB
+   * - reltol 1e-4
+     - 0.424 dB
+   * - 1 ns step, 2.5 ns limit
+     - 0.401 dB
+   * - reltol 1e-4 with the halved step, on 916ce82 (make convergence)
+     - 0.225 dB, against 0.437 dB in the CI run of 27744ef
+
+Each option moves the figure by more than the 0.02 dB that R12 allows, and
+together they move it by 0.21 dB. The run with both took 3.3 times the CPU
+time of the CI run. The edge decks keep their options, because CI is already
+three times over its CPU aim, and the edge rows stay pending. The edge
+figures of the CI runs therefore read some 0.2 dB above a converged run at
+typical.
+
+47 Settling at slow_hot
+=======================
+
+With cell 5 mended (Section 41) the edge at slow_hot reads 0.78 dB below the
+ideal before trim, and the model agrees within 0.31 dB (edge, slow_hot,
+signoff sim). The tap runs of the same bench put it on settling: the summer's
+taps read 2.2 % low and cell 1's up to 2.0 %, against 1.5 % and 1.4 % with
+the first drivers in the CI run of 27744ef. The faster falling edge ends
+each phase some 2.6 ns earlier at slow_hot. A driver with cross-coupled loads
+twice as wide and a narrower middle pull-up (1 um, 4 um x k) slowed the
+falling edge to 5.1 ns without speeding the rising one (driver bench with
+the drawn loads), so it was not used. More OTA current in the summer and
+cell 1 would close it, but the core rail reads 4.90 mA against 5 mA at
+typical. The passband at slow_hot reads 0.33 dB low with a fit residual of
+0.2 to 0.5 % of the tone, which the reader refuses.

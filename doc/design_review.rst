@@ -192,8 +192,11 @@ The table lists those findings in the same form.
      - The numerical error of the whole-filter figures was never shown.
      - One run of each whole-filter bench at typical with the step halved
        and reltol ten times tighter.
-     - ``make convergence``
-     - target written, runs not recorded on this design
+     - ``make convergence``, and the edge deck with each option tightened
+       in turn (doc/design_failures.rst Section 46)
+     - recorded for the edge deck only: its figure moves by 0.03 to 0.06 dB
+       with each option and 0.21 dB with both, so the row stays pending;
+       the other whole-filter benches are not recorded on this design
    * - R13
      - high
      - The OTA gain falls to 45.8 dB at +/-0.3 V per side at slow_hot.
@@ -237,3 +240,13 @@ The table lists those findings in the same form.
        sources the switched load.
      - startup bench at every corner
      - covered
+   * - R19
+     - high
+     - The drawn cell's wiring puts 30 to 60 fF on the inner nodes of each
+       phase driver, which slows the falling edge of the gate lines past the
+       next phase's rising edge at the slow corners.
+     - Wider input stages in the drawn cell's drivers (kin = 4), so that
+       every gate line falls ahead of the next one's rise.
+     - tap_cell5 on the extracted cell at slow_hot and slow_cold, edge and
+       model benches at every corner
+     - covered in the drawn cell; the other blocks are not drawn
