@@ -122,12 +122,11 @@ common-mode reset always runs with the switch drivers powered.
 ===============
 
 The table below gives every row of the specification at every corner. The
-figures come from the clean-clone CI run of commit 5562ad5, on transistors
+figures come from the clean-clone CI run of commit 3650c63, on transistors
 with the logic co-simulated through d_cosim and the denominator cell
-extracted from its drawn layout, every other block from its schematic,
-unless the run column says otherwise. "No figure" means that the bench ran
-but its reading refused the record, and every such row stands in the pending
-list.
+extracted from its drawn layout, every other block from its schematic.
+"No figure" means that the bench ran but its reading refused the record, and
+every such row stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -141,63 +140,70 @@ list.
      - run
    * - passband error at fs/20 (function rows)
      - 0.3 dB
-     - 0.003
-     - no figure, fit refused
-     - no figure, transient stalled
-     - 0.027
+     - 0.017
+     - 0.196
+     - 0.018
+     - 0.029
      - CI, response
-   * - edge error after trim
+   * - edge error after trim (code)
      - 0.3 dB
-     - 0.57
-     - 2.74
-     - 0.71
-     - 0.41
-     - signoff sim, edge, schematic, before the drawn cell and the reworked OTA's last changes
-   * - edge error after trim, three mismatch samples
+     - 0.233 (5)
+     - 0.511 (8)
+     - 0.176 (2)
+     - 0.216 (4)
+     - CI, edge
+   * - edge error after trim, three typical mismatch samples
      - 0.3 dB
-     - 0.20 to 0.34
+     - 0.160, 0.194, 0.205
      -
      -
      -
-     - signoff sim, edge, schematic, first OTA
+     - CI, edge
+   * - edge error before trim, code 8 (stretch row)
+     - 0.3 dB
+     - 0.234
+     - 0.511
+     - 0.204
+     - 0.221
+     - CI, edge
    * - model against transistors at the edge
      - 0.2 dB
-     - 0.15
-     - 0.39
-     - 0.28
-     - 0.17
-     - signoff sim, edge, schematic
+     - 0.138
+     - 0.182
+     - 0.155
+     - 0.135
+     - CI, edge
    * - stopband error at 1.2 MHz
      - 3 dB
+     - 0.84
      - no figure, fit refused
-     - no figure, fit refused
-     - no record
-     - 0.19
+     - no figure (fit refused)
+     - 0.20
      - CI, stopband
    * - THD at 0.6 Vpp differential
      - -50 dBc
      - -99.3
-     - -60.4
-     - -81.0
-     - -79.2
-     - model; typical from signoff sim after the CI run, the others from the model bench before the merges
+     - -76.7
+     - -100.3
+     - -85.6
+     - CI, model
    * - wake-up
      - 1000 ns
-     - 1063
-     - 1189
-     - 1814
-     - 1313
+     - 1064 (missed)
+     - 1189 (missed)
+     - 1689 (missed)
+     - 1251 (missed)
      - CI, wakeup
    * - active current, vdd
      - 5 mA
-     - 4.90
+     - 4.89
      -
      -
      -
      - CI, response
    * - active current, vddh
      - 0.3 mA
-     - 0.195
+     - 0.193
      -
      -
      -
@@ -207,43 +213,45 @@ list.
      -
      -
      -
-     - 1.22
+     - 1.26
      - CI, powerdown
    * - in-band output noise at 85 C (estimate)
      - 250 uVrms
-     - 375
-     - 380
-     - 380
-     - 408
+     - 374 (missed)
+     - 379 (missed)
+     - 379 (missed)
+     - 407 (missed)
      - CI, noise
-   * - least phase margin, every OTA
+   * - least phase margin, every OTA (schematic loops)
      - 55 deg
      - 61.8
      - 60.7
      - 62.3
-     - 61.5
+     - 62.1
      - CI, stability
    * - least phase margin, extracted pole cell
      - 55 deg
-     - 55.4
-     - 56.0
-     - 57.6
-     - 54.7
-     - signoff sim, den_cell, extracted
+     - 60.65
+     - 59.63
+     - 63.35
+     - 59.00
+     - CI, den_cell, extracted
    * - start-up failures, three supply orders
      - 0
      - 0
      - 0
-     - no figure, transient stalled (0 before the cell was drawn)
      - 0
-     - CI; the slow_cold 0 from signoff sim, schematic
+     - 0
+     - CI, startup
 
-The rows that are missed are wake-up at every corner, noise at every corner,
-the edge after trim and the model's agreement at the slow corners, the
-extracted pole cell's margin at fast_hot, and the passband, stopband and
-start-up runs that gave no figure. Each stands in signoff/pending with its best
-figure. The trim moves the pole angle, and the edge gain is stationary in that
-angle, so the trim cannot restore edge gain lost to the OTAs.
+The rows that are missed are wake-up and noise at every corner, the edge
+after trim at slow_hot and the stopband reading at slow_hot and slow_cold. Each stands in
+signoff/pending with its best figure. The trim moves the pole angle, and the
+edge gain is stationary in that angle, so the trim cannot restore the edge
+gain that the summer and cell 1 lose to settling at slow_hot (doc/design_failures.rst
+Section 47). With the step halved and reltol ten times tighter the edge deck
+read up to 0.2 dB lower at typical (Section 46), so the edge figures carry
+some integration error.
 
 5 Response
 ==========
@@ -304,7 +312,7 @@ from a simulation.
 Only the pole cell is drawn (layout/den_cell.py). Its devices are the kit's
 PCells in rows, wired by one strap per terminal and one track per net, with
 the capacitor units in one common-centroid array inside a ring of dummies.
-In the den_cell configuration of the CI run of 5562ad5 it is 549,000 um2,
+In the den_cell configuration of the CI run of 3650c63 it is 556,910 um2,
 DRC-clean in the kit's deck and matched by LVS, and the project's own script
 (make rules, same run) finds no LU.b or wide-line spacing violation.
 

@@ -1343,3 +1343,18 @@ the drawn loads), so it was not used. More OTA current in the summer and
 cell 1 would close it, but the core rail reads 4.90 mA against 5 mA at
 typical. The passband at slow_hot reads 0.33 dB low with a fit residual of
 0.2 to 0.5 % of the tone, which the reader refuses.
+
+48 Clean-clone runs after the mends
+===================================
+
+The clean-clone CI run of 3332677 was stopped after 52 minutes, once its
+edge, response and two stopband readings had shown that four pending rows
+were met: the passband at every corner (0.017 to 0.196 dB), the edge after
+trim in the three typical samples (0.160 to 0.205 dB), the model's agreement
+at every corner (0.135 to 0.182 dB) and the stopband at typical (0.84 dB).
+The edge after trim reads 0.18 to 0.23 dB at typical, slow_cold and fast_hot
+and 0.51 dB at slow_hot, about 0.27 dB better at slow_hot than with the wider
+drivers in every block, because the shared drivers keep their longer phases.
+The stopband reading at slow_hot still refused its record. The pending list
+was mended from these figures and the run repeated on 3650c63, with the same
+design.

@@ -35,28 +35,32 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-The table gives the figure of every row from the clean-clone CI run of commit 5562ad5 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout, every other block from its schematic. That run ended SIGNOFF FAIL. Its model and edge benches read the OTA gain bench in a format that the bench no longer prints, and the compensation fault's patch no longer applied. Both were mended after it (the model bench at typical then gave -99.3 dB of THD, signoff sim), and the rows that it could not measure stand in signoff/pending. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
+The table gives the figure of every row from the clean-clone CI run of commit 3650c63 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout, every other block from its schematic. Its spec check ended OPEN, with 17 of 21 rows passed and every miss in the pending list. Its faults check and the den_cell configuration had not finished when this table was written. Every row that it missed stands in signoff/pending with its reason. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.003 | no figure (fit) | no figure (stall) | 0.027 | CI, response |
-| stopband, error at 1.2 MHz | 3 dB | no figure (fit) | no figure (fit) | no record | 0.19 | CI, stopband |
-| active_core, vdd current | 5 mA | 4.90 | | | | CI, response |
-| active_driver, vddh current | 0.3 mA | 0.195 | | | | CI, response |
-| wakeup | 1000 ns | 1063 (missed) | 1189 (missed) | 1814 (missed) | 1313 (missed) | CI, wakeup |
-| powerdown, both rails | 2 uA | | | | 1.22 | CI, powerdown |
-| noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 375 (missed) | 380 (missed) | 380 (missed) | 408 (missed) | CI, noise |
-| stability, least phase margin of every OTA (schematic loops) | 55 deg | 61.8 | 60.7 | 62.3 | 61.5 | CI, stability |
-| startup, failures | 0 | 0 | 0 | no figure (stall) | 0 | CI, startup |
-| thd, from the model | -50 dBc | -99.3 | | | | signoff sim, model, after the mend |
+| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.017 | 0.196 | 0.018 | 0.029 | CI, response |
+| edge_trimmed, edge error after trim (code) | 0.3 dB | 0.233 (5) | 0.511 (8, missed) | 0.176 (2) | 0.216 (4) | CI, edge |
+| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.160, 0.194, 0.205 | | | | CI, edge |
+| edge_before_trim (stretch), at code 8 | 0.3 dB | 0.234 | 0.511 | 0.204 | 0.221 | CI, edge |
+| model_agreement, model against transistors at the edge | 0.2 dB | 0.138 | 0.182 | 0.155 | 0.135 | CI, edge |
+| stopband, error at 1.2 MHz | 3 dB | 0.84 | no figure (fit refused) | no figure (fit refused) | 0.20 | CI, stopband |
+| thd, from the model | -50 dBc | -99.3 | -76.7 | -100.3 | -85.6 | CI, model |
+| active_core, vdd current | 5 mA | 4.89 | | | | CI, response |
+| active_driver, vddh current | 0.3 mA | 0.193 | | | | CI, response |
+| wakeup | 1000 ns | 1064 (missed) | 1189 (missed) | 1689 (missed) | 1251 (missed) | CI, wakeup |
+| powerdown, both rails | 2 uA | | | | 1.26 | CI, powerdown |
+| noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 374 (missed) | 379 (missed) | 379 (missed) | 407 (missed) | CI, noise |
+| stability, least phase margin of every OTA (schematic loops) | 55 deg | 61.8 | 60.7 | 62.3 | 62.1 | CI, stability |
+| startup, failures | 0 | 0 | 0 | 0 | 0 | CI, startup |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
 | flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
 | den_cell DRC (kit deck), LVS | 0, match | 0 errors, match | | | | CI, den_cell |
-| den_cell stability, extracted | 55 deg | 55.4 | 56.0 | 57.6 | 54.7 (missed) | signoff sim, den_cell (fe35dc7) |
+| den_cell stability, extracted | 55 deg | 60.65 | 59.63 | 63.35 | 59.00 | CI, den_cell |
 
-The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
+The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step. The edge figures at typical carry some integration error: with the step halved and reltol ten times tighter the edge deck read up to 0.2 dB lower (doc/design_failures.rst Section 46).
 
-The CI run of 5562ad5 took 53.5 minutes on 8 cores and 334.4 CPU-minutes (as .ci/run prints them), with the model and edge benches stopping early. With them mended, the clean-clone run of 27744ef took 100.8 minutes and 603.2 CPU-minutes, against 82 minutes and 568 CPU-minutes for the first cut. The edge bench now runs block runs and up to two whole-filter runs for every corner and sample. That is far above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list. The run of 27744ef also gave the edge after trim (0.45 dB at typical, 0.23 dB at fast_hot, 0.49 dB in one typical mismatch sample), the model's agreement (0.34 and 0.15 dB) and THD (-99.3 and -85.6 dBc at typical and fast_hot), and no figure for these rows at the slow corners, where the model refused its cell 5 taps; signoff/pending gives each.
+The clean-clone run of 3650c63 had taken 75 minutes on 8 cores when this was written, and its CPU total is not recorded here. Its whole-filter edge runs took 644 to 767 CPU seconds for a 9.95 us record, against 820 to 973 in the run of 27744ef, which took 100.8 minutes and 603.2 CPU-minutes in all (82 minutes and 568 CPU-minutes for the first cut). The edge bench runs block runs and up to two whole-filter runs for every corner and sample, and the stopband bench keeps its 100 output samples. That is far above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list.
 
 ## 4 Set-up and use
 
