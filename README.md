@@ -35,7 +35,7 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-The table gives the figure of every row from the clean-clone CI run of commit 3650c63 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout, every other block from its schematic. Its spec check ended OPEN, with 17 of 21 rows passed and every miss in the pending list. Its faults check and the den_cell configuration had not finished when this table was written. Every row that it missed stands in signoff/pending with its reason. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
+The table gives the figure of every row from the clean-clone CI run of commit 3650c63 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout, every other block from its schematic. It ended SIGNOFF OPEN for channel_filter (17 of 21 rows passed, every miss in the pending list, all three planted faults caught) and SIGNOFF PASS for den_cell, exit 0. Every row that it missed stands in signoff/pending with its reason. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The table gives the figure of every row from the clean-clone CI run of commit 36
 
 The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step. The edge figures at typical carry some integration error: with the step halved and reltol ten times tighter the edge deck read up to 0.2 dB lower (doc/design_failures.rst Section 46).
 
-The clean-clone run of 3650c63 had taken 75 minutes on 8 cores when this was written, and its CPU total is not recorded here. Its whole-filter edge runs took 644 to 767 CPU seconds for a 9.95 us record, against 820 to 973 in the run of 27744ef, which took 100.8 minutes and 603.2 CPU-minutes in all (82 minutes and 568 CPU-minutes for the first cut). The edge bench runs block runs and up to two whole-filter runs for every corner and sample, and the stopband bench keeps its 100 output samples. That is far above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list.
+The clean-clone run of 3650c63 took 93.2 minutes on 8 cores and 591.2 CPU-minutes. Its whole-filter edge runs took 644 to 767 CPU seconds for a 9.95 us record, against 820 to 973 in the run of 27744ef, which took 100.8 minutes and 603.2 CPU-minutes in all (82 minutes and 568 CPU-minutes for the first cut). The edge bench runs block runs and up to two whole-filter runs for every corner and sample, and the stopband bench keeps its 100 output samples. That is far above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list.
 
 ## 4 Set-up and use
 
