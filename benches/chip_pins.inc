@@ -10,6 +10,22 @@ Rdrv source pin 50
 Cpad pin    0   1p
 .ends chip_pin
 
+* Supply pin: package, bond wire and rail resistance into the on-chip
+* decoupling (estimate). A rail tied to an ideal source stalled the time step
+* at tight integration options.
+.subckt chip_supply source pin
+Rpkg source pin 0.5
+Cdec pin    0   200p
+.ends chip_supply
+
+* Static logic pin (trim code): register output and ESD series resistance
+* into the pad. With 50 ohm, the kick of a trim driver's level shifter
+* resolving in the vddh ramp stalled the time step on the pin.
+.subckt chip_static source pin
+Rdrv source pin 1k
+Cpad pin    0   1p
+.ends chip_static
+
 * Reference current as a PMOS output on vdd would give it, so its current
 * counts on that rail and stops when the bias generator opens its path. It
 * is behavioural, because the diode node of a transistor mirror, a few

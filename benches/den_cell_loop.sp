@@ -3,15 +3,19 @@ OTA loop gains of the drawn denominator cell in every phase
 * den_cell_loop.sp  loop gains of the OTA inside the extracted den_cell
 *-----------------------------------------------------------------------------
 
+.include $ROOT/benches/chip_pins.inc
+
 * The cell is driven whole, each phase held in turn, so its own switches and
 * capacitors make the feedback network of that phase. The loops are broken
 * at the OTA's own nets inside the cell (xp.vgp, xp.vgn, xp.xa_cmc).
 
 * supplies and references
-Vdd  vdd  0 {vdd}
-Vddh vddh 0 {vddh}
+Vdd   vdds   0     {vdd}
+XSD   vdds   vdd   chip_supply
+Vddh  vddhs  0     {vddh}
+XSH   vddhs  vddh  chip_supply
 Ven  en   0 {vdd}
-Iref vdd iref 10u
+Xref  iref   vdd   iref_mirror
 XB iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
 
 * phases held by benches/loops.py, reset low, trim code 8
@@ -20,10 +24,14 @@ Vph2 ph2 0 0
 Vph3 ph3 0 0
 Vph4 ph4 0 0
 Vrst cmrst 0 0
-Vt0 trim0 0 0
-Vt1 trim1 0 0
-Vt2 trim2 0 0
-Vt3 trim3 0 {vdd}
+Vt0 trims0 0 0
+Vt1 trims1 0 0
+Vt2 trims2 0 0
+Vt3 trims3 0 {vdd}
+XT0 trims0 trim0 chip_static
+XT1 trims1 trim1 chip_static
+XT2 trims2 trim2 chip_static
+XT3 trims3 trim3 chip_static
 
 * summer outputs at rest
 Vinp inp vcmo 0

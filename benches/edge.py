@@ -17,7 +17,7 @@ from chfilter import model, response, spice, tone, trim  # noqa: E402
 from model_blocks import BlockRuns, corner_vdd  # noqa: E402
 
 MID_CODE = 8
-TRIM_SOURCE = re.compile(r"^Vt([0-3])\s+trim\1\s+0\s+.*$", re.M)
+TRIM_SOURCE = re.compile(r"^Vt([0-3])\s+trims\1\s+0\s+.*$", re.M)
 
 
 def edge_deck(code):
@@ -27,7 +27,7 @@ def edge_deck(code):
 
     def tie(match):
         bit = int(match.group(1))
-        return f"Vt{bit} trim{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}"
+        return f"Vt{bit} trims{bit} 0 {'pwl(0 0 50n {vdd})' if code >> bit & 1 else '0'}"
 
     text, count = TRIM_SOURCE.subn(tie, text)
     if count != 4:
@@ -52,14 +52,21 @@ def main():
     chosen = trim.search(filter_model.trim_readings)
     print("model edge error per code " + " ".join(f"{code}:{error:.5f}" for code, error in chosen.errors.items()))
 
-    # Transistors at the mid code, and at the chosen code where it differs
-    pretrim = transistor_edge(runs, MID_CODE, vdd)
-    model_gain = 20 * math.log10(abs(model_edge))
-    trimmed = pretrim if chosen.code == MID_CODE else transistor_edge(runs, chosen.code, vdd)
-
+    # Transistors at the chosen code, and at the mid code where it differs
+    # A mismatch sample is judged on its trimmed error alone, so it skips the
+    # mid-code run unless that is the chosen code.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    trimmed = transistor_edge(runs, chosen.code, vdd)
     print(f"trim_code = {chosen.code}")
-    print(f"pretrim_error_db = {pretrim['pretrim_error_db']:.4f}")
     print(f"trimmed_error_db = {trimmed['pretrim_error_db']:.4f}")
+    if sample and chosen.code != MID_CODE:
+        print("mid-code run skipped in a mismatch sample")
+        runs.report()
+        return
+    pretrim = trimmed if chosen.code == MID_CODE else transistor_edge(runs, MID_CODE, vdd)
+    model_gain = 20 * math.log10(abs(model_edge))
+
+    print(f"pretrim_error_db = {pretrim['pretrim_error_db']:.4f}")
     print(f"model_error_db = {abs(model_gain - pretrim['gain_db']):.4f}")
     print(f"model_gain_db = {model_gain:.4f}")
     print(f"transistor_gain_db = {pretrim['gain_db']:.4f}")

@@ -16,8 +16,10 @@
 .param tstart = 0.75u
 
 * supplies, ramped because the run starts from zero charge
-Vdd  vdd  0 pwl(0 0 50n {vdd})
-Vddh vddh 0 pwl(0 0 50n {vddh})
+Vdd  vdds  0 pwl(0 0 50n {vdd})
+Vddh vddhs 0 pwl(0 0 50n {vddh})
+XSD  vdds  vdd  chip_supply
+XSH  vddhs vddh chip_supply
 
 * 16 MHz clock and enable through their pins
 Vclk clks 0 pulse(0 {vdd} 82.5n 0.5n 0.5n 30.75n 62.5n)
@@ -25,11 +27,15 @@ XPC  clks clk chip_pin
 Ven  ens  0 pwl(0 0 100n 0 100.5n {vdd})
 XPE  ens  en  chip_pin
 
-* trim code 8
-Vt0 trim0 0 0
-Vt1 trim1 0 0
-Vt2 trim2 0 0
-Vt3 trim3 0 {vdd}
+* trim code 8, each bit rising with the core rail
+Vt0 trims0 0 0
+Vt1 trims1 0 0
+Vt2 trims2 0 0
+Vt3 trims3 0 pwl(0 0 50n {vdd})
+XT0 trims0 trim0 chip_static
+XT1 trims1 trim1 chip_static
+XT2 trims2 trim2 chip_static
+XT3 trims3 trim3 chip_static
 
 XREF iref vdd iref_mirror
 

@@ -31,6 +31,7 @@ def deck(template, values):
     out = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
            f".include {ROOT / 'cells' / 'bias_gen.spice'}"]
     for line in lines[1:]:
+        line = line.replace("$ROOT", str(ROOT))
         match = re.match(r"^\.param\s+(\w+)\s*=", line)
         if match and match.group(1) in values:
             name = match.group(1)

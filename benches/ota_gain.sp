@@ -2,6 +2,8 @@
 * ota_gain.sp : OTA differential DC gain over the output swing
 * ==============================================================================
 
+.include $ROOT/benches/chip_pins.inc
+
 .options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 * ------------------------------------------------------------------------------
@@ -9,10 +11,12 @@
 * ------------------------------------------------------------------------------
 * The bias generator supplies ibias, vcmi and vcmo as in the filter, so the
 * swing is taken about the output common mode that the cells really have.
-vdd   vdd   0 {vdd}
-vdda  vdda  0 {vdd}
+vdd   vdds   0     {vdd}
+xsd   vdds   vdd   chip_supply
+vdda  vddas  0     {vdd}
+xsa   vddas  vdda  chip_supply
 ven   en    0 {vdd}
-iref  vdd   iref 10u
+xref  iref   vdd   iref_mirror
 xbias iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
 
 * cka high gives the CMFB sampling capacitors a DC path

@@ -3,6 +3,8 @@ OTA input-referred noise
 * ota_noise.sp  input-referred noise density of the OTA
 *-----------------------------------------------------------------------------
 
+.include $ROOT/benches/chip_pins.inc
+
 * feedback network, per side
 .param cf    = 4p
 .param cin   = 4p
@@ -11,11 +13,14 @@ OTA input-referred noise
 .param kc    = 1
 
 * supplies and references
-Vdd  vdd  0 {vdd}
-Vdda vdda 0 {vdd}
-Vddh vddh 0 {vddh}
+Vdd   vdds   0     {vdd}
+XSD   vdds   vdd   chip_supply
+Vdda  vddas  0     {vdd}
+XSA   vddas  vdda  chip_supply
+Vddh  vddhs  0     {vddh}
+XSH   vddhs  vddh  chip_supply
 Ven  en   0 {vdd}
-Iref vdd iref 10u
+Xref  iref   vdd   iref_mirror
 XB iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
 
 * CMFB clocks, held at phase 1 from 2 us on as in the small-signal runs

@@ -14,19 +14,25 @@ Channel filter power-down current
 .include $ROOT/benches/chip_pins.inc
 
 * supplies, ramped because the run starts from zero charge
-Vdd  vdd  0 pwl(0 0 50n {vdd})
-Vddh vddh 0 pwl(0 0 50n {vddh})
+Vdd  vdds  0 pwl(0 0 50n {vdd})
+Vddh vddhs 0 pwl(0 0 50n {vddh})
+XSD  vdds  vdd  chip_supply
+XSH  vddhs vddh chip_supply
 
 * 16 MHz clock through its pin, en held low
 Vclk clks 0 pulse(0 {vdd} 82.5n 0.5n 0.5n 30.75n 62.5n)
 XPC  clks clk chip_pin
 XPE  0    en  chip_pin
 
-* trim code 8
-Vt0 trim0 0 0
-Vt1 trim1 0 0
-Vt2 trim2 0 0
-Vt3 trim3 0 {vdd}
+* trim code 8, each bit rising with the core rail
+Vt0 trims0 0 0
+Vt1 trims1 0 0
+Vt2 trims2 0 0
+Vt3 trims3 0 pwl(0 0 50n {vdd})
+XT0 trims0 trim0 chip_static
+XT1 trims1 trim1 chip_static
+XT2 trims2 trim2 chip_static
+XT3 trims3 trim3 chip_static
 
 * reference current from a PMOS mirror on its own vdd feed
 Vmir vmir 0 pwl(0 0 50n {vdd})

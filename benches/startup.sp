@@ -19,8 +19,10 @@ Channel filter start-up with the supplies ramped in each order
 .param tramp   = 0.2u
 
 * supplies
-Vdd  vdd  0 pwl(0 0 {tcore} 0 {tcore+tramp} {vdd})
-Vddh vddh 0 pwl(0 0 {tdriver} 0 {tdriver+tramp} {vddh})
+Vdd  vdds  0 pwl(0 0 {tcore} 0 {tcore+tramp} {vdd})
+Vddh vddhs 0 pwl(0 0 {tdriver} 0 {tdriver+tramp} {vddh})
+XSD  vdds  vdd  chip_supply
+XSH  vddhs vddh chip_supply
 
 * clock and enable follow the core rail, each through its pin
 Vclk clk0 0 pulse(0 1 20n 0.5n 0.5n 30.75n 62.5n)
@@ -29,13 +31,14 @@ XPC  clks clk chip_pin
 XPE  vdd  en  chip_pin
 
 * trim code 8 from the core rail
-* Stiff sources, because the trim drivers' level shifters resolve during the
-* vddh ramp, and with a resistive pin, bare or with its pad, that kick
-* stalled the time step on trim0.
-Vt0 trim0 0 0
-Vt1 trim1 0 0
-Vt2 trim2 0 0
-Et3 trim3 0 vdd 0 1
+Vt0 trims0 0 0
+Vt1 trims1 0 0
+Vt2 trims2 0 0
+Et3 trims3 0 vdd 0 1
+XT0 trims0 trim0 chip_static
+XT1 trims1 trim1 chip_static
+XT2 trims2 trim2 chip_static
+XT3 trims3 trim3 chip_static
 
 * reference current from a PMOS mirror on the core rail
 XREF iref vdd iref_mirror

@@ -12,9 +12,13 @@
 .param vcmin  = 0.6
 .param ampdiff = 0.2
 
+.include $ROOT/benches/chip_pins.inc
+
 * supplies, ramped because the run starts from zero charge
-Vdd  vdd  0 pwl(0 0 50n {vdd})
-Vddh vddh 0 pwl(0 0 50n {vddh})
+Vdd  vdds  0 pwl(0 0 50n {vdd})
+Vddh vddhs 0 pwl(0 0 50n {vddh})
+XSD  vdds  vdd  chip_supply
+XSH  vddhs vddh chip_supply
 
 * bias enable and common-mode reset
 Ven  en    0 pwl(0 0 {trun} 0 {trun+tedge} {vdd})
@@ -26,10 +30,8 @@ Vph2 ph2 0 pulse(0 {vdd} {trun+tphase+gap}   {tedge} {tedge} {tphase-gap-tedge} 
 Vph3 ph3 0 pulse(0 {vdd} {trun+2*tphase+gap} {tedge} {tedge} {tphase-gap-tedge} {4*tphase})
 Vph4 ph4 0 pulse(0 {vdd} {trun+3*tphase+gap} {tedge} {tedge} {tphase-gap-tedge} {4*tphase})
 
-* reference current from a PMOS mirror on vdd
-Iref mref 0 10u
-XMR1 mref mref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR2 iref mref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* reference current as the whole-filter benches give it
+XREF iref vdd iref_mirror
 
 XB iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
 
