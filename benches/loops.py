@@ -44,15 +44,15 @@ def deck(template, values):
 
 
 def simulate(name, text, folder, states_checked=False):
-    try:
-        figures = spice.run(name, text, folder)
-    except spice.SimulationError as error:
-        raise BenchError(str(error)) from None
     # A failed operating point silently turns into a transient one, which can
     # leave a latch between its states. Where the caller checks every latch
     # itself, the transient one stands.
+    try:
+        figures = spice.run(name, text, folder, fallback_allowed=states_checked)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
     log = (folder / f"{name}.log").read_text().lower()
-    if not states_checked and ("transient op" in log or "gmin stepping failed" in log):
+    if not states_checked and "gmin stepping failed" in log:
         raise BenchError(f"{name}: the operating point fell back to a transient")
     return figures
 

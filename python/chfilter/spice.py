@@ -10,6 +10,13 @@ ROOT = Path(__file__).resolve().parents[2]
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
+# Faults in an ngspice log, lower case
+FAULTS = ("timestep too small", "simulation(s) aborted", "error:", "mismatched xspice")
+
+# ngspice-45 prints these notes when the DC operating point has failed and a
+# transient one stands in for it. Its failure prints an error line instead.
+FALLBACK = ("note: transient op started", "note: transient op finished successfully")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -34,8 +41,20 @@ def signoff_deck(path, root=ROOT):
     return "\n".join(lines[:1] + header + lines[1:]) + "\n"
 
 
-def run(name, text, folder):
-    """Runs one deck in its own folder and returns the figures it printed."""
+def check_log(name, log, fallback_allowed=False):
+    """SimulationError where an ngspice log shows a failed or fallen-back run."""
+    text = log.lower()
+    for fault in FAULTS + (() if fallback_allowed else FALLBACK):
+        if fault in text:
+            raise SimulationError(f"{name}: ngspice reported '{fault}'")
+
+
+def run(name, text, folder, fallback_allowed=False):
+    """Runs one deck in its own folder and returns the figures it printed.
+
+    A transient operating point in place of a failed DC one fails the run
+    unless fallback_allowed is set, for a caller that checks every latch.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
@@ -44,9 +63,7 @@ def run(name, text, folder):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
-    for fault in ("timestep too small", "simulation(s) aborted", "error:", "mismatched xspice"):
-        if fault in log.lower():
-            raise SimulationError(f"{name}: ngspice reported '{fault}'")
+    check_log(name, log, fallback_allowed)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
