@@ -31,9 +31,10 @@ SHORT = {
 }
 TRAN = re.compile(r"^tran\s+0\.1n\s+4\.1u\s+0\s+0\.5n\s+uic\s*$", re.M)
 
-# The gain bench is swept past the swing that the cells use, so that the
-# model's compression holds where an overdriven node would take it. Beyond
-# +/-0.6 V the deck's operating-point check reports the railed booster.
+# The gain bench is swept past the swing that the model uses, so that its
+# compression holds where an overdriven node would take it. Points that fail
+# the deck's own operating-point check (a railed booster) are refused inside
+# model.USED_SWING and left out beyond it.
 GAIN_SWEEP = "foreach vt " + " ".join(f"{0.1 * step:.1f}" for step in range(-10, 11))
 FOREACH = re.compile(r"^foreach vt .*$", re.M)
 

@@ -33,8 +33,15 @@ NETLISTS = {
     "summer": "summer.spice",
 }
 CMIM = re.compile(r"^XC(C\w+?)([pn])(?:_\w+)?\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u(?:\s+\$.*)?$")
-# The gain bench prints the differential output (vod) or the swing per side.
-GAIN_LINE = re.compile(r"^(vod|swing)\s+(\S+)\s+gain_db\s+(\S+)(?:\s+held\s+[01])?\s*$")
+# The gain bench prints the differential output (vod) or the swing per side,
+# and held 0 where its own operating-point check failed.
+GAIN_LINE = re.compile(r"^(vod|swing)\s+(\S+)\s+gain_db\s+(\S+)(?:\s+held\s+(\S+))?\s*$")
+
+# Every OTA output of the model stays within the cells' swing limit at the
+# distortion bench's full scale (0.486 V differential at most, start of the
+# tone included). The curve must hold out to the first point at or past it on
+# each side. Railed points beyond are dropped, and the end value holds there.
+USED_SWING = 2 * sizing.SWING_LIMIT   # V differential
 
 
 class ModelError(ValueError):
@@ -82,8 +89,12 @@ def capacitors(path):
 # ----------------------------------------------------------------------------
 
 def gain_curve(log_text):
-    """Differential output and OTA gain (dB) from the gain bench's log."""
-    points = {}
+    """Differential output and OTA gain (dB) from the gain bench's log.
+
+    A railed point (held 0) inside the used swing fails, one beyond it is
+    left out.
+    """
+    points, railed = {}, set()
     for line in log_text.splitlines():
         match = GAIN_LINE.match(line.strip())
         if match:
@@ -93,9 +104,28 @@ def gain_curve(log_text):
                 raise ModelError(f"gain line '{line.strip()}' is not two numbers") from None
             if not (math.isfinite(swing) and math.isfinite(gain)):
                 raise ModelError(f"gain line '{line.strip()}' is not finite")
-            points[2 * swing if match.group(1) == "swing" else swing] = gain
+            if match.group(4) not in (None, "0", "1"):
+                raise ModelError(f"gain line '{line.strip()}' has held flag '{match.group(4)}'")
+            swing = 2 * swing if match.group(1) == "swing" else swing
+            points[swing] = gain
+            if match.group(4) == "0":
+                railed.add(swing)
     if len(points) < 5 or 0.0 not in points:
         raise ModelError(f"{len(points)} gain points, 5 or more with one at zero swing needed")
+
+    # Interpolation inside the used swing reads every point up to the first
+    # at or past its ends.
+    before = [swing for swing in points if swing <= -USED_SWING + 1e-9]
+    past = [swing for swing in points if swing >= USED_SWING - 1e-9]
+    if not before or not past:
+        raise ModelError(f"gain points from {min(points):+.2f} to {max(points):+.2f} V do not cover "
+                         f"the used swing of +/-{USED_SWING:.2f} V")
+    inside = sorted(swing for swing in railed if max(before) <= swing <= min(past))
+    if inside:
+        raise ModelError(f"gain bench railed (held 0) at {', '.join(f'{swing:+.2f}' for swing in inside)} V, "
+                         f"inside the used swing of +/-{USED_SWING:.2f} V")
+    points = {swing: gain for swing, gain in points.items() if swing not in railed}
+
     swing = np.array(sorted(points))
     gain = np.array([points[value] for value in swing])
     if points[0.0] < 40 or points[0.0] > 160:

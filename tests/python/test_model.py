@@ -14,6 +14,7 @@ from .test_sizing import ROOT
 sys.path.insert(0, str(ROOT / "benches"))
 
 TONES = (200e3, 800e3, 1.2e6)
+CASES = ROOT / "tests" / "cases"
 
 
 def flat(gain_db):
@@ -75,6 +76,42 @@ def test_gain_curve_reads_the_bench_lines():
                                  "\n".join(f"vod {v} gain_db nan" for v in (-0.2, -0.1, 0, 0.1, 0.2)),
                                  "\n".join(f"vod {v} gain_db 7e1x" for v in (-0.2, -0.1, 0, 0.1, 0.2))])
 def test_a_short_or_garbled_gain_curve_fails(log):
+    with pytest.raises(model.ModelError):
+        model.gain_curve(log)
+
+
+def test_gain_curve_of_a_typical_run_leaves_out_its_railed_points_beyond_the_swing():
+    swing, gain = model.gain_curve((CASES / "ota_gain_typical.log").read_text())
+    assert list(swing) == pytest.approx(np.round(np.arange(-8, 9) * 0.1, 1))
+    assert model.open_loop_gain((swing, gain), 0.0) == pytest.approx(10 ** (97.078 / 20), rel=1e-9)
+    assert model.open_loop_gain((swing, gain), -0.5) == pytest.approx(10 ** (95.8954 / 20), rel=1e-9)
+
+
+def test_gain_curve_railed_inside_the_swing_fails():
+    with pytest.raises(model.ModelError, match=r"held 0\) at \+0.40 V"):
+        model.gain_curve((CASES / "ota_gain_railed.log").read_text())
+
+
+@pytest.mark.parametrize("line, refused", [("swing 0.25 gain_db 95.8954", True),
+                                           ("swing -0.25 gain_db 95.8954", True),
+                                           ("swing 0.3 gain_db 93.3338", False),
+                                           ("swing -0.4 gain_db 32.3352", False)])
+def test_the_used_swing_reaches_the_first_point_at_its_end(line, refused):
+    text = (CASES / "ota_gain_typical.log").read_text()
+    assert text.count(f"{line} held 1\n") == 1
+    text = text.replace(f"{line} held 1\n", f"{line} held 0\n")
+    if refused:
+        with pytest.raises(model.ModelError, match="inside the used swing"):
+            model.gain_curve(text)
+    else:
+        swing, _ = model.gain_curve(text)
+        assert len(swing) == 16 and 2 * float(line.split()[1]) not in swing
+
+
+@pytest.mark.parametrize("log", ["\n".join(f"vod {v} gain_db 70 held 2" for v in (-0.6, -0.3, 0, 0.3, 0.6)),
+                                 "\n".join(f"vod {v} gain_db 70 held" for v in (-0.6, -0.3, 0, 0.3, 0.6)),
+                                 "\n".join(f"vod {v} gain_db 70 held 1" for v in (-0.4, -0.2, 0, 0.2, 0.4))])
+def test_a_garbled_held_flag_or_a_curve_short_of_the_swing_fails(log):
     with pytest.raises(model.ModelError):
         model.gain_curve(log)
 
