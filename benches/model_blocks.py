@@ -70,6 +70,7 @@ class BlockRuns:
     def __init__(self, folder):
         self.folder = Path(folder)
         self.cpu = {}
+        self.residuals = {}
 
     def simulate(self, name, text):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -82,7 +83,7 @@ class BlockRuns:
         found = {}
         for bench, spec in taps.BENCHES.items():
             folder = self.simulate(bench, short_tap_deck(bench))
-            measured, tails, _ = taps.read_bench(folder / "tap.dat", bench, vdd, FIT_START)
+            measured, tails, self.residuals[bench] = taps.read_settled(folder / "tap.dat", bench, vdd, FIT_START)
             found[spec.block] = (measured, tails)
         return found
 
@@ -97,6 +98,8 @@ class BlockRuns:
         return model.write_parameters(self.folder / "model", cells, curve), cells
 
     def report(self):
+        for name, share in self.residuals.items():
+            print(f"residual_share_{name} = {share:.3e}")
         for name, seconds in self.cpu.items():
             print(f"cpu_{name}_s = {seconds:.1f}")
         print(f"cpu_blocks_s = {sum(self.cpu.values()):.1f}")

@@ -158,6 +158,12 @@ PHASE_COLUMNS = {1: 1, 3: 2}
 FIT_START = 0.9e-6            # past the wake-up, before the first pulse
 PULSE_LEVEL = 0.05            # V, the least input that counts as a pulse
 
+# The typical tap runs of the model bench left 0.7e-6 to 11e-6 of the pulse
+# in their fit residuals, and the pole cell 2.9e-4, the rest of its start
+# transient at the first reading. The limit allows about seven times that
+# for slower corners.
+RESIDUAL_SHARE_MAX = 2e-3     # rms fit residual over the largest input
+
 
 def fit_taps(time, sample_phase, read_phase, inputs, output, counts, threshold, start=FIT_START):
     """Taps of a pulse record by least squares.
@@ -195,12 +201,8 @@ def fit_taps(time, sample_phase, read_phase, inputs, output, counts, threshold, 
     return taps, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def read_bench(path, bench_name, vdd, start=FIT_START):
-    """Taps and tails of one block from its record (time, ph1, ph3, inputs, out).
-
-    Each input is fitted with one tap beyond its last, its tail. The fit
-    takes the readings after start.
-    """
+def fit_record(path, bench_name, vdd, start):
+    """Taps, tails, rms residual and the largest input of one record."""
     bench = BENCHES[bench_name]
     data = tone.read_columns(path, 3 + len(bench.counts) + 1)
     counts = tuple(count + 1 for count in bench.counts)
@@ -209,7 +211,30 @@ def read_bench(path, bench_name, vdd, start=FIT_START):
                                 list(data[:, 3:-1].T), data[:, -1], counts, vdd / 2, start)
     taps = np.concatenate([values[:-1] for values in fitted])
     tails = np.array([values[-1] for values in fitted])
-    return taps, tails, residual
+    return taps, tails, residual, float(np.max(np.abs(data[:, 3:-1])))
+
+
+def read_bench(path, bench_name, vdd, start=FIT_START):
+    """Taps and tails of one block from its record (time, ph1, ph3, inputs, out).
+
+    Each input is fitted with one tap beyond its last, its tail. The fit
+    takes the readings after start.
+    """
+    return fit_record(path, bench_name, vdd, start)[:3]
+
+
+def read_settled(path, bench_name, vdd, start=FIT_START):
+    """Taps, tails and residual share of a record whose fit leaves little out.
+
+    The share is the rms residual over the largest input. Above
+    RESIDUAL_SHARE_MAX the record is taken as stalled or unsettled.
+    """
+    taps, tails, residual, pulse = fit_record(path, bench_name, vdd, start)
+    share = residual / pulse
+    if not share <= RESIDUAL_SHARE_MAX:
+        raise TapError(f"{bench_name}: fit residual {residual * 1e3:.3f} mV is {share:.2e} of the "
+                       f"{pulse * 1e3:.0f} mV pulse, more than {RESIDUAL_SHARE_MAX:.0e}")
+    return taps, tails, share
 
 
 def relative_errors(block, taps):

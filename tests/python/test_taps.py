@@ -114,10 +114,11 @@ def phase_wave(time, index):
     return np.where((time > START) & (offset > 2e-9) & (offset < PHASE), VDD, 0.0)
 
 
-def write_record(path, sample_phase, read_phase, pulses, tap_sets, tail_sets):
+def write_record(path, sample_phase, read_phase, pulses, tap_sets, tail_sets, added=None):
     """A bench record whose output holds the given taps.
 
-    pulses holds one list of (sample index, value) per input. Away from its
+    pulses holds one list of (sample index, value) per input, and added
+    (reading index, value) pairs go onto the held output. Away from its
     reading instants the output carries junk, so a reader that looks at the
     wrong time fails.
     """
@@ -135,6 +136,8 @@ def write_record(path, sample_phase, read_phase, pulses, tap_sets, tail_sets):
                 if first + lag < 16:
                     held[first + lag] += tap * value
         inputs.append(signal)
+    for index, value in added or []:
+        held[index] += value
     output = np.sin(time * 7.3e7) * 0.3
     for fall, value in zip(read_falls, held + 2e-3):
         output[np.abs(time - fall + 10e-9) < 15e-9] = value
@@ -186,6 +189,63 @@ def test_record_with_wrong_columns_fails(tmp_path):
         taps.read_bench(tmp_path / "tap.dat", "tap_summer", VDD)
     with pytest.raises(tone.RecordError):
         taps.read_bench(tmp_path / "none.dat", "tap_cell1", VDD)
+
+
+# A +d -d -d +d pattern on readings 5 to 8, clear of both pulse responses,
+# holds no constant and no slope, so the fit leaves all of it in the
+# residual: d times sqrt(4/12) rms over the 12 readings after the fit start.
+PATTERN_READINGS = 12
+
+
+def disturbed_record(path, size):
+    pattern = [(5, size), (6, -size), (7, -size), (8, size)]
+    write_record(path, 1, 1, [[(9, 0.2), (12, -0.2)]], [[0.125, -0.5, -0.625]], [0.0], pattern)
+
+
+def test_residual_share_is_the_rms_residual_over_the_pulse(tmp_path):
+    size = 0.5 * taps.RESIDUAL_SHARE_MAX * 0.2 * np.sqrt(PATTERN_READINGS / 4)
+    disturbed_record(tmp_path / "tap.dat", size)
+    measured, tails, share = taps.read_settled(tmp_path / "tap.dat", "tap_cell1", VDD)
+    assert share == pytest.approx(size * np.sqrt(4 / PATTERN_READINGS) / 0.2, rel=1e-6)
+    assert measured == pytest.approx([0.125, -0.5, -0.625], abs=1e-9)
+    assert taps.read_bench(tmp_path / "tap.dat", "tap_cell1", VDD)[2] == pytest.approx(share * 0.2, rel=1e-9)
+
+
+def test_residual_share_past_the_limit_fails(tmp_path):
+    size = 1.5 * taps.RESIDUAL_SHARE_MAX * 0.2 * np.sqrt(PATTERN_READINGS / 4)
+    disturbed_record(tmp_path / "tap.dat", size)
+    with pytest.raises(taps.TapError, match="fit residual"):
+        taps.read_settled(tmp_path / "tap.dat", "tap_cell1", VDD)
+
+
+# The pole cell's record from a typical model run, with rows kept every 10 ns
+# and around every phase and input edge, which the fit reads exactly as the
+# whole record. Its faulty copies stall the output from 2.0 us on, or add
+# 30 mV at the reset's release that decays over 0.5 us.
+CASES = ROOT / "tests" / "cases"
+
+
+def test_the_pole_cell_record_of_a_typical_run_passes():
+    measured, tails, share = taps.read_settled(CASES / "tap_cell5_settled.dat", "tap_cell5", VDD, 0.7e-6)
+    assert measured == pytest.approx([-0.546667, 0.772174], abs=1e-5)
+    assert tails == pytest.approx([0.002891], abs=1e-5)
+    assert share == pytest.approx(2.887e-4, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["tap_cell5_stalled.dat", "tap_cell5_unsettled.dat"])
+def test_a_stalled_or_unsettled_record_fails(case):
+    with pytest.raises(taps.TapError, match="fit residual"):
+        taps.read_settled(CASES / case, "tap_cell5", VDD, 0.7e-6)
+
+
+def test_a_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(tone.RecordError):
+        taps.read_settled(tmp_path / "none.dat", "tap_cell5", VDD, 0.7e-6)
+    lines = (CASES / "tap_cell5_settled.dat").read_text().splitlines()
+    lines[400] = lines[400].replace("e", "x", 1)
+    (tmp_path / "tap.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(tone.RecordError):
+        taps.read_settled(tmp_path / "tap.dat", "tap_cell5", VDD, 0.7e-6)
 
 
 # ----------------------------------------------------------------------------
