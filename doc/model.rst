@@ -86,9 +86,19 @@ the runs. The sources are given in the table below.
 
 The taps come from the tap benches, shortened to 3.1 to 3.3 us with the fit
 starting at 0.7 us. At typical the shortened runs give taps within 0.02 % of
-the full 4.1 us decks (signoff sim, schematic). The gain curve is held at its
-end values beyond 1.0 V. Beyond 0.6 V the gain bench's own operating-point
-check reports its booster railed, which is where the gain collapses.
+the full 4.1 us decks (signoff sim, schematic). A fit whose rms residual
+exceeds 0.2 % of the input pulse fails the bench, because the record has
+stalled or not settled. At typical the residuals of the numerator cells and
+the summer were below 0.6 % of that limit, and that of the pole cell 14 % of
+it.
+
+Every OTA output of the model stays within 0.5 V differential, twice the
+sizing's swing limit per side. The gain bench's own operating-point check
+marks a point where its booster has railed (beyond 0.8 V at typical). Such a
+point fails the bench if it lies within 0.5 V or is the first point past it,
+and further out it is left out of the curve. The curve is held at the end
+values of the points that remain. A block run whose DC operating point falls
+back to a transient one fails as well.
 
 The C21 trim enters cell 5 as 0.96 plus 0.08/15 of the nominal C21 per code,
 as in the trim bank. Without a parameter file the model holds the implemented
