@@ -31,9 +31,10 @@ SHORT = {
 }
 TRAN = re.compile(r"^tran\s+0\.1n\s+4\.1u\s+0\s+0\.5n\s+uic\s*$", re.M)
 
-# The gain bench is swept past the swing that the cells use, so that the
-# model's compression holds where an overdriven node would take it. Beyond
-# +/-0.6 V the deck's operating-point check reports the railed booster.
+# The gain bench is swept past the swing that the model uses, so that its
+# compression holds where an overdriven node would take it. Points that fail
+# the deck's own operating-point check (a railed booster) are refused inside
+# model.USED_SWING and left out beyond it.
 GAIN_SWEEP = "foreach vt " + " ".join(f"{0.1 * step:.1f}" for step in range(-10, 11))
 FOREACH = re.compile(r"^foreach vt .*$", re.M)
 
@@ -69,6 +70,7 @@ class BlockRuns:
     def __init__(self, folder):
         self.folder = Path(folder)
         self.cpu = {}
+        self.residuals = {}
 
     def simulate(self, name, text):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -81,7 +83,7 @@ class BlockRuns:
         found = {}
         for bench, spec in taps.BENCHES.items():
             folder = self.simulate(bench, short_tap_deck(bench))
-            measured, tails, _ = taps.read_bench(folder / "tap.dat", bench, vdd, FIT_START)
+            measured, tails, self.residuals[bench] = taps.read_settled(folder / "tap.dat", bench, vdd, FIT_START)
             found[spec.block] = (measured, tails)
         return found
 
@@ -96,6 +98,8 @@ class BlockRuns:
         return model.write_parameters(self.folder / "model", cells, curve), cells
 
     def report(self):
+        for name, share in self.residuals.items():
+            print(f"residual_share_{name} = {share:.3e}")
         for name, seconds in self.cpu.items():
             print(f"cpu_{name}_s = {seconds:.1f}")
         print(f"cpu_blocks_s = {sum(self.cpu.values()):.1f}")
