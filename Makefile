@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells layout rules layout-picture response logic-compare logic-alone taps blocks crossings convergence mismatch30 plots test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells layout rules layout-picture response logic-compare logic-alone taps blocks crossings ladder mismatch30 plots test check signoff cost pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -159,10 +159,17 @@ logic-alone: logic
 mismatch30: logic
 	signoff sim $(CONFIG) edge --corner typical --samples 30 -j 2 --out build/mismatch30
 
-# Each whole-filter bench at typical with the step halved and reltol ten
-# times tighter
-convergence: logic layout
-	for bench in response edge stopband wakeup startup; do $(PYTHON) benches/convergence.py $$bench; done
+# Each whole-filter bench and the model's tap runs over a ladder of
+# integration options, one at a time and then together; the table goes to
+# build/ladder/results.csv
+LADDER_ONE  := deck trtol1 step2n5 step1n step0n5 reltol chgtol tight1 tight2 tight3
+LADDER_BOTH := deck tight1 tight2
+
+ladder: logic layout
+	$(PYTHON) benches/ladder.py edge $(LADDER_ONE) -j 4
+	$(PYTHON) benches/ladder.py edge $(LADDER_BOTH) --corner slow_hot -j 3
+	for bench in response stopband wakeup startup; do $(PYTHON) benches/ladder.py $$bench $(LADDER_BOTH) -j 3; done
+	$(PYTHON) benches/ladder.py model deck step1n step2n5 reltol -j 4
 
 # ----------------------------------------------------------------------------
 # tests and sign-off
@@ -177,11 +184,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# Simulation CPU time of the last sign-off run, by bench and planted fault
+cost:
+	PYTHONPATH=python $(PYTHON) -m chfilter.cost build/signoff/channel_filter build/signoff/den_cell
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test logic layout rules signoff pending
+check: test logic layout rules signoff cost pending
 
 clean:
 	rm -rf build

@@ -81,5 +81,6 @@ set wr_vecnames
 * Each phase's loops follow here, one block of lines per phase written by
 * benches/loops.py.
 * phases
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end

@@ -20,5 +20,6 @@ set wr_singlescale
 save v(loadp) v(loadn) v(sample) v(ready) i(vdd) i(vddh)
 tran 2n 9.95u 0 5n uic
 wrdata edge.dat v(sample) v(ready) v(loadp) v(loadn) i(vdd) i(vddh)
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end

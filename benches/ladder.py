@@ -48,6 +48,7 @@ BENCHES = {
     "stopband": ("deck",   "benches/stopband.sp",  "error_db"),
     "wakeup":   ("variants", "wakeup",             "wake_ns"),
     "startup":  ("variants", "startup",            "failures"),
+    "model":    ("model",  "tap runs",             "edge_gain_db"),
 }
 READER = {"edge": "edge", "response": "response", "stopband": "stopband"}
 
@@ -99,8 +100,23 @@ def config_text(trtol):
 # one rung of one bench
 # ----------------------------------------------------------------------------
 
+def inside_model(rung):
+    """The model bench with its tap runs at a rung."""
+    import model as model_bench
+    import model_blocks
+    step = RUNGS[rung][1]
+    if step is not None:
+        model_blocks.TAP_STEP = step
+    short = model_blocks.short_tap_deck
+    model_blocks.short_tap_deck = lambda bench: with_rung(short(bench), rung, bench)
+    model_bench.main()
+
+
 def inside(bench, rung):
     """A variants bench at a rung, run by signoff as a command bench."""
+    if bench == "model":
+        inside_model(rung)
+        return
     import variants
     from chfilter import spice
     deck, runs = variants.VARIANTS[bench]

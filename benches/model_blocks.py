@@ -30,12 +30,13 @@ SHORT = {
                             "tdplus": "trun+1660n", "tdminus": "trun+2160n"}),
 }
 TRAN = re.compile(r"^tran\s+0\.1n\s+4\.1u\s+0\s+0\.5n\s+uic\s*$", re.M)
+TAP_STEP = 0.5e-9
 
 # The gain bench is swept past the swing that the model uses, so that its
 # compression holds where an overdriven node would take it. Points that fail
 # the deck's own operating-point check (a railed booster) are refused inside
 # model.USED_SWING and left out beyond it.
-GAIN_SWEEP = "foreach vt " + " ".join(f"{0.1 * step:.1f}" for step in range(-10, 11))
+GAIN_SWEEP = "foreach vt " + " ".join(f"{0.1 * step:.1f}" for step in range(-7, 8))
 FOREACH = re.compile(r"^foreach vt .*$", re.M)
 
 
@@ -52,7 +53,7 @@ def short_tap_deck(bench):
     for name, value in pulses.items():
         text = replace_once(re.compile(rf"^\.param\s+{name}\s*=.*$", re.M), f".param {name} = {{{value}}}",
                             text, f"{bench} {name}")
-    return replace_once(TRAN, f"tran 0.1n {stop * 1e6:.2f}u 0 0.5n uic", text, f"{bench} tran")
+    return replace_once(TRAN, f"tran 0.1n {stop * 1e6:.2f}u 0 {TAP_STEP * 1e9:g}n uic", text, f"{bench} tran")
 
 
 def gain_deck():

@@ -76,5 +76,6 @@ foreach vt -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6
   echo "swing $&side gain_db $&a held $held"
   destroy all
 end
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end

@@ -110,5 +110,6 @@ echo "op_cm_shift_v = $&cm_shift"
 * Each phase's loops follow here, one block of lines per phase written by
 * benches/loops.py, so the transient and operating point run once per OTA.
 * phases
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end

@@ -135,5 +135,6 @@ noise v(outp, outn) vnin dec 20 1k 800k
 setplot noise4
 let nv_band = inoise_total / sqrt(799e3) * 1e9
 echo "inband_noise_nv = $&nv_band"
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end

@@ -67,5 +67,6 @@ echo "vddh_ua = $&driver"
 echo "iref_ua = $&reference"
 echo "iref_pin_max_v = $&vref_max"
 echo "iref_pin_min_v = $&vref_min"
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end

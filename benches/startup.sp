@@ -66,5 +66,6 @@ meas tran core_i   avg i(vdd)                    from=2.75u to=3u
 meas tran driver_i avg i(vddh)                   from=2.75u to=3u
 echo "$&ready_v $&out_cm $&den_cm $&vcmo_v $&core_i $&driver_i" > startup_run.txt
 
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end

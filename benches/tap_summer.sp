@@ -74,5 +74,6 @@ set wr_singlescale
 save v(ph1) v(ph3) v(srcxp) v(srcxn) v(srcdp) v(srcdn) v(outp) v(outn)
 tran 0.1n 4.1u 0 0.5n uic
 wrdata tap.dat v(ph1) v(ph3) v(srcxp)-v(srcxn) v(srcdp)-v(srcdn) v(outp)-v(outn)
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end

@@ -59,5 +59,6 @@ set wr_singlescale
 save v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
 tran 2n 2.6u uic
 wrdata wake.dat v(xf.ph1) v(xf.ph2) v(xf.ph3) v(xf.ph4) v(outp) v(outn) v(xf.dp) v(xf.dn) v(iref) i(vdd) i(vddh) i(vmir)
+shell python3 $ROOT/benches/run_cpu.py
 .endc
 .end
