@@ -162,7 +162,7 @@ mismatch30: logic
 # Each whole-filter bench and the model's tap runs over a ladder of
 # integration options, one at a time and then together; the table goes to
 # build/ladder/results.csv
-LADDER_ONE  := deck trtol1 step2n5 step1n step0n5 reltol chgtol tight1 tight2 tight3
+LADDER_ONE  := deck trtol1 step2n5 step1n step0n5 reltol chgtol tight0 tight1 tight2 tight3
 LADDER_BOTH := deck tight1 tight2
 
 ladder: logic layout

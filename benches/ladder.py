@@ -36,6 +36,7 @@ RUNGS = {
     "step0n5":   (None,  0.5e-9,  None,   None),
     "reltol":    (None,  None,    1e-4,   None),
     "chgtol":    (None,  None,    None,   1e-14),
+    "tight0":    (None,  2.5e-9,  None,   1e-14),
     "tight1":    (None,  1e-9,    None,   1e-14),
     "tight2":    (None,  0.5e-9,  1e-4,   1e-14),
     "tight3":    (1,     0.5e-9,  1e-4,   1e-14),
