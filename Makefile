@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells layout rules layout-picture response logic-compare logic-alone taps blocks crossings convergence mismatch30 plots test check signoff pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells layout extract rules layout-picture response logic-compare logic-alone taps blocks crossings convergence mismatch30 plots test check signoff pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -83,6 +83,12 @@ cells:
 layout:
 	$(PYTHON) layout/den_cell.py
 
+# Magic writes every finger as its own instance. The benches simulate a copy
+# of its netlist with the parallel fingers merged into one device each.
+extract: layout
+	signoff extract -D den_cell_extracted= $(CONFIG) den_cell
+	PYTHONPATH=python $(PYTHON) -m chfilter.fingers build/extracted/den_cell.spice build/layout/den_cell_merged.spice
+
 # LU.b and the wide-line spacing rules, measured by the project's own script
 rules: layout
 	PYTHONPATH=python $(PYTHON) -m chfilter.rules build/layout/den_cell.gds
@@ -94,7 +100,7 @@ layout-picture: layout
 # main job: the whole filter at typical against the ideal
 # ----------------------------------------------------------------------------
 
-response: setup logic layout
+response: setup logic extract
 	signoff sim $(CONFIG) response --corner typical
 
 # ----------------------------------------------------------------------------
@@ -103,7 +109,7 @@ response: setup logic layout
 
 # Short response record with the logic as transistors at a 0.5 ns step and
 # through d_cosim, compared strobe by strobe
-logic-compare: logic layout
+logic-compare: logic extract
 	signoff sim benches/logic_compare.toml response_short --corner typical --out build/compare/transistors
 	signoff sim benches/logic_compare.toml response_short_cosim --corner typical --out build/compare/cosim
 	$(PYTHON) benches/compare_held.py build/compare/transistors/spec/response_short/typical/response_short.dat \
@@ -114,7 +120,7 @@ logic-compare: logic layout
 TAP_BENCHES := tap_cell1 tap_cell3 tap_cell4 tap_cell2 tap_cell5 tap_summer
 CORNERS     := typical slow_hot slow_cold fast_hot
 
-taps: logic layout
+taps: logic extract
 	for corner in $(CORNERS); do for bench in $(TAP_BENCHES); do \
 	  signoff sim benches/taps.toml $$bench --corner $$corner --out build/taps/$$corner/$$bench || exit 1; done; \
 	  PYTHONPATH=python $(PYTHON) -m chfilter.taps $$corner $(TAP_BENCHES:%=build/taps/$$corner/%); done
@@ -134,7 +140,7 @@ blocks:
 CROSSINGS        := fast_cold fast_hot_low fast_wcs slow_bcs
 CROSSING_BENCHES := stability $(TAP_BENCHES) ota_gain driver_timing bias_refs switch_hv
 
-crossings: logic layout
+crossings: logic extract
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
@@ -156,12 +162,12 @@ logic-alone: logic
 # The edge bench over 30 fixed-seed mismatch samples at typical, each with
 # its own block runs, model trim and whole-filter runs before and after trim.
 # It takes about 30 times one edge run, so two samples run at once.
-mismatch30: logic
+mismatch30: logic extract
 	signoff sim $(CONFIG) edge --corner typical --samples 30 -j 2 --out build/mismatch30
 
 # Each whole-filter bench at typical with the step halved and reltol ten
 # times tighter
-convergence: logic layout
+convergence: logic extract
 	for bench in response edge stopband wakeup startup; do $(PYTHON) benches/convergence.py $$bench; done
 
 # ----------------------------------------------------------------------------
@@ -174,14 +180,14 @@ test: setup
 # Every configuration in signoff/, the locked limits files being includes
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic layout
+signoff: logic extract
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test logic layout rules signoff pending
+check: test logic extract rules signoff pending
 
 clean:
 	rm -rf build
