@@ -1358,3 +1358,80 @@ drivers in every block, because the shared drivers keep their longer phases.
 The stopband reading at slow_hot still refused its record. The pending list
 was mended from these figures and the run repeated on 3650c63, with the same
 design.
+
+49 Supplies and static pins of the benches
+==========================================
+
+At trtol 1, reltol 1e-4 and a 1 ns step the edge deck stopped with
+"timestep too small" on the ideal source of trim3 (1.08 us) and, with that
+pin behind 1 kohm and 100 fF, on the 3.3 V supply's source (2.33 us). An
+ideal source holds its node with no dynamics of its own, so every switching
+edge appears as a current step in its branch. Every whole-filter, tap and
+CI block bench now takes its pins from benches/chip_pins.inc, as a chip
+gets them: each supply through 0.5 ohm of package, bond wire and rail into
+200 pF of on-chip decoupling (chip_supply), each static trim bit through the
+1 kohm of its driver and ESD resistor into a 1 pF pad (chip_static), and the
+reference from the behavioural PMOS output (iref_mirror) in the tap and
+block benches as in the whole-filter ones. The supply source keeps its name,
+so i(vdd) still reads the rail current. The trim bits rise with the core
+rail. The startup bench's trim pins had been stiff sources since Section 45
+and take chip_static too.
+
+With the pins, the edge deck at typical and code 8 reads 0.2182 dB at the
+deck's own options against 0.2344 dB in the clean-clone CI run of 0d9adf4
+(signoff sim through benches/ladder.py, Magic's extracted cell 5), and the
+drawn cell's least phase margin at typical reads 60.64 deg against 60.65
+(signoff sim of den_cell stability).
+
+52 Merged fingers of the extracted cell 5
+=========================================
+
+Magic extracts each finger of a multi-finger device as its own instance, so
+the whole filter carried 1672 MOS instances against 1252 with the drawn
+cell written as its schematic is. python/chfilter/fingers.py merges fingers
+that share model, length, gate, bulk and the drain and source pair (in
+either orientation) into one device with ng, summing widths, areas and
+perimeters per terminal, and keeps every other line, every parasitic
+capacitor among them. `make extract` writes build/layout/den_cell_merged.spice
+from Magic's netlist, and both configurations sign off on it, with the
+schematic match and the capacitance that signoff requires (SIGNOFF PASS of
+den_cell, DRC clean, LVS matched, 275 MOS instances against 695).
+
+The merged netlist is not electrically the same as Magic's. The kit's
+thin-oxide models scale the outer fringe capacitance by 1/ng, so a merged
+device keeps the fringe that the kit gives a drawn multi-finger device,
+where Magic's single fingers each took a whole one. The 48-finger input
+pair's gate capacitance falls by 8.4 % and a 7-finger cascode's by 17 %,
+with the same current and gm (one-off operating-point deck at typical). The
+drawn OTA's common-mode margin rises by about 4 deg: 64.68, 62.95, 66.81
+and 62.26 deg at typical, slow_hot, slow_cold and fast_hot against 60.65,
+59.63, 63.35 and 59.00 with Magic's netlist. The merged netlist is
+simulated as the schematic is, and it is kept. The edge deck at typical
+moved by 0.0056 dB (0.2288 against 0.2344 dB before trim, code 5 chosen by
+both), and its whole-filter run took 743 CPU s against 953 (22 % less, the
+two edge benches run side by side on a loaded machine, signoff sim). A
+merged device takes one mismatch draw for its whole area, so sampled
+figures cannot be compared draw for draw with earlier runs.
+
+`signoff extract` writes the project's netlist once `extracted` names it,
+so the first merge read its own output. The extract step clears that entry
+(-D den_cell_extracted=) to read Magic's netlist.
+
+53 Failed block runs refused by the model
+=========================================
+
+Three kinds of failed block run reached the model's parameters. The gain
+bench's railed points (held 0) were dropped wherever they lay, ngspice's
+transient fallback of the operating point (printed as "Note: Transient op
+started") did not fail a run, and the tap fit's residual was computed and
+discarded. The model now refuses a held-0 point within the swing that it
+uses (0.5 V differential, twice the 0.25 V per side that the sizing keeps
+every node within, with the first point past each end), the runner fails
+on a fallback (the drawn cell's loop deck, which checks every latch
+itself, allows it), and a tap fit fails when its rms residual passes 0.2 %
+of the pulse. At typical the residuals were 0.00007 % to 0.0011 % of the
+pulse for the numerator cells and the summer and 0.029 % for cell 5, and a
+stalled copy of cell 5's record gave 15.8 % (model bench, signoff sim,
+thd_dbc = -99.3 dBc, edge gain -3.966 dB). The gain sweep now ends at
++/-0.7 V differential, because its railed points beyond the used swing
+could fall back at other corners and would then fail the bench.
