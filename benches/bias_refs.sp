@@ -3,6 +3,8 @@ Bias generator reference settling, wake-up and power-down
 * bias_refs.sp  switched-capacitor load on vcmi and vcmo, wake, power-down
 *-----------------------------------------------------------------------------
 
+.include $ROOT/benches/chip_pins.inc
+
 .param enable = 1
 .param tload  = 1.2u
 .param tflip  = 2.2u
@@ -10,14 +12,14 @@ Bias generator reference settling, wake-up and power-down
 .param vsig   = 0.3
 
 * supplies, ramped because the run starts from zero charge
-Vdd  vdd  0 pwl(0 0 50n {vdd})
-Vmir vmir 0 pwl(0 0 50n {vdd})
-Ven  en   0 pwl(0 0 200n 0 200.5n {vdd*enable})
+Vdd  vdds  0 pwl(0 0 50n {vdd})
+Vmir vmirs 0 pwl(0 0 50n {vdd})
+XSD  vdds  vdd  chip_supply
+XSM  vmirs vmir chip_supply
+Ven  en    0 pwl(0 0 200n 0 200.5n {vdd*enable})
 
-* reference current from a PMOS mirror on its own vdd feed
-Iref mref 0 10u
-XMR1 mref  mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=6u pd=6u
-XMR2 irefm mref vmir vmir sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=6u pd=6u
+* reference current on its own vdd feed, so that i(vdd) is the generator's
+XREF irefm vmir iref_mirror
 Viref irefm iref 0
 
 * OTA bias inputs, an NMOS diode each

@@ -1,18 +1,26 @@
 * driver_powerdown.sp - phase_driver static rail current
 *******************************************************************************
 
+.include $ROOT/benches/chip_pins.inc
+
 .param cload = 0.3p
 .options method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies, one pair per static state
 * ------------------------------------------------------------------------------
-vvddl   vddl  0 {vdd}
-vvddhl  vddhl 0 {vddh}
-vvddh   vddhh 0 {vdd}
-vvddhh  vddhg 0 {vddh}
-vinl    inl   0 0
-vinh    inh   0 {vdd}
+vvddl   vddls  0     {vdd}
+xsl     vddls  vddl  chip_supply
+vvddhl  vddhls 0     {vddh}
+xshl    vddhls vddhl chip_supply
+vvddh   vddhhs 0     {vdd}
+xsh     vddhhs vddhh chip_supply
+vvddhh  vddhgs 0     {vddh}
+xshh    vddhgs vddhg chip_supply
+vinl    inls   0     0
+xinl    inls   inl   chip_static
+vinh    inhs   0     {vdd}
+xinh    inhs   inh   chip_static
 
 xlow   inl outl vddl vddhl 0 phase_driver k=1
 cll    outl 0 {cload}

@@ -1,6 +1,8 @@
 * driver_startup.sp - phase_driver output under supply ramps
 *******************************************************************************
 
+.include $ROOT/benches/chip_pins.inc
+
 .param cload = 0.3p
 .param tramp = 1u
 .csparam vddh_c = {vddh}
@@ -9,20 +11,28 @@
 * ------------------------------------------------------------------------------
 * Core rail first, then vddh
 * ------------------------------------------------------------------------------
-vvdda   vdda  0 pwl(0 0 0.1u 0 {0.1u+tramp} {vdd})
-vvddha  vddha 0 pwl(0 0 2u 0 {2u+tramp} {vddh})
-xalow   0    outal vdda vddha 0 phase_driver k=1
-xahigh  vdda outah vdda vddha 0 phase_driver k=1
+vvdda   vddas  0     pwl(0 0 0.1u 0 {0.1u+tramp} {vdd})
+xsa     vddas  vdda  chip_supply
+vvddha  vddhas 0     pwl(0 0 2u 0 {2u+tramp} {vddh})
+xsha    vddhas vddha chip_supply
+xpal    0      inal  chip_static
+xpah    vdda   inah  chip_static
+xalow   inal outal vdda vddha 0 phase_driver k=1
+xahigh  inah outah vdda vddha 0 phase_driver k=1
 cal     outal 0 {cload}
 cah     outah 0 {cload}
 
 * ------------------------------------------------------------------------------
 * vddh first, then the core rail
 * ------------------------------------------------------------------------------
-vvddb   vddb  0 pwl(0 0 2u 0 {2u+tramp} {vdd})
-vvddhb  vddhb 0 pwl(0 0 0.1u 0 {0.1u+tramp} {vddh})
-xblow   0    outbl vddb vddhb 0 phase_driver k=1
-xbhigh  vddb outbh vddb vddhb 0 phase_driver k=1
+vvddb   vddbs  0     pwl(0 0 2u 0 {2u+tramp} {vdd})
+xsb     vddbs  vddb  chip_supply
+vvddhb  vddhbs 0     pwl(0 0 0.1u 0 {0.1u+tramp} {vddh})
+xshb    vddhbs vddhb chip_supply
+xpbl    0      inbl  chip_static
+xpbh    vddb   inbh  chip_static
+xblow   inbl outbl vddb vddhb 0 phase_driver k=1
+xbhigh  inbh outbh vddb vddhb 0 phase_driver k=1
 cbl     outbl 0 {cload}
 cbh     outbh 0 {cload}
 

@@ -1,6 +1,8 @@
 * driver_timing.sp - phase_driver delays, edges and vddh charge
 *******************************************************************************
 
+.include $ROOT/benches/chip_pins.inc
+
 .param cload = 0.3p
 .param tper  = 250n
 .param thigh = 62.5n
@@ -13,11 +15,14 @@
 * ------------------------------------------------------------------------------
 * Supplies and phase source
 * ------------------------------------------------------------------------------
-vvdd   vdd  0 {vdd}
-vvddh  vddh 0 {vddh}
-vvddh3 vddh3 0 {vddh}
-vin    in0  0 pulse(0 {vdd} 20n {tedge} {tedge} {thigh} {tper})
-rin    in0  in 100
+vvdd   vdds   0     {vdd}
+xsd    vdds   vdd   chip_supply
+vvddh  vddhs  0     {vddh}
+xsh    vddhs  vddh  chip_supply
+vvddh3 vddh3s 0     {vddh}
+xsh3   vddh3s vddh3 chip_supply
+vin    in0    0     pulse(0 {vdd} 20n {tedge} {tedge} {thigh} {tper})
+rin    in0    in    100
 
 * ------------------------------------------------------------------------------
 * Drivers under test

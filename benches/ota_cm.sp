@@ -2,16 +2,21 @@
 * ota_cm.sp : OTA common-mode reset, release and settled CMFB error
 * ==============================================================================
 
+.include $ROOT/benches/chip_pins.inc
+
 .options method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------
-vdd   vdd   0 {vdd}
-vdda  vdda  0 {vdd}
-vddh  vddh  0 {vddh}
-ven   en    0 pwl(0 0 1n 0 1.5n {vdd})
-iref  vdd   iref 10u
+vdd   vdds   0     {vdd}
+xsd   vdds   vdd   chip_supply
+vdda  vddas  0     {vdd}
+xsa   vddas  vdda  chip_supply
+vddh  vddhs  0     {vddh}
+xsh   vddhs  vddh  chip_supply
+ven   en     0     pwl(0 0 1n 0 1.5n {vdd})
+xref  iref   vdd   iref_mirror
 xbias iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
 
 * ------------------------------------------------------------------------------

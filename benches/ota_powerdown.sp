@@ -2,6 +2,8 @@
 * ota_powerdown.sp : OTA supply current with en low
 * ==============================================================================
 
+.include $ROOT/benches/chip_pins.inc
+
 .param k = 2.15
 
 * ------------------------------------------------------------------------------
@@ -9,13 +11,18 @@
 * ------------------------------------------------------------------------------
 * In power-down the bias generator pulls vcmi, vcmo and ibias to ground and
 * every phase line is low.
-vdd   vdd   0 pwl(0 0 50n {vdd})
-ven   en    0 0
-vcmi  vcmi  0 0
-vcmo  vcmo  0 0
-vka   cka   0 0
-vkb   ckb   0 0
-vrs   rst   0 0
+vdd   vdds  0     pwl(0 0 50n {vdd})
+xsd   vdds  vdd   chip_supply
+ven   ens   0     0
+xen   ens   en    chip_static
+vcmi  vcmi  0     0
+vcmo  vcmo  0     0
+vka   ckas  0     0
+xka   ckas  cka   chip_static
+vkb   ckbs  0     0
+xkb   ckbs  ckb   chip_static
+vrs   rsts  0     0
+xrs   rsts  rst   chip_static
 
 * ------------------------------------------------------------------------------
 * OTA in its cell

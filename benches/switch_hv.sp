@@ -1,6 +1,8 @@
 * switch_hv.sp - sg13_hv_nmos switch figures per um of width
 *******************************************************************************
 
+.include $ROOT/benches/chip_pins.inc
+
 .param wsw   = 10u
 .param lsw   = 0.45u
 .param hold  = 1p
@@ -15,17 +17,18 @@
 * ------------------------------------------------------------------------------
 * On-resistance at five signal levels
 * ------------------------------------------------------------------------------
-vgon  gon 0 {vddh}
-vs1   s1  0 0.2
-vd1   d1  0 {0.2+dv}
-vs2   s2  0 0.4
-vd2   d2  0 {0.4+dv}
-vs3   s3  0 0.6
-vd3   d3  0 {0.6+dv}
-vs4   s4  0 0.8
-vd4   d4  0 {0.8+dv}
-vs5   s5  0 0.9
-vd5   d5  0 {0.9+dv}
+vgon  gon0 0   {vddh}
+xgon  gon0 gon chip_static
+vs1   s1   0   0.2
+vd1   d1   0   {0.2+dv}
+vs2   s2   0   0.4
+vd2   d2   0   {0.4+dv}
+vs3   s3   0   0.6
+vd3   d3   0   {0.6+dv}
+vs4   s4   0   0.8
+vd4   d4   0   {0.8+dv}
+vs5   s5   0   0.9
+vd5   d5   0   {0.9+dv}
 xon1  d1 gon s1 0 sg13_hv_nmos w={wsw} l={lsw} ng=2 as={wsw*0.34u} ad={wsw*0.19u} ps={2*wsw+1.36u} pd={wsw+0.76u}
 xon2  d2 gon s2 0 sg13_hv_nmos w={wsw} l={lsw} ng=2 as={wsw*0.34u} ad={wsw*0.19u} ps={2*wsw+1.36u} pd={wsw+0.76u}
 xon3  d3 gon s3 0 sg13_hv_nmos w={wsw} l={lsw} ng=2 as={wsw*0.34u} ad={wsw*0.19u} ps={2*wsw+1.36u} pd={wsw+0.76u}

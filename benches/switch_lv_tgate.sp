@@ -1,6 +1,8 @@
 * switch_lv_tgate.sp - sg13_lv transmission gate figures per um
 *******************************************************************************
 
+.include $ROOT/benches/chip_pins.inc
+
 .param wsw   = 10u
 .param lsw   = 0.13u
 .param hold  = 1p
@@ -23,7 +25,8 @@ xn  a gn b 0   sg13_lv_nmos w={wsw} l={lsw} ng=2 as={wsw*0.34u} ad=1e-24 ps={2*w
 xp  a gp b vdd sg13_lv_pmos w={wsw} l={lsw} ng=2 as={wsw*0.34u} ad=1e-24 ps={2*wsw+1.36u} pd=1e-12
 .ends
 
-vdd   vdd 0 {vdd}
+vdd   vdds 0   {vdd}
+xsd   vdds vdd chip_supply
 
 * ------------------------------------------------------------------------------
 * On-resistance at five signal levels

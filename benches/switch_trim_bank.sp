@@ -1,6 +1,8 @@
 * switch_trim_bank.sp - trim_bank capacitance against code
 *******************************************************************************
 
+.include $ROOT/benches/chip_pins.inc
+
 .param c21   = 1p
 .param vcm   = 0.6
 .csparam c21_c  = {c21}
@@ -10,7 +12,8 @@
 * Four banks at codes 0, 1, 8 and 15
 * ------------------------------------------------------------------------------
 * Each bank gets its own sources so that its a and b currents are read alone.
-vgh   gh  0 {vddh}
+vgh   ghs 0 {vddh}
+xgh   ghs gh  chip_static
 va0   a0  0 dc {vcm} ac 1
 va1   a1  0 dc {vcm} ac 1
 va8   a8  0 dc {vcm} ac 1
@@ -31,7 +34,8 @@ xt15  a15 b15 gh gh gh gh 0 trim_bank c21={c21}
 vas   as0 0 pwl(0 {vcm} 10n {vcm} 10.01n {vcm+0.3})
 ras   as0 as 1
 vbs   bs  0 {vcm+0.3}
-xts   as  bs  0  0  0  gh 0 trim_bank c21={c21}
+xgs   ghs gs  chip_static
+xts   as  bs  0  0  0  gs 0 trim_bank c21={c21}
 
 .control
 set num_threads=1
