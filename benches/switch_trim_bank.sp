@@ -73,7 +73,9 @@ let tau_8 = -1
 let ib = abs(i(vbs))
 meas tran ipk max ib from=10n to=12n
 let ipk_e = ipk/exp(1)
-meas tran t_pk when ib=ipk from=10n to=12n
+* The peak time comes from max_at. A when condition gets ipk rounded to seven
+* digits, which can lie above every point of the record.
+meas tran t_pk max_at ib from=10n to=12n
 meas tran t_e when ib=ipk_e fall=last from=10n to=12n
 let tau_8 = t_e - t_pk
 print tau_8
