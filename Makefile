@@ -147,8 +147,12 @@ plots:
 
 # The logic alone on transistors at a 0.5 ns step and through d_cosim, at
 # every corner; cells/phase_gen_cosim.spice takes its edges and currents from
-# the first
-logic-alone: logic
+# the first. The drawn wiring in the benches' loads is checked against a new
+# extraction first.
+logic-alone: logic layout
+	signoff extract $(CONFIG) den_cell
+	PYTHONPATH=python $(PYTHON) -m chfilter.lineloads benches/phase_loads.inc den_cell build/extracted/den_cell.spice
+	signoff sim benches/logic_compare.toml line_load --corner typical --out build/logic_alone/typical/line_load
 	for corner in $(CORNERS); do for bench in logic_alone logic_cosim; do \
 	  signoff sim benches/logic_compare.toml $$bench --corner $$corner --out build/logic_alone/$$corner/$$bench || exit 1; \
 	done; done
