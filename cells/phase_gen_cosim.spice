@@ -13,12 +13,12 @@
 * Ramps are the measured 10 to 90 % times divided by 0.8. Currents are the
 * mean vdd current running after ready, and idle with en low.
 * Each line holds slow_cold, slow_hot, fast_hot and typical in that order.
-.param phase_rise   = {slow ? (cold ? 0.599n : 0.645n) : (fast ? 0.388n : 0.484n)}
-.param phase_fall   = {slow ? (cold ? 0.239n : 0.262n) : (fast ? 0.121n : 0.154n)}
-.param strobe_rise  = {slow ? (cold ? 0.159n : 0.164n) : (fast ? 0.153n : 0.183n)}
-.param strobe_fall  = {slow ? (cold ? 0.141n : 0.151n) : (fast ? 0.053n : 0.122n)}
-.param run_current  = {slow ? (cold ? 4.57u  : 4.68u)  : (fast ? 7.78u  : 5.19u)}
-.param idle_current = {slow ? (cold ? 0.141u : 0.168u) : (fast ? 0.758u : 0.207u)}
+.param phase_rise   = {slow ? (cold ? 1.685n : 1.792n) : (fast ? 0.997n : 1.308n)}
+.param phase_fall   = {slow ? (cold ? 0.566n : 0.583n) : (fast ? 0.264n : 0.330n)}
+.param strobe_rise  = {slow ? (cold ? 0.195n : 0.277n) : (fast ? 0.199n : 0.270n)}
+.param strobe_fall  = {slow ? (cold ? 0.278n : 0.269n) : (fast ? 0.071n : 0.169n)}
+.param run_current  = {slow ? (cold ? 5.36u  : 5.39u)  : (fast ? 8.42u  : 6.26u)}
+.param idle_current = {slow ? (cold ? 0.168u : 0.171u) : (fast ? 0.728u : 0.204u)}
 
 * pin load of the kit cells, typical Liberty
 * clk reaches the clock gate alone. en reaches the clock gate and the reset
