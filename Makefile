@@ -153,10 +153,9 @@ plots:
 
 # The logic alone on transistors at a 0.5 ns step and through d_cosim, at
 # every corner; cells/phase_gen_cosim.spice takes its edges and currents from
-# the first. The drawn wiring in the benches' loads is checked against a new
-# extraction first.
-logic-alone: logic layout
-	signoff extract $(CONFIG) den_cell
+# the first. The drawn wiring in the benches' loads is checked against Magic's
+# new extraction first.
+logic-alone: logic extract
 	PYTHONPATH=python $(PYTHON) -m chfilter.lineloads benches/phase_loads.inc den_cell build/extracted/den_cell.spice
 	signoff sim benches/logic_compare.toml line_load --corner typical --out build/logic_alone/typical/line_load
 	for corner in $(CORNERS); do for bench in logic_alone logic_cosim; do \

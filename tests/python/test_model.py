@@ -246,9 +246,14 @@ def test_a_deck_without_its_line_fails():
 def test_the_edge_deck_ties_each_trim_bit(signoff_env):
     import edge
 
-    text = edge.edge_deck(5)
-    for bit, level in enumerate(("{vdd}", "0", "{vdd}", "0")):
-        assert f"Vt{bit} trim{bit} 0 {level}" in text.splitlines()
+    # Each bit's source rises with the core rail or stays at 0, behind its
+    # pin model; codes 5 and 10 set opposite bits, so a swapped order fails.
+    high, low = "pwl(0 0 50n {vdd})", "0"
+    for code, levels in ((5, (high, low, high, low)), (10, (low, high, low, high))):
+        lines = edge.edge_deck(code).splitlines()
+        for bit, level in enumerate(levels):
+            assert f"Vt{bit} trims{bit} 0 {level}" in lines
+            assert f"XT{bit} trims{bit} trim{bit} chip_static" in lines
     with pytest.raises(ValueError):
         edge.edge_deck(16)
 
