@@ -1435,3 +1435,32 @@ stalled copy of cell 5's record gave 15.8 % (model bench, signoff sim,
 thd_dbc = -99.3 dBc, edge gain -3.966 dB). The gain sweep now ends at
 +/-0.7 V differential, because its railed points beyond the used swing
 could fall back at other corners and would then fail the bench.
+
+54 Co-simulated logic calibrated on the loads as built
+======================================================
+
+Since the drawn cell's drivers took kin = 4 (Section 48), their inputs load
+the phase lines about three times as much as the logic-alone bench assumed:
+it hung one phase_driver of kin = 1 on each line, and the edges, delays and
+currents of cells/phase_gen_cosim.spice and rtl/cosim_corners.txt came from
+it. benches/logic_alone.sp and benches/logic_cosim.sp now take one include,
+benches/phase_loads.inc, with every load that channel_filter and the cells
+below it hang on the phase lines, cmrst and bias_en: the drivers at their k
+and kin, the enable gates of bias_gen and the six OTAs, and the drawn
+cell's wiring on each line as Magic extracts it. tests/python/test_line_loads.py
+holds the include to the netlists (a changed load, a source on a line, a
+garbled capacitor and a missing include each fail), and `make logic-alone`
+checks the wiring against a new extraction before it runs. Clock and enable
+come through the chip pin model.
+
+benches/line_load.sp measured 50 to 53 fF of charge per edge on the phase
+lines and cmrst, 19 to 21 fF of it the drawn wiring, and 224 fF on bias_en,
+against the 15 and 40 fF that the SDF had taken. At typical the phase lines'
+rising ramp went from 0.48 to 1.31 ns, their falling ramp from 0.15 to
+0.33 ns and the logic's running current from 5.19 to 6.26 uA; the SDF
+delay scales fell from 0.907 to 0.752, because the SDF delays now hold the
+loaded edges that the bridge ramps add again (make logic-alone at every
+corner, logic on transistors at a 0.5 ns step, values typed into the two
+files from those runs). The gear method stalled at slow_cold with the pin
+loads, so both logic benches use the damped trapezoidal rule. The
+whole-filter figures from this point on are taken with the new edges.
