@@ -250,3 +250,101 @@ The table lists those findings in the same form.
      - tap_cell5 on the extracted cell at slow_hot and slow_cold, edge and
        model benches at every corner
      - covered in the drawn cell; the other blocks are not drawn
+
+3 Findings on the drawn cell, the model and the corners
+=======================================================
+
+The drawn cell, the model and the corner runs were reviewed from the
+netlists, benches, readers, model inputs, layout script and pending list,
+with a clean-clone CI run of 0d9adf4 and short runs that changed only bench
+options or pin ties. The table lists those findings in the same form. R21,
+R24, R25, R27 and R28 are the work that follows the simulation repairs, and
+stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R20
+     - high
+     - The edge figure moved with the simulator's options by more than the
+       limit's margin, and the deck stopped with "timestep too small" on
+       the ideal sources of a trim pin and the 3.3 V supply at tight
+       options.
+     - Supplies, trim bits and reference through chip pin models
+       (benches/chip_pins.inc) in every whole-filter, tap and block bench;
+       a ladder of options per whole-filter bench, and CI at the options
+       where each figure converged.
+     - ``make ladder`` (benches/ladder.py), its table in
+       doc/design_failures.rst Section 50
+     - STATUS_R20
+   * - R21
+     - high
+     - The trim cannot carry the edge error: the edge gain is stationary in
+       the code, and phase chooses it.
+     - Edge error before trim within 0.25 dB at every corner, slow_hot
+       closed in the circuit; the datasheet says what the bank does.
+     - edge bench at every corner; trim tests
+     - open
+   * - R22
+     - high
+     - Railed gain points, transient fallbacks of the operating point and
+       stalled tap records reached the model's parameters.
+     - The model refuses held-0 gain points within the swing that it uses,
+       the runner fails on a fallback, a tap fit fails past 0.2 % residual.
+     - ``test_model.py``, ``test_spice.py`` and their cases in tests/cases;
+       model and edge benches at every corner
+     - covered (doc/design_failures.rst Section 53)
+   * - R23
+     - medium
+     - The co-simulated logic was calibrated with the phase lines loaded by
+       kin = 1 drivers, lighter than the drawn cell's.
+     - The logic benches loaded as built, the cosim edges, delays and
+       currents retyped from them, and a test of the loads.
+     - ``make logic-alone``, ``test_line_loads.py``
+     - covered (doc/design_failures.rst Section 54)
+   * - R24
+     - medium
+     - C21 and C22 have odd unit counts per side, so their arrays are not
+       common-centroid.
+     - Even counts per side or the odd unit at the centre, with a centroid
+       test.
+     - that test; LVS of the drawn cell
+     - open
+   * - R25
+     - high
+     - Noise and current are out of balance; the storage capacitors' noise
+       shaping is missing from the estimate.
+     - Correct the shaping, then three recorded attempts on current reuse,
+       excess noise factor and input-pair area.
+     - noise bench; a test of the estimate against a charge-step
+       computation
+     - open; the noise row is pending
+   * - R26
+     - high
+     - CI does not land on a 2-core machine within 120 minutes.
+     - Pins as a chip has them, merged fingers of the extracted cell, no
+       code-8 transistor run in mismatch samples, CPU time of every run in
+       its log and a table by bench; rows, corners and samples all kept.
+     - .ci/run's own CPU figure, ``make cost`` and the README's table
+     - STATUS_R26
+   * - R27
+     - high
+     - The stopband reading at the slow corners fails on a third harmonic
+       made inside the filter and aliased into the passband.
+     - Find where it is made and repair that stage; read at the passband's
+       full-scale input, fitting aliases to the seventh harmonic.
+     - stopband bench at every corner; the reader's tests
+     - open; the stopband row is pending
+   * - R28
+     - medium
+     - Wake-up is set by the common-mode step at release.
+     - A reset that leaves each common-mode loop at its working point.
+     - wake-up bench at every corner
+     - open; the wakeup row is pending
