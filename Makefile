@@ -169,7 +169,9 @@ mismatch30: logic extract
 	signoff sim $(CONFIG) edge --corner typical --samples 30 -j 2 --out build/mismatch30
 
 # Each whole-filter bench and the model's tap runs over a ladder of
-# integration options, one at a time and then together; the table goes to
+# integration options, one at a time and then together, then stall checks at
+# the tightest rung (the edge deck over its first 3 us, the wake-up and
+# start-up benches whole) at the other corners; the table goes to
 # build/ladder/results.csv
 LADDER_ONE  := deck trtol1 step2n5 step1n step0n5 reltol chgtol tight0 tight1 tight2 tight3
 LADDER_BOTH := deck tight1 tight2
@@ -179,6 +181,9 @@ ladder: logic extract
 	$(PYTHON) benches/ladder.py edge $(LADDER_BOTH) --corner slow_hot -j 3
 	for bench in response stopband wakeup startup; do $(PYTHON) benches/ladder.py $$bench $(LADDER_BOTH) -j 3; done
 	$(PYTHON) benches/ladder.py model deck step1n step2n5 reltol -j 4
+	$(PYTHON) benches/ladder.py edge tight3 --corner slow_hot,slow_cold,fast_hot --stop 3e-6 -j 3
+	for bench in wakeup startup; do \
+	  $(PYTHON) benches/ladder.py $$bench tight3 --corner slow_hot,slow_cold,fast_hot -j 3; done
 
 # ----------------------------------------------------------------------------
 # tests and sign-off

@@ -2,8 +2,6 @@
 * ota_gain.sp : OTA differential DC gain over the output swing
 * ==============================================================================
 
-.include $ROOT/benches/chip_pins.inc
-
 .options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 * ------------------------------------------------------------------------------
@@ -11,12 +9,14 @@
 * ------------------------------------------------------------------------------
 * The bias generator supplies ibias, vcmi and vcmo as in the filter, so the
 * swing is taken about the output common mode that the cells really have.
-vdd   vdds   0     {vdd}
-xsd   vdds   vdd   chip_supply
-vdda  vddas  0     {vdd}
-xsa   vddas  vdda  chip_supply
+* An operating-point sweep, so the supplies and the reference are ideal: the
+* chip pin models only shape time steps, and with their 0.5 ohm supply pins
+* the sweep's op landed on non-physical solutions (219 A, vcmo at -2.7 V) at
+* some targets, each starting from the previous one.
+vdd   vdd   0 {vdd}
+vdda  vdda  0 {vdd}
 ven   en    0 {vdd}
-xref  iref   vdd   iref_mirror
+iref  vdd   iref 10u
 xbias iref en ib1 ib2 ib3 ib4 ib5 ib6 vcmi vcmo vdd 0 bias_gen
 
 * cka high gives the CMFB sampling capacitors a DC path
