@@ -30,7 +30,11 @@ SHORT = {
                             "tdplus": "trun+1660n", "tdminus": "trun+2160n"}),
 }
 TRAN = re.compile(r"^tran\s+0\.1n\s+4\.1u\s+0\s+0\.5n\s+uic\s*$", re.M)
-TAP_STEP = 0.5e-9
+# Step limit of the tap runs, from the option ladder (make ladder,
+# doc/design_failures.rst Section 50): against 0.5 ns, 2.5 ns moved the
+# model's edge gain by 0.0006, 0.011 and 0.019 dB at typical, slow_hot and
+# slow_cold and its THD by 0.005 dB at typical, for 26 % less CPU time.
+TAP_STEP = 2.5e-9
 
 # The gain bench is swept past the swing that the model uses, so that its
 # compression holds where an overdriven node would take it. Points that fail

@@ -11,14 +11,15 @@ Channel filter stopband-edge attenuation
 
 * KLU with the trapezoidal rule runs the whole filter 1.7 times faster than
 * gear with the sparse solver, with the same held outputs.
-* chgtol and the 5 ns step limit cut a 3 us record by 31 % and moved the
-* passband figure at typical by 0.002 dB; the charge of the big capacitors is
-* still held by reltol.
-.options klu xmu=0.45 chgtol=1e-13
+* The options are those where the edge figure converged on the option ladder
+* (make ladder, doc/design_failures.rst Section 50): a 1 ns step limit and
+* chgtol 1e-14. With a 5 ns limit and chgtol 1e-13 this bench stopped with
+* "timestep too small" 39 ns into the supply ramp at slow_cold.
+.options klu xmu=0.45 chgtol=1e-14
 .control
 set wr_singlescale
 save v(loadp) v(loadn) v(sample) v(ready) i(vdd) i(vddh)
-tran 2n 25.95u 0 5n uic
+tran 1n 25.95u 0 1n uic
 wrdata stopband.dat v(sample) v(ready) v(loadp) v(loadn) i(vdd) i(vddh)
 shell python3 $ROOT/benches/run_cpu.py
 .endc

@@ -231,7 +231,7 @@ def test_short_tap_decks_move_their_pulses_and_stop(signoff_env):
     import model_blocks
 
     text = model_blocks.short_tap_deck("tap_summer")
-    assert ".param tdminus = {trun+2160n}" in text and "tran 0.1n 3.30u 0 0.5n uic" in text
+    assert ".param tdminus = {trun+2160n}" in text and "tran 0.1n 3.30u 0 2.5n uic" in text
     assert model_blocks.GAIN_SWEEP in model_blocks.gain_deck()
 
 
