@@ -173,13 +173,15 @@ mismatch30: logic extract
 # the tightest rung (the edge deck over its first 3 us, the wake-up and
 # start-up benches whole) at the other corners; the table goes to
 # build/ladder/results.csv
-LADDER_ONE  := deck trtol1 step2n5 step1n step0n5 reltol chgtol tight0 tight1 tight2 tight3
+LADDER_ONE  := loose trtol1 step2n5 step1n step0n5 reltol chgtol tight0 tight1 tight2 tight3
+LADDER_TONE := loose tight1 tight2
 LADDER_BOTH := deck tight1 tight2
 
 ladder: logic extract
 	$(PYTHON) benches/ladder.py edge $(LADDER_ONE) -j 4
-	$(PYTHON) benches/ladder.py edge $(LADDER_BOTH) --corner slow_hot -j 3
-	for bench in response stopband wakeup startup; do $(PYTHON) benches/ladder.py $$bench $(LADDER_BOTH) -j 3; done
+	$(PYTHON) benches/ladder.py edge $(LADDER_TONE) --corner slow_hot -j 3
+	for bench in response stopband; do $(PYTHON) benches/ladder.py $$bench $(LADDER_TONE) -j 3; done
+	for bench in wakeup startup; do $(PYTHON) benches/ladder.py $$bench $(LADDER_BOTH) -j 3; done
 	$(PYTHON) benches/ladder.py model deck step1n step2n5 reltol -j 4
 	$(PYTHON) benches/ladder.py edge tight3 --corner slow_hot,slow_cold,fast_hot --stop 3e-6 -j 3
 	for bench in wakeup startup; do \

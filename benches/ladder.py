@@ -25,17 +25,22 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 # ----------------------------------------------------------------------------
 # rungs
 # ----------------------------------------------------------------------------
-# Each rung overrides some of the deck's own options: trtol, maximum step (s),
-# reltol and chgtol. None keeps the deck's value.
+# Each rung sets some of the integration options: trtol, maximum step (s),
+# reltol and chgtol. None keeps the deck's own value (trtol 7 from the
+# configuration, reltol 1e-3). The one-at-a-time rungs start from "loose",
+# the options that CI ran the tone benches at before the ladder (a 5 ns step
+# limit and chgtol 1e-13), so that they stay as recorded whatever the decks
+# now hold.
 # rung          trtol  step     reltol  chgtol
 RUNGS = {
     "deck":      (None,  None,    None,   None),
-    "trtol1":    (1,     None,    None,   None),
-    "step2n5":   (None,  2.5e-9,  None,   None),
-    "step1n":    (None,  1e-9,    None,   None),
-    "step0n5":   (None,  0.5e-9,  None,   None),
-    "reltol":    (None,  None,    1e-4,   None),
-    "chgtol":    (None,  None,    None,   1e-14),
+    "loose":     (None,  5e-9,    None,   1e-13),
+    "trtol1":    (1,     5e-9,    None,   1e-13),
+    "step2n5":   (None,  2.5e-9,  None,   1e-13),
+    "step1n":    (None,  1e-9,    None,   1e-13),
+    "step0n5":   (None,  0.5e-9,  None,   1e-13),
+    "reltol":    (None,  5e-9,    1e-4,   1e-13),
+    "chgtol":    (None,  5e-9,    None,   1e-14),
     "tight0":    (None,  2.5e-9,  None,   1e-14),
     "tight1":    (None,  1e-9,    None,   1e-14),
     "tight2":    (None,  0.5e-9,  1e-4,   1e-14),
