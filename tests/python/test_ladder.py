@@ -54,5 +54,5 @@ def test_the_last_printed_figure_is_read_and_a_missing_one_is_none():
 def test_the_loose_rung_undoes_a_tightened_deck():
     tight = DECK.replace("chgtol=1e-13", "chgtol=1e-14").replace("tran 2n 9.95u 0 5n uic", "tran 1n 9.95u 0 1n uic")
     text = ladder.with_rung(tight, "loose")
-    assert tran(text) == ["tran 1n 9.95u 0 5e-09 uic"]
+    assert tran(text) == ["tran 1e-09 9.95u 0 5e-09 uic"]
     assert ".options chgtol=1e-13\n.control" in text
