@@ -1383,6 +1383,42 @@ deck's own options against 0.2344 dB in the clean-clone CI run of 0d9adf4
 drawn cell's least phase margin at typical reads 60.64 deg against 60.65
 (signoff sim of den_cell stability).
 
+50 Option ladder of the whole-filter benches (R20, R12)
+=====================================================
+
+Each whole-filter bench was run over a ladder of integration options with
+benches/ladder.py (``make ladder``), through signoff sim on the design of
+this section: supplies and trim pins through their pin models (Section 49),
+cell 5 extracted with its fingers merged (Section 52), the logic
+co-simulated with the edges of Section 54, code 8. "loose" is what CI ran
+the tone benches at before: trapezoidal with xmu 0.45, trtol 7, reltol
+1e-3, chgtol 1e-13 and a 5 ns step limit. tight1 takes a 1 ns limit and
+chgtol 1e-14, tight2 a 0.5 ns limit, reltol 1e-4 and chgtol 1e-14, tight3
+tight2 with trtol 1. CPU times are each run's own (wait4 of its signoff
+sim), taken with 12 to 25 runs sharing the 8 cores.
+
+LADDER_TABLE
+
+The edge moved by 0.038 dB at typical and 0.232 dB at slow_hot from loose
+to tight1, and by 0.0024 and 0.0125 dB from tight1 to tight2, so it is
+converged at tight1, and the edge, response and stopband decks now run at
+tight1 (1.5 times the CPU time of loose). The response bench at loose
+stopped with "timestep too small" 39 ns into the supply ramp at slow_cold;
+the same deck stopped at 0.15 us ran through at tight1, with a 2.5 ns limit,
+or with trim3 held at 0, and with its stop time at 0.1 us instead of
+9.95 us it ran through at loose as well, so the stall hangs on the step
+history rather than on one element. At loose the stopband record read at
+typical carried a 3.0 mV third-harmonic alias at 400 kHz beside the
+277 uV tone and the reader refused its fit; at tight1 the alias is 2.2 mV,
+the tone 283 uV, and the reading 0.73 dB, so part of what Section 48 and the
+review took for distortion is integration error. The wake-up time and the
+start-up failure count did not move. The model's tap runs moved the edge
+gain by 0.0006, 0.011 and 0.019 dB at typical, slow_hot and slow_cold and
+the THD by at most 0.02 dB from a 0.5 ns to a 2.5 ns limit, so they now run
+at 2.5 ns (349 against 473 CPU s for the model bench at typical).
+
+STALL_TEXT
+
 52 Merged fingers of the extracted cell 5
 =========================================
 
