@@ -42,6 +42,18 @@ xota  inp inn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k=1
 .control
 set num_threads=1
 
+* The servo holds the output at the target plus the OTA's input offset, which
+* a mismatch sample makes a few millivolts. That error is taken at the zero
+* target first, so that a point counts as held where the output follows its
+* target to within 1 mV of it, offset or not.
+alter vtd dc = 0
+op
+let vos = v(outp) - v(outn)
+set vos0 = "$&vos"
+let vos_mv = vos*1000
+echo "servo_offset_mv = $&vos_mv"
+destroy all
+
 * Targets are differential, 0.1 V apart, so 0.5 V is 0.25 V per side.
 foreach vt -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6
   alter vtd dc = $vt
@@ -56,7 +68,7 @@ foreach vt -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6
   * A folding node far from its reference means a booster railed and its
   * cascode sits in triode or off.
   set held = 1
-  if abs(vod - $vt) > 1e-3 | abs(vocm) > 20e-3 | itail < 200e-6 | itail > 450e-6 | abs(fold) > 30e-3 | abs(source) > 30e-3
+  if abs(vod - $vt - $vos0) > 1e-3 | abs(vocm) > 20e-3 | itail < 200e-6 | itail > 450e-6 | abs(fold) > 30e-3 | abs(source) > 30e-3
     set held = 0
   end
   if $vt = 0

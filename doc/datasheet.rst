@@ -353,5 +353,9 @@ At 1.08 V and 85 C the OTA falls just short of 76 dB over the cells' swing
 whatever the process, and two crossings gave no loop figure, so the
 crossings are not closed and stand in the pending list.
 
-The 30-sample mismatch run (``make mismatch30``) and the
-convergence runs (``make convergence``) were not run on this design.
+The 30-sample mismatch run (``make mismatch30``) was not run on this
+design. The option ladder (``make ladder``) ran on it, and its table is in
+doc/design_failures.rst Section 50: the edge, response and stopband benches
+run at a 1 ns step limit and chgtol 1e-14, where the edge figure moved by
+0.0024 dB at typical and 0.0125 dB at slow_hot against a 0.5 ns limit with
+reltol 1e-4.

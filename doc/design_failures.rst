@@ -1395,12 +1395,170 @@ the tone benches at before: trapezoidal with xmu 0.45, trtol 7, reltol
 1e-3, chgtol 1e-13 and a 5 ns step limit. tight1 takes a 1 ns limit and
 chgtol 1e-14, tight2 a 0.5 ns limit, reltol 1e-4 and chgtol 1e-14, tight3
 tight2 with trtol 1. CPU times are each run's own (wait4 of its signoff
-sim), taken with 12 to 25 runs sharing the 8 cores.
+sim), taken with 12 to 25 runs sharing the 8 cores. The figures are the
+edge error at code 8 and the passband and stopband errors in dB, the wake-up
+time in ns, the start-up failure count over three supply orders and the
+model's edge gain in dB.
 
-LADDER_TABLE
+.. list-table::
+   :header-rows: 1
 
-The edge moved by 0.038 dB at typical and 0.232 dB at slow_hot from loose
-to tight1, and by 0.0024 and 0.0125 dB from tight1 to tight2, so it is
+   * - bench and corner
+     - rung
+     - figure
+     - CPU s
+   * - edge, typical
+     - loose
+     - 0.2409 dB
+     - 641
+   * -
+     - trtol 1
+     - 0.2026
+     - 1192
+   * -
+     - 2.5 ns limit
+     - 0.2168
+     - 638
+   * -
+     - 1 ns limit
+     - 0.2006
+     - 751
+   * -
+     - 0.5 ns limit
+     - 0.1975
+     - 911
+   * -
+     - reltol 1e-4
+     - 0.1950
+     - 1417
+   * -
+     - chgtol 1e-14
+     - 0.2033
+     - 841
+   * -
+     - tight1
+     - 0.2032
+     - 947
+   * -
+     - tight2
+     - 0.2056
+     - 2411
+   * - edge, slow_hot
+     - loose
+     - 0.7169
+     - 605
+   * -
+     - tight1
+     - 0.9492
+     - 931
+   * -
+     - tight2
+     - 0.9367
+     - 2297
+   * - response, typical
+     - loose
+     - 0.0085
+     - 655
+   * -
+     - tight1
+     - 0.0089
+     - 934
+   * -
+     - tight2
+     - 0.0103
+     - 2301
+   * - response, slow_hot
+     - loose
+     - 0.2061
+     - 652
+   * -
+     - tight1
+     - 0.2168
+     - 881
+   * - response, slow_cold
+     - loose
+     - stopped at 39 ns
+     - 25
+   * -
+     - tight1
+     - 0.0132
+     - 912
+   * - response, fast_hot
+     - loose
+     - 0.0249
+     - 627
+   * -
+     - tight1
+     - 0.0215
+     - 924
+   * - stopband, typical
+     - loose
+     - fit refused
+     - 1701
+   * -
+     - tight1
+     - 0.7309
+     - 2642
+   * -
+     - tight2
+     - STOPBAND_TIGHT2
+     -
+   * - wake-up, typical (ns)
+     - deck (2 ns step)
+     - 1063.6
+     - 453
+   * -
+     - tight1
+     - 1063.5
+     - 497
+   * -
+     - tight2
+     - 1063.6
+     - 1200
+   * - start-up failures, typical
+     - deck (2 ns step)
+     - 0
+     - 716
+   * -
+     - tight1
+     - 0
+     - 809
+   * - model edge gain, typical
+     - 0.5 ns (tap runs)
+     - -3.9908 dB
+     - 473
+   * -
+     - 1 ns
+     - -3.9896
+     - 407
+   * -
+     - 2.5 ns
+     - -3.9902
+     - 349
+   * - model edge gain, slow_hot
+     - 0.5 ns
+     - -5.0331
+     - 466
+   * -
+     - 2.5 ns
+     - -5.0221
+     - 316
+   * - model edge gain, slow_cold
+     - 0.5 ns
+     - -4.0184
+     - 481
+   * -
+     - 2.5 ns
+     - -4.0370
+     - 304
+   * - model edge gain, fast_hot
+     - 0.5 ns
+     - -3.9824
+     - 485
+
+Each option tightened alone moved the edge at typical by 0.024 to 0.046 dB
+from loose, and every tightened run lay between 0.195 and 0.217 dB. The edge
+moved by 0.038 dB at typical and 0.232 dB at slow_hot from loose to tight1, and by 0.0024 and 0.0125 dB from tight1 to tight2, so it is
 converged at tight1, and the edge, response and stopband decks now run at
 tight1 (1.5 times the CPU time of loose). The response bench at loose
 stopped with "timestep too small" 39 ns into the supply ramp at slow_cold;
@@ -1500,3 +1658,19 @@ corner, logic on transistors at a 0.5 ns step, values typed into the two
 files from those runs). The gear method stalled at slow_cold with the pin
 loads, so both logic benches use the damped trapezoidal rule. The
 whole-filter figures from this point on are taken with the new edges.
+
+55 Mismatch sample refused by the gain sweep
+============================================
+
+In the clean-clone CI run started on 5d47680 (stopped after 43 minutes,
+once this showed), the edge bench of the second typical mismatch sample
+failed: the model refused its gain sweep, every point marked railed with
+95 dB of gain read at each. The sweep's servo holds the output at the
+target plus the OTA's input offset, 1.2 mV in that sample, and a point
+counted as held only within 1 mV of the target, so the offset alone failed
+them all; before Section 53 the model had dropped such points without a
+word. benches/ota_gain.sp now takes the servo's error at the zero target
+before the sweep and holds each point to within 1 mV of the target plus
+that error. Rerun on the sample's own deck, every point from -0.7 to
++0.7 V was held, with the same gains (ngspice on the deck that signoff
+wrote for the sample).

@@ -192,11 +192,9 @@ The table lists those findings in the same form.
      - The numerical error of the whole-filter figures was never shown.
      - One run of each whole-filter bench at typical with the step halved
        and reltol ten times tighter.
-     - ``make convergence``, and the edge deck with each option tightened
-       in turn (doc/design_failures.rst Section 46)
-     - recorded for the edge deck only: its figure moves by 0.03 to 0.06 dB
-       with each option and 0.21 dB with both, so the row stays pending;
-       the other whole-filter benches are not recorded on this design
+     - ``make ladder`` (doc/design_failures.rst Sections 46 and 50)
+     - taken over by R20: every whole-filter bench at typical over the
+       ladder, the edge at slow_hot as well
    * - R13
      - high
      - The OTA gain falls to 45.8 dB at +/-0.3 V per side at slow_hot.

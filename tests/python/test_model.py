@@ -274,3 +274,14 @@ def test_gain_curve_reads_the_swing_per_side():
     swing, gain = model.gain_curve(lines)
     assert list(swing) == [-0.6, -0.3, 0.0, 0.3, 0.6]
     assert gain[0] == 90 - 40 * 0.3
+
+
+def test_the_gain_sweep_holds_points_about_the_servo_offset(signoff_env):
+    # A mismatch sample leaves the servo 1.2 mV off every target; that offset
+    # is taken at the zero target before the sweep, so it does not mark the
+    # points as railed, while a railed output still misses by far more.
+    import model_blocks
+
+    text = model_blocks.gain_deck()
+    assert text.index("set vos0") < text.index(model_blocks.GAIN_SWEEP)
+    assert "abs(vod - $vt - $vos0) > 1e-3" in text
