@@ -1575,7 +1575,30 @@ gain by 0.0006, 0.011 and 0.019 dB at typical, slow_hot and slow_cold and
 the THD by at most 0.02 dB from a 0.5 ns to a 2.5 ns limit, so they now run
 at 2.5 ns (349 against 473 CPU s for the model bench at typical).
 
-STALL_TEXT
+At the tightest rung (tight3) the edge deck ran its first 3 us without a
+stall at slow_hot, slow_cold and fast_hot (1105 to 1241 CPU s each), which
+covers the supply ramp, the release and the onset of the tone for the
+response and stopband decks as well, since all three share one include.
+STALL_WAKE
+
+51 Cost of CI at the converged options (R26)
+============================================
+
+Three steps cut CPU time without dropping a row, corner or sample, and one
+option change added to it:
+
+- The merged fingers of cell 5 (Section 52) cut a whole-filter edge run at
+  typical from 953 to 743 CPU s (22 %).
+- A mismatch sample runs its block runs and the whole filter once, at the
+  code that the model chooses; the code-8 transistor run, which no row of a
+  sample reads, is left out (three whole-filter runs fewer per CI run).
+- The model's tap runs take a 2.5 ns step limit from the ladder (Section
+  50): the model bench at typical took 349 against 473 CPU s, and the same
+  runs repeat in the edge bench and the count-slip fault.
+- The tone benches now run at the ladder's tight1 options, 1.45 to 1.55
+  times the CPU time of the loose ones (Section 50).
+
+CI_COST_TEXT
 
 52 Merged fingers of the extracted cell 5
 =========================================

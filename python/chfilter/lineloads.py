@@ -2,7 +2,6 @@
 # lineloads.py  loads on the phase generator's lines in decks and cells
 # ----------------------------------------------------------------------------
 import argparse
-import math
 import re
 import sys
 from collections import Counter
@@ -10,12 +9,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?!\w)", re.I)
-TOKEN = re.compile(r"\S*\{[^}]*\}\S*|\S+")
+# Numbers, tokens and expressions are read as the layout script reads them.
+sys.path.insert(0, str(ROOT / "layout"))
+from netlist import TOKEN, NetlistError, evaluate, number  # noqa: E402,F401
+
 INCLUDE = re.compile(r"^\.include\s+(\S+)$", re.I)
-FUNCTIONS = {"ceil": math.ceil, "floor": math.floor, "sqrt": math.sqrt, "max": max, "min": min, "abs": abs}
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rhigh", "rppd", "rsil"}
 KIT_SIZES = ("w", "l", "ng")
 WIRING = "_wiring"
@@ -23,10 +21,6 @@ WIRING = "_wiring"
 # Wiring capacitance of a drawn port, bench against extraction
 WIRING_TOLERANCE = 0.02
 WIRING_FLOOR = 0.5e-15
-
-
-class NetlistError(ValueError):
-    """A netlist that cannot be read, or a load that cannot be named."""
 
 
 @dataclass
@@ -43,29 +37,6 @@ class Circuit:
     ports: list
     defaults: dict = field(default_factory=dict)
     elements: list = field(default_factory=list)
-
-
-# ----------------------------------------------------------------------------
-# Values
-# ----------------------------------------------------------------------------
-
-def number(text):
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        raise NetlistError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
-def evaluate(text, scope):
-    """Value of a plain number or a braced expression over the scope's parameters."""
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
-        text = text[1:-1]
-    python = NUMBER.sub(lambda match: repr(number(match.group(0))), text)
-    try:
-        return float(eval(python, {"__builtins__": {}}, {**FUNCTIONS, **scope}))
-    except Exception as error:
-        raise NetlistError(f"cannot evaluate '{text}': {error}") from None
 
 
 # ----------------------------------------------------------------------------
