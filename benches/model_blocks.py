@@ -39,8 +39,11 @@ TAP_STEP = 2.5e-9
 # The gain bench is swept past the swing that the model uses, so that its
 # compression holds where an overdriven node would take it. Points that fail
 # the deck's own operating-point check (a railed booster) are refused inside
-# model.USED_SWING and left out beyond it.
-GAIN_SWEEP = "foreach vt " + " ".join(f"{0.1 * step:.1f}" for step in range(-7, 8))
+# model.USED_SWING and left out beyond it. The sweep reaches +/-0.8 V
+# differential, where the gain has collapsed to about 32 dB at typical: a
+# cell driven past its swing (the planted C13 count slip) must meet that
+# collapse in the model, which holds the last point's gain beyond the sweep.
+GAIN_SWEEP = "foreach vt " + " ".join(f"{0.1 * step:.1f}" for step in range(-8, 9))
 FOREACH = re.compile(r"^foreach vt .*$", re.M)
 
 

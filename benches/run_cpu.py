@@ -23,9 +23,16 @@ def ngspice_cpu(pid):
     raise LookupError("no ngspice process above this one")
 
 
+# The line goes to a file of its own in the run folder, one line a run: on
+# ngspice's standard output it landed wherever ngspice's buffer had last been
+# flushed, in the middle of a printed figure.
+CPU_FILE = "run_cpu.txt"
+
 if __name__ == "__main__":
     try:
-        print(f"run_cpu_s = {ngspice_cpu(os.getppid()):.1f}")
+        seconds = ngspice_cpu(os.getppid())
+        with open(CPU_FILE, "a") as handle:
+            handle.write(f"run_cpu_s = {seconds:.1f}\n")
     except (LookupError, OSError, ValueError) as error:
         print(f"run_cpu: {error}", file=sys.stderr)
         sys.exit(1)

@@ -122,11 +122,15 @@ common-mode reset always runs with the switch drivers powered.
 ===============
 
 The table below gives every row of the specification at every corner. The
-figures come from the clean-clone CI run of commit 3650c63, on transistors
+figures come from the clean-clone CI run of commit e53f899, on transistors
 with the logic co-simulated through d_cosim and the denominator cell
-extracted from its drawn layout, every other block from its schematic.
-"No figure" means that the bench ran but its reading refused the record, and
-every such row stands in the pending list.
+extracted from its drawn layout with its parallel fingers merged, every
+other block from its schematic. The tone benches ran at a 1 ns step limit
+and chgtol 1e-14, where the option ladder showed the edge figure converged
+(doc/design_failures.rst Section 50). "No figure" means that the bench ran
+but its reading refused the record, and every such row stands in the
+pending list. That run ended SIGNOFF FAIL on two faults of the project's
+own, mended after it (doc/design_failures.rst Sections 56 and 57).
 
 .. list-table::
    :header-rows: 1
@@ -140,51 +144,51 @@ every such row stands in the pending list.
      - run
    * - passband error at fs/20 (function rows)
      - 0.3 dB
-     - 0.017
-     - 0.196
-     - 0.018
-     - 0.029
+     - 0.009
+     - 0.217
+     - 0.013
+     - 0.022
      - CI, response
    * - edge error after trim (code)
      - 0.3 dB
-     - 0.233 (5)
-     - 0.511 (8)
-     - 0.176 (2)
-     - 0.216 (4)
+     - 0.202 (5)
+     - 0.950 (7, missed)
+     - 0.006 (4)
+     - 0.194 (4)
      - CI, edge
    * - edge error after trim, three typical mismatch samples
      - 0.3 dB
-     - 0.160, 0.194, 0.205
+     - 0.178, 0.195, 0.220
      -
      -
      -
      - CI, edge
    * - edge error before trim, code 8 (stretch row)
      - 0.3 dB
-     - 0.234
-     - 0.511
-     - 0.204
-     - 0.221
+     - 0.203
+     - 0.949
+     - 0.009
+     - 0.200
      - CI, edge
    * - model against transistors at the edge
      - 0.2 dB
-     - 0.138
-     - 0.182
-     - 0.155
-     - 0.135
+     - 0.131
+     - 0.010
+     - 0.017
+     - 0.124
      - CI, edge
    * - stopband error at 1.2 MHz
      - 3 dB
-     - 0.84
-     - no figure, fit refused
+     - 0.73
      - no figure (fit refused)
-     - 0.20
+     - no figure (fit refused)
+     - 0.28
      - CI, stopband
    * - THD at 0.6 Vpp differential
      - -50 dBc
      - -99.3
-     - -76.7
-     - -100.3
+     - -77.0
+     - -100.6
      - -85.6
      - CI, model
    * - wake-up
@@ -203,7 +207,7 @@ every such row stands in the pending list.
      - CI, response
    * - active current, vddh
      - 0.3 mA
-     - 0.193
+     - 0.189
      -
      -
      -
@@ -229,13 +233,13 @@ every such row stands in the pending list.
      - 62.3
      - 62.1
      - CI, stability
-   * - least phase margin, extracted pole cell
+   * - least phase margin, extracted pole cell, fingers merged
      - 55 deg
-     - 60.65
-     - 59.63
-     - 63.35
-     - 59.00
-     - CI, den_cell, extracted
+     - 64.67
+     - 62.94
+     - 66.80
+     - 62.26
+     - signoff run of den_cell on the mended tree (slow_cold also in CI)
    * - start-up failures, three supply orders
      - 0
      - 0
@@ -245,13 +249,13 @@ every such row stands in the pending list.
      - CI, startup
 
 The rows that are missed are wake-up and noise at every corner, the edge
-after trim at slow_hot and the stopband reading at slow_hot and slow_cold. Each stands in
-signoff/pending with its best figure. The trim moves the pole angle, and the
-edge gain is stationary in that angle, so the trim cannot restore the edge
-gain that the summer and cell 1 lose to settling at slow_hot (doc/design_failures.rst
-Section 47). With the step halved and reltol ten times tighter the edge deck
-read up to 0.2 dB lower at typical (Section 46), so the edge figures carry
-some integration error.
+after trim at slow_hot and the stopband reading at slow_hot and slow_cold.
+Each stands in signoff/pending with its best figure. At slow_hot the edge
+reads 0.95 dB at code 8 at the converged options, against 0.72 dB at the
+looser options that CI ran before (option ladder); the trim moves the pole
+angle, and the edge gain is stationary in that angle, so the trim cannot
+restore the edge gain that the summer and cell 1 lose to settling at
+slow_hot (doc/design_failures.rst Section 47).
 
 5 Response
 ==========

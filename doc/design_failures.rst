@@ -1598,7 +1598,24 @@ option change added to it:
 - The tone benches now run at the ladder's tight1 options, 1.45 to 1.55
   times the CPU time of the loose ones (Section 50).
 
-CI_COST_TEXT
+The clean-clone CI run of e53f899 (empty HOME, 8 cores, with seven niced
+ladder runs of Section 50 beside it) took 87.0 minutes and 545.5
+CPU-minutes, against 86.3 and 496.6 for 0d9adf4 at the loose options. Its
+simulations took 535.9 CPU-minutes: edge 187.9 (60 runs), stopband 154.7,
+response 57.0, start-up 36.3, wake-up 23.9, model 16.0, the count-slip
+fault 15.7, stability 15.7, noise 15.0, the compensation fault 11.6 and
+power-down 2.2 (run_cpu_s of every ngspice log, summed by a one-off script
+that took the figure wherever it stood in a line, because in that run the
+line could land inside ngspice's own output, Section 56). Four edge runs
+at the corners took 818 to 920 CPU s each at tight1, and a stopband run
+2333 CPU s at typical. CI stays 2.7 times over 200 CPU-minutes and 1.45
+times over 60 minutes, and on a 2-core machine it would take some 4.5
+hours; the ci_cost row stays pending. Levers not tried: the bias and
+reference lines that each of the six OTAs regenerates (38 of its 114
+devices), shorter tone records (the stopband settles 60 samples after a
+2 us onset), and a 1 ns limit at chgtol 1e-13, which read within 0.003 dB
+of the 0.5 ns run at typical for 751 CPU s against 947, but has no stall
+check at the other corners.
 
 52 Merged fingers of the extracted cell 5
 =========================================
@@ -1697,3 +1714,30 @@ before the sweep and holds each point to within 1 mV of the target plus
 that error. Rerun on the sample's own deck, every point from -0.7 to
 +0.7 V was held, with the same gains (ngspice on the deck that signoff
 wrote for the sample).
+
+56 CPU line inside a printed figure
+===================================
+
+In the clean-clone CI run of e53f899 the drawn cell's stability bench gave
+no figure at three corners: "no op_phase3_cm_v printed". benches/run_cpu.py,
+called by a shell line at the end of each deck, printed its CPU line on the
+standard output that ngspice shares with it, and ngspice's own output, held
+in its buffer, was flushed around it, so the CPU line landed inside
+"op_phase3_cm_v = ..." and split it. The same could split the gain sweep's
+lines that the model reads. run_cpu.py now appends its line to run_cpu.txt
+in the run folder, and python/chfilter/cost.py reads those files and fails
+where a group's ngspice logs and CPU lines differ in number;
+tests/python/test_cost.py runs ngspice on a deck that prints a figure just
+before the CPU line and checks that the figure stays whole.
+
+57 Count-slip fault missed with the gain sweep cut short
+=========================================================
+
+The same run did not catch the planted C13 count slip: with the fault, the
+model's worst THD was -61.9 dBc at slow_hot and -77.2 to -87.9 dBc at the
+other corners, against -50. The fault drives cell 1's phase-2 output 2.5
+times wider, past the swing that the gain sweep covered since Section 53
+(+/-0.7 V differential), and the model holds the last point's gain beyond
+the sweep, so it saw no collapse. The sweep now reaches +/-0.8 V, where the
+gain has collapsed to about 32 dB at typical. The cell and the fault are
+unchanged.

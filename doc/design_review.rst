@@ -281,7 +281,10 @@ stay open here.
        where each figure converged.
      - ``make ladder`` (benches/ladder.py), its table in
        doc/design_failures.rst Section 50
-     - STATUS_R20
+     - covered for the whole-filter benches at typical and the edge at
+       slow_hot (converged at a 1 ns limit and chgtol 1e-14, which CI
+       runs); the stopband's last two rungs and the block benches at tight
+       options are open, in the pending row convergence_runs
    * - R21
      - high
      - The trim cannot carry the edge error: the edge gain is stationary in
@@ -331,7 +334,9 @@ stay open here.
        code-8 transistor run in mismatch samples, CPU time of every run in
        its log and a table by bench; rows, corners and samples all kept.
      - .ci/run's own CPU figure, ``make cost`` and the README's table
-     - STATUS_R26
+     - open: CI at the converged options stays far above 200 CPU-minutes
+       (pending row ci_cost, doc/design_failures.rst Section 51); shared
+       bias lines and shorter records were not tried
    * - R27
      - high
      - The stopband reading at the slow corners fails on a third harmonic

@@ -6,31 +6,36 @@ import sys
 from pathlib import Path
 
 BANNER = "Circuit:"
-CPU_LINE = re.compile(r"^run_cpu_s = ([0-9]+(?:\.[0-9]*)?)\s*$", re.M)
+CPU_LINE = re.compile(r"^run_cpu_s = ([0-9]+(?:\.[0-9]*)?)$")
+CPU_FILE = "run_cpu.txt"
 SKIPPED = ("command.log", "post.log")
 
 
 class CostError(ValueError):
-    """A run log without its CPU figure, or no runs at all."""
+    """A run without its CPU figure, a garbled one, or no runs at all."""
 
 
-def run_seconds_text(text, name="log"):
-    """CPU seconds that one ngspice log reports, or None for a log of no run."""
-    if BANNER not in text:
-        return None
-    values = CPU_LINE.findall(text)
-    if len(values) != 1:
-        raise CostError(f"{name}: {len(values)} run_cpu_s lines, expected 1")
-    return float(values[0])
+def cpu_lines(text, name="run_cpu.txt"):
+    """CPU seconds of each run that a run folder's CPU file lists, one a line
+    (benches/run_cpu.py appends them)."""
+    values = []
+    for line in text.splitlines():
+        match = CPU_LINE.fullmatch(line.strip())
+        if not match:
+            raise CostError(f"{name}: not a CPU line: {line!r}")
+        values.append(float(match.group(1)))
+    return values
 
 
-def run_seconds(log):
-    return run_seconds_text(Path(log).read_text(errors="replace"), log)
+def is_run_log(log):
+    """An ngspice log, as against a command's or a reader's."""
+    return log.name not in SKIPPED and BANNER in Path(log).read_text(errors="replace")
 
 
 def by_group(folder):
     """CPU seconds and run count of each bench (spec/BENCH) and fault
-    (faults/NAME) of a sign-off output folder."""
+    (faults/NAME) of a sign-off output folder. Every ngspice log of a group
+    must have its CPU line."""
     folder = Path(folder)
     groups = [(f"{bench.name}", bench) for bench in sorted((folder / "spec").glob("*")) if bench.is_dir()]
     groups += [(f"fault {fault.name}", fault) for fault in sorted((folder / "faults").glob("*")) if fault.is_dir()]
@@ -38,15 +43,13 @@ def by_group(folder):
         raise CostError(f"{folder}: no bench or fault folders")
     table = {}
     for name, path in groups:
-        seconds, runs = 0.0, 0
-        for log in sorted(path.rglob("*.log")):
-            if log.name in SKIPPED:
-                continue
-            value = run_seconds(log)
-            if value is not None:
-                seconds += value
-                runs += 1
-        table[name] = (seconds, runs)
+        values = []
+        for cpu_file in sorted(path.rglob(CPU_FILE)):
+            values += cpu_lines(cpu_file.read_text(errors="replace"), cpu_file)
+        logs = sum(1 for log in path.rglob("*.log") if is_run_log(log))
+        if logs != len(values):
+            raise CostError(f"{name}: {logs} ngspice runs but {len(values)} CPU lines")
+        table[name] = (sum(values), len(values))
     return table
 
 

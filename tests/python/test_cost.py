@@ -20,19 +20,23 @@ def write(path, text):
     path.write_text(text)
 
 
-def run_log(seconds):
-    return f"Circuit: * run at tt\nNo. of Data Rows : 10\nrun_cpu_s = {seconds}\n"
+def run(folder, name, seconds):
+    """An ngspice log and the CPU line that run_cpu.py appends beside it."""
+    write(folder / f"{name}.log", "Circuit: * run at tt\nNo. of Data Rows : 10\n")
+    cpu = folder / "run_cpu.txt"
+    previous = cpu.read_text() if cpu.exists() else ""
+    write(cpu, previous + f"run_cpu_s = {seconds}\n")
 
 
 @pytest.fixture
 def signoff_folder(tmp_path):
-    write(tmp_path / "spec/response/typical/run.log", run_log(120.5))
-    write(tmp_path / "spec/response/slow_hot/run.log", run_log(200))
-    write(tmp_path / "spec/edge/typical/command.log", "run_cpu_s = 999\n")
-    write(tmp_path / "spec/edge/typical/filter_code8/filter_code8.log", run_log(300))
-    write(tmp_path / "spec/edge/typical/tap_cell1/tap_cell1.log", run_log(50.25))
+    run(tmp_path / "spec/response/typical", "run", 120.5)
+    run(tmp_path / "spec/response/slow_hot", "run", 200)
+    write(tmp_path / "spec/edge/typical/command.log", "Circuit: quoted by the command\n")
+    run(tmp_path / "spec/edge/typical/filter_code8", "filter_code8", 300)
+    run(tmp_path / "spec/edge/typical/tap_cell1", "tap_cell1", 50.25)
     write(tmp_path / "spec/edge/typical/notes.log", "trim search, no simulation\n")
-    write(tmp_path / "faults/c13_count_slip/spec/model/typical/tap_cell1/tap_cell1.log", run_log(40))
+    run(tmp_path / "faults/c13_count_slip/spec/model/typical/tap_cell1", "tap_cell1", 40)
     return tmp_path
 
 
@@ -41,6 +45,11 @@ def test_groups_sum_their_runs(signoff_folder):
     assert table["response"] == (320.5, 2)
     assert table["edge"] == (350.25, 2)
     assert table["fault c13_count_slip"] == (40.0, 1)
+
+
+def test_two_runs_in_one_folder_both_count(signoff_folder):
+    run(signoff_folder / "spec/edge/typical/tap_cell1", "tap_cell1_again", 10)
+    assert cost.by_group(signoff_folder)["edge"] == (360.25, 3)
 
 
 def test_report_orders_largest_first(signoff_folder):
@@ -57,7 +66,8 @@ def test_run_without_cpu_line_fails(signoff_folder):
 
 
 def test_garbled_cpu_line_fails(signoff_folder):
-    write(signoff_folder / "spec/stopband/typical/run.log", "Circuit: x\nrun_cpu_s = fast\n")
+    write(signoff_folder / "spec/stopband/typical/run.log", "Circuit: x\n")
+    write(signoff_folder / "spec/stopband/typical/run_cpu.txt", "run_cpu_s = fast\n")
     with pytest.raises(cost.CostError):
         cost.by_group(signoff_folder)
 
@@ -67,12 +77,17 @@ def test_empty_folder_fails(tmp_path):
         cost.by_group(tmp_path)
 
 
-def test_ngspice_reports_its_own_cpu_time(tmp_path):
+def test_ngspice_reports_its_own_cpu_time_beside_its_output(tmp_path):
+    # The deck prints a figure just before the CPU line; it must stay whole
+    # in ngspice's output, and the CPU line goes to its own file.
     deck = tmp_path / "load.sp"
     deck.write_text("cpu time\nR1 a 0 1k\nC1 a 0 1n\nV1 a 0 sin(0 1 1meg)\n.control\ntran 0.2n 200u\n"
+                    "echo op_phase3_cm_v = 0.00167\n"
                     f"shell {sys.executable} {ROOT / 'benches' / 'run_cpu.py'}\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    seconds = cost.run_seconds_text(result.stdout)
+    assert "op_phase3_cm_v = 0.00167" in result.stdout.splitlines()
+    assert "run_cpu_s" not in result.stdout
+    (seconds,) = cost.cpu_lines((tmp_path / "run_cpu.txt").read_text())
     assert 0.05 < seconds < 60
 
 

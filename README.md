@@ -35,19 +35,19 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-The table gives the figure of every row from the clean-clone CI run of commit 3650c63 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout, every other block from its schematic. It ended SIGNOFF OPEN for channel_filter (17 of 21 rows passed, every miss in the pending list, all three planted faults caught) and SIGNOFF PASS for den_cell, exit 0. Every row that it missed stands in signoff/pending with its reason. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
+The table gives the figure of every row from the clean-clone CI run of commit e53f899 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). It ended SIGNOFF FAIL for both configurations, for two faults of the project's own that the next commits mend: the planted C13 count slip was not caught, because the gain sweep behind the model no longer reached the swing that the fault drives (doc/design_failures.rst Section 57), and the drawn cell's stability bench gave no figure at three corners, because the CPU line of each run landed inside a printed figure (Section 56). Every other row was met or stands in the pending list, and the other two planted faults were caught. VERIFY_TEXT Every row that it missed stands in signoff/pending with its reason. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.017 | 0.196 | 0.018 | 0.029 | CI, response |
-| edge_trimmed, edge error after trim (code) | 0.3 dB | 0.233 (5) | 0.511 (8, missed) | 0.176 (2) | 0.216 (4) | CI, edge |
-| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.160, 0.194, 0.205 | | | | CI, edge |
-| edge_before_trim (stretch), at code 8 | 0.3 dB | 0.234 | 0.511 | 0.204 | 0.221 | CI, edge |
-| model_agreement, model against transistors at the edge | 0.2 dB | 0.138 | 0.182 | 0.155 | 0.135 | CI, edge |
-| stopband, error at 1.2 MHz | 3 dB | 0.84 | no figure (fit refused) | no figure (fit refused) | 0.20 | CI, stopband |
-| thd, from the model | -50 dBc | -99.3 | -76.7 | -100.3 | -85.6 | CI, model |
+| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.009 | 0.217 | 0.013 | 0.022 | CI, response |
+| edge_trimmed, edge error after trim (code) | 0.3 dB | 0.202 (5) | 0.950 (7, missed) | 0.006 (4) | 0.194 (4) | CI, edge |
+| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.178, 0.195, 0.220 | | | | CI, edge |
+| edge_before_trim (stretch), at code 8 | 0.3 dB | 0.203 | 0.949 | 0.009 | 0.200 | CI, edge |
+| model_agreement, model against transistors at the edge | 0.2 dB | 0.131 | 0.010 | 0.017 | 0.124 | CI, edge |
+| stopband, error at 1.2 MHz | 3 dB | 0.73 | no figure (fit refused) | no figure (fit refused) | 0.28 | CI, stopband |
+| thd, from the model | -50 dBc | -99.3 | -77.0 | -100.6 | -85.6 | CI, model |
 | active_core, vdd current | 5 mA | 4.89 | | | | CI, response |
-| active_driver, vddh current | 0.3 mA | 0.193 | | | | CI, response |
+| active_driver, vddh current | 0.3 mA | 0.189 | | | | CI, response |
 | wakeup | 1000 ns | 1064 (missed) | 1189 (missed) | 1689 (missed) | 1251 (missed) | CI, wakeup |
 | powerdown, both rails | 2 uA | | | | 1.26 | CI, powerdown |
 | noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 374 (missed) | 379 (missed) | 379 (missed) | 407 (missed) | CI, noise |
@@ -56,11 +56,28 @@ The table gives the figure of every row from the clean-clone CI run of commit 36
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
 | flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
 | den_cell DRC (kit deck), LVS | 0, match | 0 errors, match | | | | CI, den_cell |
-| den_cell stability, extracted | 55 deg | 60.65 | 59.63 | 63.35 | 59.00 | CI, den_cell |
+| den_cell stability, extracted, fingers merged | 55 deg | 64.67 | 62.94 | 66.80 | 62.26 | signoff run of den_cell on the mended tree (slow_cold also in CI) |
 
-The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step. The edge figures at typical carry some integration error: with the step halved and reltol ten times tighter the edge deck read up to 0.2 dB lower (doc/design_failures.rst Section 46).
+The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, on the phase lines loaded as built (doc/design_failures.rst Section 54), drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
 
-The clean-clone run of 3650c63 took 93.2 minutes on 8 cores and 591.2 CPU-minutes. Its whole-filter edge runs took 644 to 767 CPU seconds for a 9.95 us record, against 820 to 973 in the run of 27744ef, which took 100.8 minutes and 603.2 CPU-minutes in all (82 minutes and 568 CPU-minutes for the first cut). The edge bench runs block runs and up to two whole-filter runs for every corner and sample, and the stopband bench keeps its 100 output samples. That is far above the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list.
+### 3.1 Cost of CI
+
+The clean-clone run of e53f899 took 87.0 minutes on 8 cores and 545.5 CPU-minutes (.ci/run's own figures, with seven niced ladder runs beside it), against 86.3 and 496.6 for 0d9adf4, whose tone benches ran at looser options. That is 2.7 times the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44 and 51). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost` reads them; for this run a one-off reading, Section 51).
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| edge | 60 (7 configurations) | 187.9 |
+| stopband | 4 | 154.7 |
+| response | 4 | 57.0 |
+| startup | 12 | 36.3 |
+| wakeup | 8 | 23.9 |
+| model | 28 | 16.0 |
+| fault c13_count_slip | 28 | 15.7 |
+| stability (both configurations) | 28 | 15.7 |
+| noise | 48 | 15.0 |
+| fault output_compensation_missing | 24 | 11.6 |
+| powerdown | 1 | 2.2 |
+| all simulations | 245 | 535.9 |
 
 ## 4 Set-up and use
 
