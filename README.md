@@ -35,7 +35,7 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-The table gives the figure of every row from the clean-clone CI run of commit e53f899 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). It ended SIGNOFF FAIL for both configurations, for two faults of the project's own that the next commits mend: the planted C13 count slip was not caught, because the gain sweep behind the model no longer reached the swing that the fault drives (doc/design_failures.rst Section 57), and the drawn cell's stability bench gave no figure at three corners, because the CPU line of each run landed inside a printed figure (Section 56). Every other row was met or stands in the pending list, and the other two planted faults were caught. VERIFY_TEXT Every row that it missed stands in signoff/pending with its reason. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
+The table gives the figure of every row from the clean-clone CI run of commit e53f899 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). It ended SIGNOFF FAIL for both configurations, for two faults of the project's own that the next commits mend: the planted C13 count slip was not caught, because the gain sweep behind the model no longer reached the swing that the fault drives (doc/design_failures.rst Section 57), and the drawn cell's stability bench gave no figure at three corners, because the CPU line of each run landed inside a printed figure (Section 56). Every other row was met or stands in the pending list, and the other two planted faults were caught. After the mends, `signoff run signoff/den_cell.toml` ended SIGNOFF PASS (the margins in the table), the model bench at every corner gave the same THD as the CI run (signoff sim), and the model with the count slip read -33.7 dBc at typical (the fault's own run inside `signoff run --only faults`, which was stopped before its clean baseline of every bench had run). A whole clean-clone run of the mended commit was not made. Every row that it missed stands in signoff/pending with its reason. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
