@@ -261,10 +261,10 @@ slow_hot (doc/design_failures.rst Section 47).
 ==========
 
 The magnitude against the ideal is shown below, with the transistor points of
-the CI run of 5562ad5 at each corner (schematic, denominator cell
-extracted). The passband detail gives the error of those points against the
-ideal. The model sweep is drawn where a run folder holds one; the CI run of
-5562ad5 did not, as its model bench failed.
+the clean-clone CI run of e53f899 at each corner (denominator cell
+extracted, fingers merged; plots by doc/plots.py from that run's records).
+The passband detail gives the error of those points against the ideal. The
+model sweep is that run's model at typical.
 
 .. image:: response.png
 
@@ -277,9 +277,9 @@ The noise figure is an estimate. It adds the OTA noise from .noise, folded
 from its white floor over each loop's noise bandwidth and taken from the
 in-band density below the passband edge, to the kT/C noise of the
 capacitors read from the netlists, each shaped by the ideal response from its
-node to the output. In the noise bench of the CI run of 5562ad5 (schematic,
-denominator cell extracted) the kT/C part is 200 uVrms at every corner and the
-OTAs add 317 to 355 uVrms, mostly folded white noise of the input pair and
+node to the output. In the noise bench of the clean-clone CI run of e53f899
+(OTA schematic) the kT/C part is 200 uVrms at every corner and the OTAs add
+316 to 354 uVrms, mostly folded white noise of the input pair and
 the sinks.
 
 7 Wake-up and power-down
@@ -287,12 +287,13 @@ the sinks.
 
 In power-down every phase line is low, the bias generator opens the iref
 path, and every OTA current path passes a thick-oxide device, so the filter
-draws 1.22 uA at fast_hot with the clock running (powerdown bench, CI run of
-5562ad5, logic as transistors). After en rises, the phase
+draws 1.26 uA at fast_hot with the clock running (powerdown bench,
+clean-clone CI run of e53f899, logic as transistors). After en rises, the phase
 generator enables the bias, holds the common-mode reset for six gated cycles
 and then releases the filter. The output common modes then close at about
-0.45 of their error per sample, and wake-up takes 1063 ns at typical (wakeup
-bench, CI run of 5562ad5). The waveform of that run is shown below.
+0.45 of their error per sample, and wake-up takes 1064 ns at typical (wakeup
+bench, clean-clone CI run of e53f899). The waveform of that run is shown
+below.
 
 .. image:: wakeup.png
 

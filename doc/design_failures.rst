@@ -1745,4 +1745,8 @@ times wider, past the swing that the gain sweep covered since Section 53
 (+/-0.7 V differential), and the model holds the last point's gain beyond
 the sweep, so it saw no collapse. The sweep now reaches +/-0.8 V, where the
 gain has collapsed to about 32 dB at typical. The cell and the fault are
-unchanged.
+unchanged. With the longer sweep the model with the fault read -33.7 dBc at
+typical (the fault's run inside signoff run --only faults, stopped before
+its clean baseline of every bench had run), and without it -99.3, -77.0,
+-100.6 and -85.6 dBc at typical, slow_hot, slow_cold and fast_hot, as in the
+CI run (signoff sim of the model bench at each corner).
