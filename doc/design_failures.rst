@@ -1733,7 +1733,11 @@ lines that the model reads. run_cpu.py now appends its line to run_cpu.txt
 in the run folder, and python/chfilter/cost.py reads those files and fails
 where a group's ngspice logs and CPU lines differ in number;
 tests/python/test_cost.py runs ngspice on a deck that prints a figure just
-before the CPU line and checks that the figure stays whole.
+before the CPU line and checks that the figure stays whole. A run log is
+one that starts a line with "Circuit: ", as ngspice's do: netgen's logs in a
+fault's run folder hold the word inside lines, and the first reading of the
+cost tool took them for simulations without a CPU figure, which would have
+failed `make cost` in CI after every fault run.
 
 57 Count-slip fault missed with the gain sweep cut short
 =========================================================

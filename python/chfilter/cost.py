@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-BANNER = "Circuit:"
+# ngspice starts its log with this line; netgen writes "Circuit:" inside lines
+BANNER = re.compile(r"^Circuit: ", re.M)
 CPU_LINE = re.compile(r"^run_cpu_s = ([0-9]+(?:\.[0-9]*)?)$")
 CPU_FILE = "run_cpu.txt"
 SKIPPED = ("command.log", "post.log")
@@ -29,7 +30,7 @@ def cpu_lines(text, name="run_cpu.txt"):
 
 def is_run_log(log):
     """An ngspice log, as against a command's or a reader's."""
-    return log.name not in SKIPPED and BANNER in Path(log).read_text(errors="replace")
+    return log.name not in SKIPPED and bool(BANNER.search(Path(log).read_text(errors="replace")))
 
 
 def by_group(folder):

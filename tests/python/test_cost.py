@@ -52,6 +52,12 @@ def test_two_runs_in_one_folder_both_count(signoff_folder):
     assert cost.by_group(signoff_folder)["edge"] == (360.25, 3)
 
 
+def test_a_netgen_log_in_a_fault_run_is_not_a_simulation(signoff_folder):
+    write(signoff_folder / "faults/c13_count_slip/run/cells/den_cell/netgen.log",
+          "Contents of circuit 1:  Circuit: 'class4'\nCircuit class4 contains 0 device instances.\n")
+    assert cost.by_group(signoff_folder)["fault c13_count_slip"] == (40.0, 1)
+
+
 def test_report_orders_largest_first(signoff_folder):
     lines = cost.report([signoff_folder]).splitlines()
     assert lines[1].startswith("edge")
