@@ -1582,8 +1582,8 @@ response and stopband decks as well, since all three share one include.
 The wake-up bench ran whole at tight3 at slow_hot, slow_cold and fast_hot
 and read 1189.0, 1688.9 and 1250.9 ns (1621 to 1836 CPU s), against 1189.0,
 1688.8 and 1250.9 ns at its own options in the clean-clone CI run of
-e53f899. The start-up bench ran whole at tight3 at slow_hot and fast_hot
-with no failure STARTUP_SC. The block benches of ``make blocks`` were not
+e53f899. The start-up bench ran whole at tight3 at slow_hot, slow_cold and fast_hot
+with no failure over its three supply orders (2578 to 2851 CPU s). The block benches of ``make blocks`` were not
 run at tight options.
 
 51 Cost of CI at the converged options (R26)
