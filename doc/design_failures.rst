@@ -1501,8 +1501,8 @@ model's edge gain in dB.
      - 2642
    * -
      - tight2
-     - STOPBAND_TIGHT2
-     -
+     - fit refused
+     - 5594
    * - wake-up, typical (ns)
      - deck (2 ns step)
      - 1063.6
@@ -1569,7 +1569,12 @@ history rather than on one element. At loose the stopband record read at
 typical carried a 3.0 mV third-harmonic alias at 400 kHz beside the
 277 uV tone and the reader refused its fit; at tight1 the alias is 2.2 mV,
 the tone 283 uV, and the reading 0.73 dB, so part of what Section 48 and the
-review took for distortion is integration error. The wake-up time and the
+review took for distortion is integration error. At tight2 the reader
+refused the record again: fitted the same way, the tone is 283.5 uV against
+283.4 uV at tight1 (0.003 dB), but the 400 kHz alias is 2.69 mV against
+2.19 mV, so the tone is converged and the harmonic that the reading must
+fit beside it is not (one-off fit of the three records with the reader's
+own functions). The wake-up time and the
 start-up failure count did not move. The model's tap runs moved the edge
 gain by 0.0006, 0.011 and 0.019 dB at typical, slow_hot and slow_cold and
 the THD by at most 0.02 dB from a 0.5 ns to a 2.5 ns limit, so they now run
