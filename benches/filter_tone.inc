@@ -12,6 +12,17 @@
 .include $ROOT/cells/channel_filter.spice
 .include $ROOT/benches/chip_pins.inc
 
+* Integration options of every tone bench. KLU with the trapezoidal rule runs
+* the whole filter 1.7 times faster than gear with the sparse solver, with the
+* same held outputs. The step limit and chgtol are where the edge figure
+* converged on the option ladder (make ladder, doc/design_failures.rst
+* Section 50): a 1 ns limit, set on each deck's tran line, and chgtol 1e-14.
+* With a 5 ns limit and chgtol 1e-13 the edge read 0.038 dB higher at typical
+* and 0.23 dB lower at slow_hot (0.002 and 0.013 dB from a 0.5 ns limit with
+* reltol 1e-4), and the response deck stopped with "timestep too small" 39 ns
+* into the supply ramp at slow_cold.
+.options klu xmu=0.45 chgtol=1e-14
+
 .param vcmin  = 0.6
 .param tstart = 0.75u
 
