@@ -1759,3 +1759,16 @@ typical (the fault's run inside signoff run --only faults, stopped before
 its clean baseline of every bench had run), and without it -99.3, -77.0,
 -100.6 and -85.6 dBc at typical, slow_hot, slow_cold and fast_hot, as in the
 CI run (signoff sim of the model bench at each corner).
+
+58 Gain sweep on the supply pin models
+======================================
+
+With the 0.5 ohm supply pins of Section 49 in benches/ota_gain.sp, the
+model bench at typical refused its gain sweep: some targets, each solved
+from the previous one, converged to non-physical operating points (219 A
+from the supply, vcmo at -2.7 V), which the refusals of Section 53 caught;
+slow_hot and fast_hot failed the same way (model bench through
+benches/ladder.py, signoff sim). The same deck with ideal supplies held
+every point from -0.35 to +0.35 V per side (ngspice on the deck that signoff
+wrote). The pin models only shape time steps, so this operating-point bench
+keeps ideal supplies and an ideal 10 uA reference.
