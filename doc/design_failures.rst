@@ -1772,3 +1772,65 @@ benches/ladder.py, signoff sim). The same deck with ideal supplies held
 every point from -0.35 to +0.35 V per side (ngspice on the deck that signoff
 wrote). The pin models only shape time steps, so this operating-point bench
 keeps ideal supplies and an ideal 10 uA reference.
+
+59 kT/C of the storage capacitors
+=================================
+
+The kT/C part of the noise estimate took every capacitor's sample as
+independent white noise, weighted by the gain from its node to the output.
+That holds for C10, C20, C21, C22 and the summer, whose charge is cleared
+before it is used again. It does not hold for the storage capacitors C11,
+C12 and C13. The charge that a storage capacitor keeps when its dump ends
+stays on it through its next transfer, so the same sample reaches the output
+twice with opposite signs. The noise of C13 is therefore shaped by
+1 - z^-1, with a zero at DC, and that of C11 and C12 by the same difference
+summed with their own taps through C20 and C21. The estimate read
+200.1 uVrms at 85 C.
+
+python/chfilter/charges.py now reads the phase schedule of each block from
+the switch gates of its netlist and steps the charges of one half circuit
+through the four phases of a sample. Every capacitor takes an independent
+charge of variance kTC at each opening of its switches, except where it is
+the feedback capacitor, and a charge left on a virtual ground moves to the
+feedback capacitor by conservation. The noise transfer of each event follows
+from the resulting sample map and is weighted with the response from the
+block output to the filter output. The signal transfers of the same steps
+reproduce the cell equations of every netlist. tests/python/test_noise.py
+checks the steps against hand results on small stages and on the storage
+capacitors of cells 1, 3 and 5, and checks that a garbled schedule or
+capacitance fails.
+
+The table below gives the in-band kT/C noise of each block at 85 C and trim
+code 8. The figures are computed from the capacitors of the netlists, not
+simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - white samples
+     - charge steps
+   * - cell 1
+     - 48.6 uVrms
+     - 42.4 uVrms
+   * - cell 2
+     - 98.1 uVrms
+     - 86.8 uVrms
+   * - cell 3
+     - 67.2 uVrms
+     - 57.0 uVrms
+   * - cell 4
+     - 81.4 uVrms
+     - 71.1 uVrms
+   * - cell 5
+     - 82.4 uVrms
+     - 82.3 uVrms
+   * - summer
+     - 100.5 uVrms
+     - 100.5 uVrms
+   * - total
+     - 200.1 uVrms
+     - 185.8 uVrms
+
+The OTA part of the estimate is unchanged. The sizing script still allocates
+the unit capacitors with the white weights.

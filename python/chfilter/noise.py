@@ -7,12 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, sizing
+from . import charges, netlist, sizing
 from .counts import IMPLEMENTED, ORDER, SUMMER
 from .response import PASSBAND_EDGE, SAMPLE_RATE
 
+CELLS = Path(__file__).resolve().parents[2] / "cells"
 FILES = {"fir_cell1": "cell1", "fir_cell2": "cell2", "fir_cell3": "cell3",
          "fir_cell4": "cell4", "den_cell": "cell5", "summer": "summer"}
+# Phase at whose end the next block samples each output
+OUTPUT_PHASE = {"cell1": 1, "cell2": 1, "cell3": 1, "cell4": 1, "cell5": 1, "summer": 3}
 TRIM_CODE = 8
 IN_BAND_LOW = 1e3          # lower end of the in-band density of the OTA deck
 LARGEST = 5
@@ -42,11 +45,27 @@ def netlist_capacitors(folder):
     return out
 
 
+def netlist_schedules(folder=CELLS):
+    """Phase schedule of every block, read from its switch gates."""
+    out = {}
+    for stem, block in FILES.items():
+        path = Path(folder) / f"{stem}.spice"
+        try:
+            out[block] = charges.read_schedule(path.read_text())
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+    return out
+
+
 def band_share():
     return 2 * PASSBAND_EDGE / SAMPLE_RATE
 
 
 def weights():
+    """Mean squared in-band gain of each capacitor's voltage taken as a white sample.
+
+    The OTA estimate weighs the noise left on each output node with these.
+    """
     chain = sizing.Chain(IMPLEMENTED, ORDER)
     out = {name: sizing.noise_weights(IMPLEMENTED[name], chain, name) for name in ORDER + ("cell5",)}
     loop = float(np.mean(np.abs(chain.loop) ** 2))
@@ -56,13 +75,31 @@ def weights():
     return out
 
 
-def ktc_variance(capacitors, temperature):
+def ktc_weights(capacitors, schedules=None):
+    """In-band weight of every capacitor's kT/C, from charge steps of its block.
+
+    A storage capacitor keeps its sampled charge into its next transfer, so
+    its noise is shaped by its own cell, which a white sample misses.
+    Without schedules, those of the committed netlists are taken.
+    """
+    schedules = schedules or netlist_schedules()
+    chain = sizing.Chain(IMPLEMENTED, ORDER)
+    out = {}
+    for block, caps in capacitors.items():
+        if block not in schedules:
+            raise ValueError(f"{block}: no phase schedule")
+        after = chain.loop if block == "summer" else chain.after(block)
+        out[block] = charges.weights(caps, schedules[block], OUTPUT_PHASE[block],
+                                     after, chain.freq, SAMPLE_RATE)
+    return out
+
+
+def ktc_variance(capacitors, temperature, schedules=None):
     """Differential in-band output variance from kT/C of every capacitor."""
     total = 0.0
-    gains = weights()
-    for block, caps in capacitors.items():
-        for cap, value in caps.items():
-            total += sizing.EVENTS[cap] * gains[block][cap] / value
+    for block, gains in ktc_weights(capacitors, schedules).items():
+        for cap, weight in gains.items():
+            total += weight / capacitors[block][cap]
     return 2 * sizing.BOLTZMANN * temperature * band_share() * total
 
 
