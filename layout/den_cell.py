@@ -80,9 +80,11 @@ class Row:
     shapes: list = field(default_factory=list)       # (layer, DBox) in row coordinates
     instances: list = field(default_factory=list)    # (cell index, x, y)
     terminals: list = field(default_factory=list)
+    plates: list = field(default_factory=list)       # (top net, bottom net, MIM DBox) in row coordinates
     bottom: float = 0.0
     top: float = 0.0
     y: float = 0.0
+    floor: float = 0.0                               # least height of the channel below
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
@@ -240,15 +242,16 @@ def resistor_row(kit, devices):
 
 # ---------------------------------------------------------------- capacitor rows
 
-def cap_cell(row, kit, x, w, l, top_net, bottom_net):
+def cap_cell(row, kit, x, w, l, top_net, bottom_net, y=0.0):
     """One cap_cmim with its plates brought down to Metal4 straps."""
     cell = kit.cell("cmim", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
-    row.instances.append((cell, x, 0.0))
+    row.instances.append((cell, x, y))
+    row.plates.append((top_net, bottom_net, pya.DBox(x, y, x + w, y + l)))
     plate = kit.boxes(cell, "TopMetal1")[0]
     bottom = kit.boxes(cell, "Metal5")[0]
 
     # bottom plate, Metal5 down to Via4 at its left corner
-    row.box("Metal5", x + bottom.left, -2.1, x + 0.4, bottom.bottom + 0.1)
+    row.box("Metal5", x + bottom.left, -2.1, x + 0.4, y + bottom.bottom + 0.1)
     via(row, "Via4", x - 0.1, -1.75)
     row.box("Metal4", x - 0.25, -1.9, x + 0.05, -1.55)
     row.terminals.append(Terminal(bottom_net, x - 0.1, -1.55, "down", "Metal4"))
@@ -259,7 +262,7 @@ def cap_cell(row, kit, x, w, l, top_net, bottom_net):
     xt = x + max(0.55, plate.left)
     if xt + 1.64 > x + plate.right:
         raise LayoutError(f"a {w:.2f} um plate is too narrow for its top-plate strap")
-    row.box("TopMetal1", xt, -4.4, xt + 1.64, plate.bottom + 0.5)
+    row.box("TopMetal1", xt, -4.4, xt + 1.64, y + plate.bottom + 0.5)
     row.box("TopVia1", xt + 0.61, -3.81, xt + 1.03, -3.39)
     row.box("Metal5", xt + 0.45, -4.9, xt + 1.19, -2.6)
     via(row, "Via4", xt + 0.82, -4.6)
@@ -267,18 +270,20 @@ def cap_cell(row, kit, x, w, l, top_net, bottom_net):
     row.terminals.append(Terminal(top_net, xt + 0.82, -4.4, "down", "Metal4"))
 
 
-def cap_row(kit, entries, pitch):
-    """Capacitors in slots of equal pitch; an entry is (w, l, top, bottom) or None."""
+def cap_row(kit, entries, pitch, height):
+    """Capacitors in slots of equal pitch; an entry is (w, l, top, bottom) or None.
+
+    A plate smaller than the slot is centred in it both ways, so that a
+    mirrored pair of small plates keeps its centroid on the array centre.
+    """
     row = Row("cmim")
-    tallest = 0.0
     for slot, entry in enumerate(entries):
         if entry is None:
             continue
         w, l, top, bottom = entry
         x = slot * pitch + (pitch - CAP_GAP - w) / 2
-        cap_cell(row, kit, snap(x), w, l, top, bottom)
-        tallest = max(tallest, l)
-    row.bottom, row.top = -5.2, tallest + 1.0
+        cap_cell(row, kit, snap(x), w, l, top, bottom, snap((height - l) / 2))
+    row.bottom, row.top = -5.2, height + 1.0
     return row
 
 
@@ -296,10 +301,10 @@ def family(device):
 def centroid_array(groups, dummy, columns):
     """Slots of a common-centroid array, mirrored pairs dealt out in turn.
 
-    groups maps (family, side) to its capacitors, each side of a family the
-    same count. Each pair of slots mirrored through the centre goes to one
-    side, so every side's centroid sits on the centre; an odd count leaves
-    one unit of each side of a family on a mirrored pair of its own.
+    groups maps (family, side) to its capacitors. Each pair of slots
+    mirrored through the centre takes two plates of one size from one side,
+    so every side's centroid sits on the centre. A side with an odd number
+    of plates of some size cannot be placed so, and is refused.
     """
     count = sum(len(caps) for caps in groups.values())
     rows = max(1, math.ceil(count / columns))
@@ -316,29 +321,26 @@ def centroid_array(groups, dummy, columns):
         seen.update({(r, c), mirror})
         pairs.append(((r, c), mirror))
 
+    # plates of one side and size
+    remaining = {}
+    for key, caps in sorted(groups.items()):
+        for cap in caps:
+            remaining.setdefault((key, snap(cap.w), snap(cap.l)), []).append(cap)
+    for (key, w, l), caps in remaining.items():
+        if len(caps) % 2:
+            raise LayoutError(f"{key[0]} side {key[1]} has {len(caps)} plates of {w:.3f} um, "
+                              "an odd count that no mirrored pair can hold")
+    need = {key: len(caps) for key, caps in remaining.items()}
+
+    # whole pairs, the stack with most left to place first
     grid = [[None] * columns for _ in range(rows)]
-    remaining = {key: list(caps) for key, caps in groups.items()}
-    need = {key: len(caps) for key, caps in groups.items()}
-    pair_index = 0
-    # whole pairs, the side with most left to place first
-    while True:
-        open_keys = [key for key in remaining if len(remaining[key]) >= 2]
+    for a, b in pairs:
+        open_keys = [key for key in remaining if remaining[key]]
         if not open_keys:
             break
         key = max(open_keys, key=lambda k: (len(remaining[k]) / need[k], k))
-        a, b = pairs[pair_index]
-        pair_index += 1
         grid[a[0]][a[1]] = remaining[key].pop()
         grid[b[0]][b[1]] = remaining[key].pop()
-    # odd units, p and n of one family on one mirrored pair
-    for name in sorted({key[0] for key in remaining if remaining[key]}):
-        p, n = remaining.get((name, "p"), []), remaining.get((name, "n"), [])
-        if len(p) != 1 or len(n) != 1:
-            raise LayoutError(f"family {name} has unequal sides")
-        a, b = pairs[pair_index]
-        pair_index += 1
-        grid[a[0]][a[1]] = p.pop()
-        grid[b[0]][b[1]] = n.pop()
     for r in range(rows):
         for c in range(columns):
             if grid[r][c] is None:
@@ -350,20 +352,34 @@ def centroid_array(groups, dummy, columns):
 
 # ---------------------------------------------------------------- channels and trunks
 
+def channel_nets(row, side):
+    nets = []
+    for terminal in row.terminals:
+        if terminal.side == side and terminal.net not in nets:
+            nets.append(terminal.net)
+    return nets
+
+
+def track_widths(nets):
+    return [POWER_WIDTH if net in POWER else TRACK_WIDTH for net in nets]
+
+
+def channel_height(nets):
+    return sum(track_widths(nets)) + TRACK_SPACE * max(0, len(nets) - 1) + 2 * CHANNEL_MARGIN
+
+
 def stack(rows):
     """Row positions and channel tracks, from the bottom up."""
     channels = []
     y = 0.0
     for row in rows:
         for side in ("down", "up"):
-            nets = []
-            for terminal in row.terminals:
-                if terminal.side == side and terminal.net not in nets:
-                    nets.append(terminal.net)
-            widths = [POWER_WIDTH if net in POWER else TRACK_WIDTH for net in nets]
-            height = sum(widths) + TRACK_SPACE * max(0, len(nets) - 1) + 2 * CHANNEL_MARGIN
+            nets = channel_nets(row, side)
+            widths = track_widths(nets)
+            height = channel_height(nets)
             channel = {"row": row, "side": side, "tracks": {}}
             if side == "down":
+                height = max(height, row.floor)
                 cursor = y + CHANNEL_MARGIN
                 for net, width in zip(nets, widths):
                     channel["tracks"][net] = (cursor + width / 2, width)
@@ -491,6 +507,44 @@ def via_positions(centre, width):
     return [first + index * 0.5 for index in range(count)]
 
 
+# ---------------------------------------------------------------- capacitor array
+
+def array_groups(devices):
+    """Capacitors of the array families by (family, side), and the others."""
+    groups, loose = {}, []
+    for device in devices:
+        if device.kind != "cmim":
+            continue
+        name, side = family(device)
+        if name:
+            groups.setdefault((name, side), []).append(device)
+        else:
+            loose.append(device)
+    return groups, loose
+
+
+def array_rows(kit, groups):
+    """Rows of the common-centroid array, at one pitch.
+
+    The channel below each row holds a track for every net of that row, and
+    rows differ in their nets. Every channel but the lowest is padded to the
+    tallest, because an uneven pitch moves mirrored rows off the centre.
+    """
+    sizes = sorted({(snap(d.w), snap(d.l)) for caps in groups.values() for d in caps})
+    w = max(size[0] for size in sizes)
+    l = max(size[1] for size in sizes)
+    pitch = w + CAP_GAP
+    count = sum(len(caps) for caps in groups.values())
+    columns = max(2, min(16, round(math.sqrt(count * 1.5))))
+    dummy = netlist.Device("dummy", "cmim", ["vss", "vss"], w, l)
+    rows = [cap_row(kit, [(snap(d.w), snap(d.l), d.nets[0], d.nets[1]) for d in line], pitch, l)
+            for line in centroid_array(groups, dummy, columns)]
+    floor = max(channel_height(channel_nets(row, "down")) for row in rows)
+    for row in rows[1:]:
+        row.floor = floor
+    return rows
+
+
 # ---------------------------------------------------------------- the cell
 
 def build(cell_name, sources, out):
@@ -504,24 +558,9 @@ def build(cell_name, sources, out):
     rows = []
 
     # capacitors of the families in one common-centroid array, the rest in rows
-    caps = [device for device in devices if device.kind == "cmim"]
-    groups, loose = {}, []
-    for device in caps:
-        name, side = family(device)
-        if name:
-            groups.setdefault((name, side), []).append(device)
-        else:
-            loose.append(device)
+    groups, loose = array_groups(devices)
     if groups:
-        sizes = sorted({(snap(d.w), snap(d.l)) for caps_ in groups.values() for d in caps_})
-        w = max(size[0] for size in sizes)
-        l = max(size[1] for size in sizes)
-        pitch = w + CAP_GAP
-        count = sum(len(g) for g in groups.values())
-        columns = max(2, min(16, round(math.sqrt(count * 1.5))))
-        dummy = netlist.Device("dummy", "cmim", ["vss", "vss"], w, l)
-        for line in centroid_array(groups, dummy, columns):
-            rows.append(cap_row(kit, [(snap(d.w), snap(d.l), d.nets[0], d.nets[1]) for d in line], pitch))
+        rows += array_rows(kit, groups)
     if loose:
         loose.sort(key=lambda d: (-d.w, d.name))
         line, length = [], 0.0

@@ -76,20 +76,44 @@ class Block:
 
         Every plate of a block has the unit's size, so a ratio rests on the
         count alone and not on the edge term of differently sized plates.
+        A drawn cell splits the remainder and any odd unit into two equal
+        half plates instead, so that each side fills whole mirrored pairs of
+        its common-centroid array.
         """
         count = int(round(value / self.unit, 9))
         remainder = value - count * self.unit
+        if remainder < 1e-18:
+            remainder = 0.0
+        split = self.name in DRAWN and bool(count % 2 or remainder)
+        if split:
+            count -= count % 2
         side = plate_side(self.unit)
         for index in range(1, count + 1):
             self.lines.append(
                 f"XC{name}_{index} {plus} {minus} cap_cmim w={side*1e6:.3f}u l={side*1e6:.3f}u")
-        if remainder > 1e-18:
+        if split:
+            rest = value - count * self.unit
+            half = plate_side(rest / 2)
+            for index in (1, 2):
+                self.lines.append(
+                    f"XC{name}_h{index} {plus} {minus} cap_cmim w={half*1e6:.3f}u l={half*1e6:.3f}u"
+                    f"  $ {rest / 2 / self.unit:.3f} unit, {half_reason(rest / self.unit)}")
+        elif remainder:
             fraction = plate_side(remainder)
             self.lines.append(
                 f"XC{name}_f {plus} {minus} cap_cmim w={fraction*1e6:.3f}u l={fraction*1e6:.3f}u"
                 f"  $ {remainder / self.unit:.3f} unit")
         self.lines.append(f"CB{name} {minus} vss {BOTTOM_PLATE*value*1e15:.2f}f  $ plate estimate")
         self.lines.append(f"CT{name} {plus} vss {TOP_PLATE*value*1e15:.2f}f  $ plate estimate")
+
+
+def half_reason(rest):
+    """What a pair of half plates stands in for, rest in units."""
+    if abs(rest - 1) < 1e-9:
+        return "half of the odd unit"
+    if rest > 1:
+        return f"half of the odd unit and the {rest - 1:.3f} remainder"
+    return f"half of the {rest:.3f} remainder"
 
 
 def plate_side(value):

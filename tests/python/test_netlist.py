@@ -2,13 +2,14 @@
 # test_netlist.py  capacitor arrays and ratios of the generated cells
 # ----------------------------------------------------------------------------
 import re
+from collections import Counter
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from chfilter import netlist
-from chfilter.counts import SUMMER, TYPED
+from chfilter.counts import SUMMER, TYPED, UNIT
 
 CELLS = Path(__file__).resolve().parents[2] / "cells"
 FILES = {"fir_cell1": "cell1", "fir_cell2": "cell2", "fir_cell3": "cell3",
@@ -63,10 +64,29 @@ def test_summer_ratios():
 @pytest.mark.parametrize("stem", sorted(FILES) + ["summer"])
 def test_one_unit_size_per_block(stem):
     text = (CELLS / f"{stem}.spice").read_text()
-    sizes = {plate for (name, side), plates in netlist.read_plates(text).items() for plate in plates}
-    fractions = re.findall(r"^XC\w+_f\s", text, re.M)
-    assert len(sizes) - (1 if fractions else 0) == 1
-    assert len(set(fractions)) == len(fractions) <= 2
+    plates = re.findall(r"^XC(\w+?)([pn])_(\w+)\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s", text, re.M)
+    assert len({width for _, _, index, width in plates if index.isdigit()}) == 1
+    others = {}
+    for name, side, index, width in plates:
+        if not index.isdigit():
+            others.setdefault((name, side), []).append((index[0], width))
+    for key, found in others.items():
+        assert [kind for kind, _ in found] in (["f"], ["h", "h"]), key
+        assert len({width for _, width in found}) == 1, key
+
+
+def test_drawn_sides_fill_mirrored_pairs():
+    text = (CELLS / "den_cell.spice").read_text()
+    unit = netlist.plate_value(*(2 * [netlist.plate_side(UNIT["cell5"])]))
+    for (name, side), plates in netlist.read_plates(text).items():
+        counts = Counter(plates)
+        assert all(count % 2 == 0 for count in counts.values()), (name, side, counts)
+    # half plates stand in for the 0.72 remainder of C21 and the odd unit of C22
+    halves = {name: netlist.plate_value(*plates[-1]) for (name, side), plates in netlist.read_plates(text).items()
+              if side == "p" and len(set(plates)) > 1}
+    assert sorted(halves) == ["C21", "C22"]
+    assert 2 * halves["C21"] == pytest.approx(0.72 * UNIT["cell5"], rel=TOLERANCE)
+    assert 2 * halves["C22"] == pytest.approx(unit, rel=TOLERANCE)
 
 
 @pytest.mark.parametrize("stem", sorted(FILES) + ["summer"])
