@@ -1772,3 +1772,99 @@ benches/ladder.py, signoff sim). The same deck with ideal supplies held
 every point from -0.35 to +0.35 V per side (ngspice on the deck that signoff
 wrote). The pin models only shape time steps, so this operating-point bench
 keeps ideal supplies and an ideal 10 uA reference.
+
+59 Pole capacitors off the array centre
+=======================================
+
+C21 of the drawn cell had 6 units and a 0.72-unit plate per side, and C22
+had 13 units per side. The layout script dealt each side's plates out in
+mirrored pairs and put the odd plate of the p side and of the n side of one
+capacitor on one mirrored pair, so neither side had its centroid on the
+array centre, and the fraction plate of C21 faced a full unit. The rows of
+the array also stood at unequal pitches, from 33.44 to 49.44 um, because the
+channel below each row holds a track for every net of that row, and this
+moved even whole mirrored pairs off the centre in y. Computed from the old
+script's placement, the capacitance-weighted centroid of each side lay 5.9
+to 6.6 um from the centre for C10, C12 and C13 and 12.9 to 38.8 um for C21
+and C22.
+
+In a drawn cell the netlist generator now splits the remainder and any odd
+unit of a capacitor into two equal half plates per side. C21 keeps its 6
+units and takes two 14.644 um plates of 0.36 unit, and C22 takes 12 units
+and two 17.267 um plates of half a unit. Each half plate's side solves the
+cap_cmim model's area term (1.5 fF/um2) and edge term (40 aF/um) for half
+the capacitance that the pair replaces, so every total stays as it was.
+The layout script gives each mirrored pair two plates of one side and one
+size, refuses an odd count of any size, centres a small plate in its slot
+and pads every channel of the array to the tallest, which sets all rows at
+47.84 um. The array gained a row, and the cell grew from 445.9 x 1249.1 um
+to 445.9 x 1327.3 um. tests/python/test_cap_array.py takes the plates from
+the script's own placement and requires every side's centroid within
+10 nm of the centre and the rows at one pitch, and finds a plate moved
+onto a dummy's slot.
+
+The table below gives the totals per side and the ratio errors against the
+unit counts, computed with the model's area and edge terms from the plate
+sizes of the schematic (1 nm steps) and of the drawn layout, which snaps
+them to 5 nm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic before
+     - schematic after
+     - drawn before
+     - drawn after
+   * - C21 per side
+     - 6048.15 fF
+     - 6048.19 fF
+     - 6047.20 fF
+     - 6047.40 fF
+   * - C22 per side
+     - 11700.36 fF
+     - 11700.31 fF
+     - 11698.45 fF
+     - 11698.34 fF
+   * - C21/C12 error
+     - -6.9 ppm
+     - +1.0 ppm
+     - +0.3 ppm
+     - +33 ppm
+   * - C10/C22 and C13/C22 error
+     - 0
+     - +4.7 ppm
+     - 0
+     - +9.9 ppm
+
+The half plates carry more edge for their area than a unit, so the ratios
+now depend slightly on the etch. With every plate side 0.1 um short, C21/C12
+moves by -0.059 % (-0.016 % before) and C10/C22 by +0.026 % (none before),
+well inside the trim's range.
+
+The runs were made on the new layout. `make layout rules extract` passed
+the project's rules with no violation and LVS matched uniquely (327
+devices, 161 nets), `signoff run signoff/den_cell.toml --only drc` passed,
+and the planted swapped-plate fault, rebased on the new script, still
+fails LVS. The stability bench of the extracted cell with its fingers
+merged (signoff sim at typical) gave the margins below, before and after
+the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop
+     - before
+     - after
+   * - phase 1, differential
+     - 80.75 deg
+     - 80.75 deg
+   * - phase 2, differential
+     - 85.1 deg
+     - 85.3 deg
+   * - phase 4, differential
+     - 86.4 deg
+     - 86.4 deg
+   * - phase 3, common mode (least)
+     - 64.67 deg
+     - 64.67 deg

@@ -317,7 +317,7 @@ stay open here.
      - Even counts per side or the odd unit at the centre, with a centroid
        test.
      - that test; LVS of the drawn cell
-     - open
+     - covered (Design failures, Section 59)
    * - R25
      - high
      - Noise and current are out of balance; the storage capacitors' noise
