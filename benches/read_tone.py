@@ -9,20 +9,23 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from chfilter import readout, tone  # noqa: E402
+from chfilter import readout, response, tone  # noqa: E402
 
 # The reading fits the pole-pair transient beside the tone, so settling only
 # has to cover the deck's raised-cosine onset (tonset) and the 12-sample
 # memory of the numerator cells.
-# The stopband tone leaves about 0.3 mV at the output, beside up to 0.9 mV of
-# its third harmonic aliased to 400 kHz in the passband and some 30 uV of
-# slow settling, so that reading fits the aliased harmonics as well and
-# accepts a residual of a quarter of the tone (about 0.3 dB of reading error).
-# bench       tone (Hz)  input (V diff peak)  settle  read  aliases (Hz)     residual  record
+# The stopband tone is read at the passband's full-scale input (0.44 V peak
+# differential, 0.3 V peak out at 200 kHz) and leaves about 0.23 mV at the
+# output, beside the harmonics of the input that the filter makes and that
+# alias into the band: up to the seventh they land at 0.4, 0.8, 1.6 and
+# 2.0 MHz, and the reading fits them all. A residual of a quarter of the tone
+# is accepted (about 0.3 dB of reading error).
+STOPBAND_ALIASES = tone.aliases(1.2e6, response.SAMPLE_RATE, range(2, 8))
+# bench       tone (Hz)  input (V diff peak)  settle  read  aliases (Hz)       residual  record
 BENCHES = {
-    "response": (200e3,    0.2,                 16,     20,   (),              2e-3,     "response.dat"),
-    "edge":     (800e3,    0.2,                 16,     20,   (),              2e-3,     "edge.dat"),
-    "stopband": (1.2e6,    0.6,                 60,     40,   (0.4e6, 1.6e6),  0.25,     "stopband.dat"),
+    "response": (200e3,    0.2,                 16,     20,   (),                2e-3,     "response.dat"),
+    "edge":     (800e3,    0.2,                 16,     20,   (),                2e-3,     "edge.dat"),
+    "stopband": (1.2e6,    0.44,                16,     40,   STOPBAND_ALIASES,  0.25,     "stopband.dat"),
 }
 TONE_START = 0.75e-6
 

@@ -80,6 +80,24 @@ def tone(samples, frequency, sample_rate):
     return 2.0 * np.dot(samples, basis) / count
 
 
+def aliases(frequency, sample_rate, orders):
+    """Frequencies, from 0 to half the sample rate, at which the harmonics
+    of the given orders land once sampled, each once, lowest first.
+
+    A harmonic that lands at zero joins the offset and is left out. One that
+    lands on the tone itself cannot be told from it, so that is refused.
+    """
+    out = set()
+    for order in orders:
+        alias = (order * frequency) % sample_rate
+        alias = min(alias, sample_rate - alias)
+        if np.isclose(alias, frequency, rtol=0, atol=1e-6 * sample_rate):
+            raise RecordError(f"harmonic {order} of {frequency:g} Hz lands on the tone itself")
+        if not np.isclose(alias, 0, rtol=0, atol=1e-6 * sample_rate):
+            out.add(float(alias))
+    return tuple(sorted(out))
+
+
 def harmonics(samples, frequency, sample_rate, orders=range(2, 10)):
     """Amplitudes of the harmonics that lie below fs/2 or alias back."""
     out = {}
@@ -101,11 +119,18 @@ FIT_RESIDUAL_LIMIT = 2e-3     # rms residual, relative to the tone amplitude
 
 
 def _fit_basis(count, omegas, pole):
+    """Columns: cosine and sine of each tone, the pole pair, the offset.
+
+    A tone at half the sample rate has no sine part at the sample instants,
+    so it takes one column only; the first tone keeps its two.
+    """
     n = np.arange(count)
     mode = pole ** n
     columns = []
     for omega in omegas:
-        columns += [np.cos(omega * n), -np.sin(omega * n)]
+        columns.append(np.cos(omega * n))
+        if not np.isclose(omega, np.pi):
+            columns.append(-np.sin(omega * n))
     return np.column_stack(columns + [mode.real, -mode.imag, np.ones(count)])
 
 
@@ -134,6 +159,8 @@ def fitted_tone(samples, frequency, sample_rate, pole_guess, others=(), residual
     if count < 12 or not np.all(np.isfinite(samples)):
         raise RecordError(f"{count} samples, or some not finite; at least 12 finite needed")
     omegas = [2 * np.pi * f / sample_rate for f in (frequency, *others)]
+    if any(not 0 < omega <= np.pi for omega in omegas) or np.isclose(omegas[0], np.pi):
+        raise RecordError("every tone must lie above zero and up to half the sample rate, the read one below it")
     if count < 2 * len(omegas) + 6:
         raise RecordError(f"{count} samples are too few for {len(omegas)} tones and a pole pair")
 

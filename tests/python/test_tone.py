@@ -131,3 +131,55 @@ def test_fit_reads_a_tone_beside_an_aliased_harmonic():
     value, _ = tone.fitted_tone(samples, 1.2e6, FS, POLE, others=(0.4e6,))
     assert abs(value) == pytest.approx(0.003, rel=1e-6)
     assert np.angle(value) == pytest.approx(0.4, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# harmonics of the stopband tone, aliased
+# ----------------------------------------------------------------------------
+
+STOPBAND_ALIASES = (0.4e6, 0.8e6, 1.6e6, 2.0e6)
+
+
+def test_aliases_of_the_stopband_tone_up_to_the_seventh_harmonic():
+    assert tone.aliases(1.2e6, FS, range(2, 8)) == STOPBAND_ALIASES
+    assert tone.aliases(1.2e6, FS, [3, 7]) == (0.4e6,)
+    # the 10th harmonic lands at zero and joins the offset
+    assert tone.aliases(1.2e6, FS, [10]) == ()
+
+
+def test_a_harmonic_on_the_tone_itself_is_refused():
+    with pytest.raises(tone.RecordError):
+        tone.aliases(1e6, FS, [3])
+
+
+@pytest.mark.parametrize("order", range(2, 8))
+def test_fit_reads_the_stopband_tone_beside_each_harmonic(order):
+    alias = tone.aliases(1.2e6, FS, [order])[0]
+    # twenty times the tone, as a harmonic made inside the filter can be
+    harmonic = cosine(0.004, 1.1, alias, count=40)
+    samples = tone_and_mode(0.0002, -0.6, 1.2e6, mode=0.002, offset=-5e-4, count=40) + harmonic
+    value, _ = tone.fitted_tone(samples, 1.2e6, FS, POLE, others=STOPBAND_ALIASES, residual_limit=0.25)
+    assert abs(value) == pytest.approx(0.0002, rel=1e-6)
+    assert np.angle(value) == pytest.approx(-0.6, abs=1e-5)
+    others = tuple(f for f in STOPBAND_ALIASES if f != alias)
+    with pytest.raises(tone.RecordError):
+        tone.fitted_tone(samples, 1.2e6, FS, POLE, others=others, residual_limit=0.25)
+
+
+def test_fit_beside_every_harmonic_sees_factor_of_two_and_sign():
+    harmonics = sum(cosine(0.003 / k, 0.3 * k, f, count=40) for k, f in enumerate(STOPBAND_ALIASES, 1))
+    read = {}
+    for amplitude in (0.0001, 0.0002, -0.0002):
+        samples = tone_and_mode(amplitude, 0.5, 1.2e6, mode=0.002, count=40) + harmonics
+        read[amplitude], _ = tone.fitted_tone(samples, 1.2e6, FS, POLE, others=STOPBAND_ALIASES,
+                                              residual_limit=0.25)
+    assert abs(read[0.0002] / read[0.0001]) == pytest.approx(2.0, rel=1e-6)
+    assert abs(np.angle(read[-0.0002] / read[0.0002])) == pytest.approx(np.pi, abs=1e-6)
+
+
+def test_a_tone_outside_the_band_is_refused():
+    samples = tone_and_mode(0.3, 0.0, 800e3, count=40)
+    with pytest.raises(tone.RecordError):
+        tone.fitted_tone(samples, 800e3, FS, POLE, others=(2.4e6,))
+    with pytest.raises(tone.RecordError):
+        tone.fitted_tone(samples, 2.0e6, FS, POLE)
