@@ -174,7 +174,7 @@ mismatch30: logic extract
 # start-up benches whole) at the other corners; the table goes to
 # build/ladder/results.csv
 LADDER_ONE  := loose trtol1 step2n5 step1n step0n5 reltol chgtol tight0 tight1 tight2 tight3
-LADDER_TONE := loose tight1 tight2
+LADDER_TONE := loose step1n tight1 tight2
 LADDER_BOTH := deck tight1 tight2
 
 ladder: logic extract

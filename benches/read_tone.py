@@ -13,7 +13,8 @@ from chfilter import readout, response, tone  # noqa: E402
 
 # The reading fits the pole-pair transient beside the tone, so settling only
 # has to cover the deck's raised-cosine onset (tonset) and the 12-sample
-# memory of the numerator cells.
+# memory of the numerator cells. The stopband reading settles 8 samples more,
+# because its residual falls from 0.44 to 0.27 of the tone at slow_hot.
 # The stopband tone is read at the passband's full-scale input (0.44 V peak
 # differential, 0.3 V peak out at 200 kHz) and leaves about 0.23 mV at the
 # output, beside the harmonics of the input that the filter makes and that
@@ -25,7 +26,7 @@ STOPBAND_ALIASES = tone.aliases(1.2e6, response.SAMPLE_RATE, range(2, 8))
 BENCHES = {
     "response": (200e3,    0.2,                 16,     20,   (),                2e-3,     "response.dat"),
     "edge":     (800e3,    0.2,                 16,     20,   (),                2e-3,     "edge.dat"),
-    "stopband": (1.2e6,    0.44,                16,     40,   STOPBAND_ALIASES,  0.25,     "stopband.dat"),
+    "stopband": (1.2e6,    0.44,                24,     40,   STOPBAND_ALIASES,  0.25,     "stopband.dat"),
 }
 TONE_START = 0.75e-6
 

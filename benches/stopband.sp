@@ -13,7 +13,7 @@ Channel filter stopband-edge attenuation
 .control
 set wr_singlescale
 save v(loadp) v(loadn) v(sample) v(ready) i(vdd) i(vddh)
-tran 1n 18.95u 0 1n uic
+tran 1n 16.95u 0 1n uic
 wrdata stopband.dat v(sample) v(ready) v(loadp) v(loadn) i(vdd) i(vddh)
 shell python3 $ROOT/benches/run_cpu.py
 .endc

@@ -17,8 +17,8 @@ FIR cell multiplexes one gain-boosted folded-cascode OTA over four clock
 phases of 62.5 ns, and the summer transfers once a sample over two phases.
 The switches are thick-oxide NMOS driven to the 3.3 V rail by level-shifting
 drivers. Every capacitor is an array of unit cap_cmim plates of one size per
-block. A 4-bit binary bank on C21 of the pole cell trims the passband edge by
--4 % to +4 %. A SystemVerilog phase generator makes the phases and sequences
+block. A 4-bit binary bank scales C21 of the pole cell by -4 % to +4 %, which
+trims the angle of the pole pair. A SystemVerilog phase generator makes the phases and sequences
 the wake-up, and a supply sense holds it off until the driver rail is up.
 
 .. code-block:: text
@@ -300,10 +300,21 @@ below.
 8 Trim procedure
 ================
 
+The 4-bit bank scales C21 of the pole cell from 0.96 to 1.04 times its
+nominal value in 16 equal steps, with code 8 at 1.0027. C21 sets the angle of
+the pole pair, and the passband edge sits on the peak that the pole pair
+makes, so the bank moves the edge phase far more than the edge gain. On the
+ideal response with C21 nominal (python/chfilter/trim.py, computed, not
+simulated) the edge phase moves from +5.6 to -5.6 degrees over the codes,
+about 0.75 degrees a code, while the edge gain moves only from -0.073 dB at
+code 0 to +0.006 dB at code 10. The bank therefore trims the pole angle. It
+cannot restore edge gain that the cells lose to settling, so the edge error
+before trim must itself stay within the limit.
+
 The trim procedure (python/chfilter/trim.py) applies the edge tone and the
 fs/20 tone, corrects the edge phase for the tester's path delay with the
 fs/20 phase, steps the code and keeps the code that minimises the complex
-error at the edge. In CI it runs on the real-number model at each corner,
+error at the edge, so in practice the edge phase chooses it. In CI it runs on the real-number model at each corner,
 and the whole filter on transistors is then run at the chosen code. The plot
 gives the edge gain and phase over the codes for a nominal part and for C21
 off by 3 %, computed from the ideal response (python/chfilter/trim.py), not

@@ -1931,3 +1931,115 @@ the change.
      - 64.67 deg
      - 64.67 deg
 
+
+61 Stopband read at full scale, beside every alias (R27, R26)
+=============================================================
+
+The stopband bench drove 0.6 V peak differential, more than the passband's
+full-scale input (0.3 V peak out at 200 kHz takes 0.44 V peak in), and its
+reader fitted only the aliases of the second and third harmonics (1.6 and
+0.4 MHz). The fourth to seventh harmonics of 1.2 MHz land at 0.8 and
+2.0 MHz, the latter at half the sample rate, where a tone has no sine part
+at the sample instants. The bench now drives 0.44 V with a 1 us onset, and
+the reader fits every alias up to the seventh harmonic (python/chfilter/
+tone.py, aliases, with a single column at half the sample rate).
+tests/python/test_tone.py reads a 0.2 mV tone beside a harmonic of each
+order at twenty times its size, refuses it when that harmonic's alias is
+left out of the fit, and sees a factor of two and a sign beside all of
+them.
+
+Because the pole-pair transient is fitted, the record only has to cover the
+onset, the numerator memory and the read window. On 25.95 us records at
+0.44 V (1 ns limit, chgtol 1e-13, signoff sim through benches/ladder.py,
+schematic with cell 5 extracted) the typical reading was 0.24 dB after 16
+samples of settling, 0.31 dB after 24 and 0.25 dB after 40, with a fit
+residual of 0.20 to 0.16 of the tone. At slow_hot the residual fell from
+0.44 of the tone after 16 samples to 0.27 after 24 and 0.22 after 40, and
+at slow_cold it stayed at 0.50 to 0.68, so the reading settles 24 samples
+and reads 40, and the record is 16.95 us instead of 25.95 us. At both slow
+corners the alias of the third harmonic at 400 kHz is 2.6 mV beside a
+0.2 mV tone, against 0.14 mV at typical, and the fit is still refused
+there.
+
+62 A 1 ns limit at chgtol 1e-13 (cost, R26)
+===========================================
+
+At typical the edge read 0.2006 dB with a 1 ns step limit and chgtol 1e-13
+(751 CPU s), against 0.2032 dB at tight1 (947 CPU s) and 0.2056 dB at
+tight2, so the tone benches were tried at chgtol 1e-13 to save about a
+quarter of their CPU time. At slow_hot the same options read 0.9091 dB
+(673 CPU s) against 0.9492 at tight1 (931 CPU s) and 0.9367 at tight2, which
+is 0.040 dB from tight1 and 0.028 dB from tight2, beyond the 0.02 dB that a
+converged figure may move. The response bench at typical read 0.0068 dB
+(683 CPU s) against 0.0089 at tight1, and the response deck ran its first
+3 us at slow_cold, slow_hot and fast_hot without a stall. The tone benches
+stay at tight1, because the convergence of the main figure at slow_hot
+decides the options and the cost does not. The runs are in
+build/ladder/results.csv (benches/ladder.py, signoff sim, schematic with
+cell 5 extracted and its fingers merged, before the pole capacitors of
+Section 60 were made common-centroid).
+
+63 Reference current proportional to temperature (R21, attempt)
+===============================================================
+
+At slow_hot the core draws 4.19 mA against 4.89 mA at typical. The OTA gain
+bench (ota_gain, k = 1, schematic, signoff sim) puts the loss in the OTA
+itself: its supply current falls from 0.562 to 0.481 mA and its
+transconductance from 3.37 to 2.60 mS, with gm/Id from 20.4 to 18.4 per
+volt. Which mirror loses the current was not traced. A reference
+current of 10 uA at 27 C proportional to absolute temperature (11.93 uA at
+85 C, 7.77 uA at -40 C) leaves the typical corner as it is and was tried on
+the tap benches at slow_hot (signoff sim of benches/taps.toml, schematic,
+the reference pin model with the new law). The largest tap errors fell as
+below, and the whole-filter errors that python/chfilter/taps.py predicts
+from the taps went from -0.231 to -0.161 dB at fs/20 and from -0.988 to
+-0.656 dB at the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - 10 uA
+     - proportional
+   * - cell 1
+     - 1.40 %
+     - 0.93 %
+   * - cell 3
+     - 0.66 %
+     - 0.44 %
+   * - cell 4
+     - 0.67 %
+     - 0.46 %
+   * - cell 2
+     - 0.83 %
+     - 0.63 %
+   * - cell 5
+     - 1.04 %
+     - 0.53 %
+   * - summer
+     - 1.44 %
+     - 1.10 %
+
+The summer alone carries -0.52 dB of the edge error at 10 uA and -0.41 dB
+with the proportional reference, so the reference law cannot bring the edge
+under 0.3 dB by itself. The OTA gain bench at 11.93 uA also failed its
+operating point at slow_hot and railed every target at fast_hot, while
+10.5, 11.0 and 11.5 uA converged with every target held, so its operating
+points would have to be made robust before the law could change. The law
+was not adopted. The next attempt goes to the summer's settling.
+
+64 OTA current moved to the summer (R21, attempt)
+=================================================
+
+The summer carries half of the edge error at slow_hot (Section 63), so OTA
+width and current were moved to it from the two cells that settle best: the
+summer's OTA from k = 1.05 to 1.55, cell 3's from 1.2 to 1.0 and cell 4's
+from 1.6 to 1.35, which keeps the sum of k and so the core current. On the
+tap benches at slow_hot (signoff sim of benches/taps.toml, schematic, 10 uA
+reference) the summer's largest tap error fell from 1.44 to 0.67 %, but
+cell 3's rose from 0.66 to 1.27 % and cell 4's from 0.67 to 1.17 %. The
+errors that python/chfilter/taps.py predicts from the taps moved from
+-0.988 to -0.814 dB at the edge and from -0.231 to -0.272 dB at fs/20. Every
+cell is short of settling at slow_hot, so moving current between them
+trades one error for another, and the change was not adopted. The summer's
+error at typical is 0.115 % on the same bench.

@@ -1,6 +1,6 @@
 # Channel-select filter
 
-A fully differential switched-capacitor channel-select filter for the baseband of a low-power Bluetooth receiver on IHP SG13G2. It samples at 4 MS/s from a 16 MHz clock and realises an eight-zero, two-pole IIR low-pass with a passband edge of 800 kHz and a stopband edge of 1.2 MHz. Four second-order direct-form FIR cells in cascade give the zeros, and a fifth FIR cell in the feedback path of an output summer gives the poles. Each FIR cell multiplexes one folded-cascode OTA over four clock phases, and a 4-bit trim bank on C21 of the pole cell sets the passband edge in production. A SystemVerilog phase generator makes the four non-overlapping phases and sequences the wake-up.
+A fully differential switched-capacitor channel-select filter for the baseband of a low-power Bluetooth receiver on IHP SG13G2. It samples at 4 MS/s from a 16 MHz clock and realises an eight-zero, two-pole IIR low-pass with a passband edge of 800 kHz and a stopband edge of 1.2 MHz. Four second-order direct-form FIR cells in cascade give the zeros, and a fifth FIR cell in the feedback path of an output summer gives the poles. Each FIR cell multiplexes one folded-cascode OTA over four clock phases, and a 4-bit trim bank on C21 of the pole cell trims the angle of the pole pair, and with it the phase at the passband edge, in production. A SystemVerilog phase generator makes the four non-overlapping phases and sequences the wake-up.
 
 ## 1 Block diagram
 
