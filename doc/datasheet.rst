@@ -270,6 +270,18 @@ model sweep is that run's model at typical.
 
 .. image:: passband.png
 
+The stopband row is read with a 1.2 MHz tone at the passband's full-scale
+input, 0.44 V peak differential (the input that gives 0.3 V peak out at
+200 kHz). The reader fits the tone beside the pole-pair transient and every
+alias of its harmonics up to the seventh (0.4, 0.8, 1.6 and 2.0 MHz), over
+40 output samples after 24 of settling. At typical the stopband holds up to
+0.8 V peak differential out of band (2.65 dB against the 3 dB limit), and at
+1.0 V the reading is refused, with the third harmonic's alias at 400 kHz at
+48 mV (signoff sim of the stopband deck at each input, tight1 options,
+schematic with the pole cell extracted, doc/design_failures.rst Section 61).
+At slow_hot and slow_cold the same alias is 2.6 mV at 0.44 V, and the
+reading is refused.
+
 6 Noise
 =======
 

@@ -1961,6 +1961,25 @@ corners the alias of the third harmonic at 400 kHz is 2.6 mV beside a
 0.2 mV tone, against 0.14 mV at typical, and the fit is still refused
 there.
 
+At the CI options (tight1) and typical the reading is 0.172 dB, with a
+residual of 0.09 of the tone, against 0.295 dB at tight2 (0.5 ns limit,
+reltol 1e-4), on 18.95 us records read with the same window (1553 and 3661
+CPU s, benches/ladder.py, schematic with cell 5 extracted before the change
+of Section 60). The two differ by 0.12 dB, more than the 0.02 dB of a
+converged figure but within the reading's own spread: the same tight1
+record reads 0.094 to 0.263 dB as the settling runs from 16 to 30 samples,
+because the 0.22 mV tone sits beside some 20 to 36 uV of residual. The
+stopband figure therefore stays listed in the convergence row.
+
+The third harmonic grows much faster than the cube of the input. Its
+alias at 400 kHz read 0.25 mV at 0.44 V in the tight1 record above. At
+typical and tight1 options, on 16.95 us records with the drawn cell as
+extracted after Section 60 (signoff sim, one deck per input), it read
+2.15 mV at 0.6 V, 20.4 mV at 0.8 V and 48 mV at 1.0 V peak differential,
+and the stopband error 0.63 dB at 0.6 V and 2.65 dB at 0.8 V. At 1.0 V the
+fit was refused with a residual of 0.36 of the tone, where it would read
+4.9 dB.
+
 62 A 1 ns limit at chgtol 1e-13 (cost, R26)
 ===========================================
 
