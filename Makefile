@@ -8,7 +8,7 @@ COSIM_BUILD := build/logic/cosim
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG      := signoff/channel_filter.toml
 
-.PHONY: all setup logic cells layout extract rules layout-picture response logic-compare logic-alone taps blocks crossings ladder mismatch30 plots test check signoff cost pending logic-bench logic-reset logic-flow clean
+.PHONY: all setup logic cells layout extract rules layout-picture response logic-compare logic-alone taps tones blocks crossings ladder mismatch30 plots test check signoff cost pending logic-bench logic-reset logic-flow clean
 
 all: logic
 
@@ -124,6 +124,12 @@ taps: logic extract
 	for corner in $(CORNERS); do for bench in $(TAP_BENCHES); do \
 	  signoff sim benches/taps.toml $$bench --corner $$corner --out build/taps/$$corner/$$bench || exit 1; done; \
 	  PYTHONPATH=python $(PYTHON) -m chfilter.taps $$corner $(TAP_BENCHES:%=build/taps/$$corner/%); done
+
+# Cell 1 alone on the stopband tone at every corner: the third harmonic at
+# its sampled charge, first transfer and the charge its next stage takes
+tones:
+	for corner in $(CORNERS); do \
+	  signoff sim benches/tones.toml tone_cell1 --corner $$corner --out build/tones/$$corner/tone_cell1 || exit 1; done
 
 # The block benches at every corner: OTA gain over the swing, common-mode
 # reset and release, input noise with its largest devices and power-down
