@@ -21,6 +21,7 @@ from chfilter import readout, response, tone  # noqa: E402
 # 2.0 MHz, and the reading fits them all. A residual of a quarter of the tone
 # is accepted (about 0.3 dB of reading error).
 STOPBAND_ALIASES = tone.aliases(1.2e6, response.SAMPLE_RATE, range(2, 8))
+STOPBAND_THIRD = tone.aliases(1.2e6, response.SAMPLE_RATE, [3])[0]
 # bench       tone (Hz)  input (V diff peak)  settle  read  aliases (Hz)       residual  record
 BENCHES = {
     "response": (200e3,    0.2,                 16,     20,   (),                2e-3,     "response.dat"),
@@ -52,6 +53,9 @@ def figures(bench, folder, vdd):
     else:
         out["error_db"] = error
         out["attenuation_db"] = -20 * math.log10(abs(measured))
+        tones = readout.output_tones(record, frequency, start, count, aliases, residual)
+        out["tone_uv"] = tones[frequency] * 1e6
+        out["third_harmonic_uv"] = tones[STOPBAND_THIRD] * 1e6
     return out
 
 

@@ -75,3 +75,12 @@ def gain_error(record, frequency, amplitude, onset, start, count, others=(),
                                  others, residual_limit)
     measured = output / input_phasor(amplitude, frequency, onset, edges[0])
     return measured, complex(response.ideal(frequency)), edges
+
+
+def output_tones(record, frequency, start, count, others=(), residual_limit=tone.FIT_RESIDUAL_LIMIT):
+    """Output amplitude of the read tone and of every fitted alias, in V,
+    from the same fit as gain_error."""
+    edges = record.window(start, count)
+    values, _ = tone.fitted_tones(record.output(edges), frequency, response.SAMPLE_RATE, response.poles()[0],
+                                  others, residual_limit)
+    return {key: abs(value) for key, value in values.items()}

@@ -176,3 +176,25 @@ def fitted_tone(samples, frequency, sample_rate, pole_guess, others=(), residual
     if abs(amplitude) == 0 or np.sqrt(np.mean(error ** 2)) > residual_limit * abs(amplitude):
         raise RecordError("the samples are not a tone beside one pole pair (fit residual too large)")
     return amplitude, pole
+
+
+def fitted_tones(samples, frequency, sample_rate, pole_guess, others=(), residual_limit=FIT_RESIDUAL_LIMIT):
+    """Complex amplitudes of the read tone and of every other fitted tone.
+
+    The fit is that of fitted_tone. Returns a dict from frequency to
+    amplitude, the read tone included, and the pole. A tone at half the
+    sample rate has a real amplitude only.
+    """
+    _, pole = fitted_tone(samples, frequency, sample_rate, pole_guess, others, residual_limit)
+    frequencies = (frequency, *others)
+    omegas = [2 * np.pi * f / sample_rate for f in frequencies]
+    solution, _ = _fit_at(np.asarray(samples, dtype=float), omegas, pole)
+    out, column = {}, 0
+    for value, omega in zip(frequencies, omegas):
+        if np.isclose(omega, np.pi):
+            out[value] = complex(solution[column], 0.0)
+            column += 1
+        else:
+            out[value] = complex(solution[column], solution[column + 1])
+            column += 2
+    return out, pole

@@ -70,3 +70,14 @@ def test_record_without_ready_fails(tmp_path):
     write_record(tmp_path / "idle.dat", 1.0, ready_at=1.0)
     with pytest.raises(tone.RecordError, match="ready"):
         readout.Record(tmp_path / "idle.dat", VDD)
+
+
+def test_output_tones_read_the_held_amplitude(tmp_path):
+    target = complex(response.ideal(200e3))
+    write_record(tmp_path / "one.dat", target)
+    write_record(tmp_path / "two.dat", 2 * target)
+    one = readout.output_tones(readout.Record(tmp_path / "one.dat", VDD), 200e3, 9e-6, 20, (400e3,))
+    two = readout.output_tones(readout.Record(tmp_path / "two.dat", VDD), 200e3, 9e-6, 20, (400e3,))
+    assert one[200e3] == pytest.approx(0.2 * abs(target), rel=2e-3)
+    assert one[400e3] < 1e-3 * one[200e3]
+    assert two[200e3] / one[200e3] == pytest.approx(2.0, rel=1e-6)

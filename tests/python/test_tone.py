@@ -133,6 +133,21 @@ def test_fit_reads_a_tone_beside_an_aliased_harmonic():
     assert np.angle(value) == pytest.approx(0.4, abs=1e-6)
 
 
+def test_fit_reads_the_aliased_harmonic_itself():
+    harmonic = cosine(0.008, 1.0, 0.4e6, count=40)
+    samples = tone_and_mode(0.003, 0.4, 1.2e6, mode=0.001, count=40) + harmonic
+    values, _ = tone.fitted_tones(samples, 1.2e6, FS, POLE, others=(0.4e6, 2.0e6))
+    assert abs(values[1.2e6]) == pytest.approx(0.003, rel=1e-6)
+    assert abs(values[0.4e6]) == pytest.approx(0.008, rel=1e-6)
+    assert np.angle(values[0.4e6]) == pytest.approx(1.0, abs=1e-6)
+    assert abs(values[2.0e6]) < 1e-9
+    doubled, _ = tone.fitted_tones(samples + harmonic, 1.2e6, FS, POLE, others=(0.4e6, 2.0e6))
+    assert abs(doubled[0.4e6] / values[0.4e6]) == pytest.approx(2.0, rel=1e-6)
+    samples[5] = np.nan
+    with pytest.raises(tone.RecordError):
+        tone.fitted_tones(samples, 1.2e6, FS, POLE, others=(0.4e6,))
+
+
 # ----------------------------------------------------------------------------
 # harmonics of the stopband tone, aliased
 # ----------------------------------------------------------------------------
