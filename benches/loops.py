@@ -108,7 +108,7 @@ def block_deck(block, block_loops):
     """The loop deck of one OTA with every phase's loops appended."""
     first = block_loops[0]
     text = deck(LOOP_DECK, {"cf": first.cf, "cin": first.cin, "cl": first.cl, "k": loops.ota_scale(block), "kc": loops.ota_compensation(block),
-                            "short": 0 if first.differential else 1})
+                            "ks": loops.ota_source(block), "short": 0 if first.differential else 1})
     marker = "* phases\n"
     if text.count(marker) != 1:
         raise BenchError(f"{LOOP_DECK.name} has no single '* phases' line")
@@ -255,7 +255,8 @@ def ota_noise(folder):
     for block in loops.BLOCKS:
         run = f"noise_{block}"
         place = folder / run
-        figures = simulate(run, deck(NOISE_DECK, {"k": loops.ota_scale(block), "kc": loops.ota_compensation(block)}), place)
+        figures = simulate(run, deck(NOISE_DECK, {"k": loops.ota_scale(block), "kc": loops.ota_compensation(block),
+                                                       "ks": loops.ota_source(block)}), place)
         white[block] = need(figures, "white_noise_nv", run) * 1e-9
         inband[block] = need(figures, "inband_noise_nv", run) * 1e-9
         floor = need(figures, "white_noise_hz", run)

@@ -11,6 +11,7 @@ OTA loop gains in every phase of a cell
 .param cl    = 5p
 .param k     = 1
 .param kc    = 1
+.param ks    = 1
 .param short = 0
 
 * supplies and references
@@ -31,7 +32,7 @@ Bcka cka 0 V = time > 2.01u ? v(vddh) : v(ckap)
 Bckb ckb 0 V = time > 2.01u ? 0 : v(ckbp)
 Vrst rst 0 pulse(0 {vddh} 1n 0.5n 0.5n 300n 1)
 
-XA vgp vgn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k={k} kc={kc}
+XA vgp vgn outp outn ib1 vcmi vcmo cka ckb rst en vdda 0 ota k={k} kc={kc} ks={ks}
 
 * feedback network
 Cfp vgp outn {cf+1e-18}

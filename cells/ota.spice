@@ -7,7 +7,7 @@
 * (sg13_hv) or sits behind one, so that power-down leaves no wide thin-oxide
 * device with the full rail across it.
 
-.subckt ota inp inn outp outn ibias vcmi vcmo cka ckb rst en vdd vss k=1 kc=1
+.subckt ota inp inn outp outn ibias vcmi vcmo cka ckb rst en vdd vss k=1 kc=1 ks=1
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -95,11 +95,12 @@ xinn   foldp  inn    ntail  ntail sg13_lv_pmos w={300u*k} l=0.3u  ng={ceil(30*k-
 * Folding sinks and NMOS cascodes
 * ------------------------------------------------------------------------------
 * Half the pair current plus a source's, 166 uA x k at slow_hot, set by the
-* CMFB node. Thick oxide halves the drain conductance of a thin-oxide sink at
-* 0.2 V, which keeps booster noise off the output. Moderate inversion (gm/Id
-* near 10) for low noise per current.
-xsnkn  foldn  cmc    vss    vss   sg13_hv_nmos w={200u*k} l=1u    ng={ceil(20*k-1e-6)} as={60p*k}  ad={60p*k}  ps={200u*k+2u} pd={200u*k+2u}
-xsnkp  foldp  cmc    vss    vss   sg13_hv_nmos w={200u*k} l=1u    ng={ceil(20*k-1e-6)} as={60p*k}  ad={60p*k}  ps={200u*k+2u} pd={200u*k+2u}
+* CMFB node, and as wide as that current with the sources at ks. Thick oxide
+* halves the drain conductance of a thin-oxide sink at 0.2 V, which keeps
+* booster noise off the output. Moderate inversion (gm/Id near 10) for low
+* noise per current.
+xsnkn  foldn  cmc    vss    vss   sg13_hv_nmos w={200u*k*(11+3*ks)/14} l=1u ng={ceil(20*k*(11+3*ks)/14-1e-6)} as={60p*k*(11+3*ks)/14} ad={60p*k*(11+3*ks)/14} ps={200u*k*(11+3*ks)/14+2u} pd={200u*k*(11+3*ks)/14+2u}
+xsnkp  foldp  cmc    vss    vss   sg13_hv_nmos w={200u*k*(11+3*ks)/14} l=1u ng={ceil(20*k*(11+3*ks)/14-1e-6)} as={60p*k*(11+3*ks)/14} ad={60p*k*(11+3*ks)/14} ps={200u*k*(11+3*ks)/14+2u} pd={200u*k*(11+3*ks)/14+2u}
 * boosted, short and narrow for a small gate load on the booster
 xcasn  outn   gcnn   foldn  vss   sg13_lv_nmos w={40u*k}  l=0.2u  ng={ceil(4*k-1e-6)}  as={12p*k}  ad={12p*k}  ps={40u*k+2u}  pd={40u*k+2u}
 xcasp  outp   gcnp   foldp  vss   sg13_lv_nmos w={40u*k}  l=0.2u  ng={ceil(4*k-1e-6)}  as={12p*k}  ad={12p*k}  ps={40u*k+2u}  pd={40u*k+2u}
@@ -109,9 +110,11 @@ xcasp  outp   gcnp   foldp  vss   sg13_lv_nmos w={40u*k}  l=0.2u  ng={ceil(4*k-1
 * ------------------------------------------------------------------------------
 * 45 uA x k each by the mirror ratio, a third of the pair current for low
 * noise. Thick oxide for leakage, and short so that vbs settles within the
-* reset.
-xsrcn  srcn   vbs    vdd    vdd   sg13_hv_pmos w={130u*k} l=0.45u ng={ceil(13*k-1e-6)} as={39p*k}  ad={39p*k}  ps={130u*k+2u} pd={130u*k+2u}
-xsrcp  srcp   vbs    vdd    vdd   sg13_hv_pmos w={130u*k} l=0.45u ng={ceil(13*k-1e-6)} as={39p*k}  ad={39p*k}  ps={130u*k+2u} pd={130u*k+2u}
+* reset. While the OTA slews, only these sources pull an output up, so ks
+* multiplies them in a block whose output steps by most of full scale from
+* one phase to the next.
+xsrcn  srcn   vbs    vdd    vdd   sg13_hv_pmos w={130u*k*ks} l=0.45u ng={ceil(13*k*ks-1e-6)} as={39p*k*ks} ad={39p*k*ks} ps={130u*k*ks+2u} pd={130u*k*ks+2u}
+xsrcp  srcp   vbs    vdd    vdd   sg13_hv_pmos w={130u*k*ks} l=0.45u ng={ceil(13*k*ks-1e-6)} as={39p*k*ks} ad={39p*k*ks} ps={130u*k*ks+2u} pd={130u*k*ks+2u}
 * boosted, bulk on the source for a low Vsg within the booster's range
 xcpn   outn   gcpn   srcn   srcn  sg13_lv_pmos w={80u*k}  l=0.3u  ng={ceil(8*k-1e-6)}  as={24p*k}  ad={24p*k}  ps={80u*k+2u}  pd={80u*k+2u}
 xcpp   outp   gcpp   srcp   srcp  sg13_lv_pmos w={80u*k}  l=0.3u  ng={ceil(8*k-1e-6)}  as={24p*k}  ad={24p*k}  ps={80u*k+2u}  pd={80u*k+2u}
@@ -175,12 +178,12 @@ xc8p   gcpp   cc1p   vss    vss   sg13_lv_nmos w={2u*k}   l=4u    ng=1          
 * An eighth of one side at the same densities, about 30 uA x k, which charges
 * cmc through the reset switch before rst falls. The cascode gates copy the
 * booster references, so the replica sink sits near the folding node voltage.
-xrsc   nrsc   vbs    vdd    vdd   sg13_hv_pmos w={16.25u*k} l=0.45u ng={ceil(1.625*k-1e-6)} as={4.88p*k} ad={4.88p*k} ps={16.25u*k+2u} pd={16.25u*k+2u}
+xrsc   nrsc   vbs    vdd    vdd   sg13_hv_pmos w={16.25u*k*ks} l=0.45u ng={ceil(1.625*k*ks-1e-6)} as={4.88p*k*ks} ad={4.88p*k*ks} ps={16.25u*k*ks+2u} pd={16.25u*k*ks+2u}
 xrcp   vcmr   nrp    nrsc   vdd   sg13_lv_pmos w={11.2u*k}  l=0.5u  ng={ceil(1.12*k-1e-6)}  as={3.36p*k} ad={3.36p*k} ps={11.2u*k+2u}  pd={11.2u*k+2u}
 xrtl   nrtl   vbp    vdd    vdd   sg13_hv_pmos w={33.1u*k}  l=0.45u ng={ceil(3.31*k-1e-6)}  as={9.94p*k} ad={9.94p*k} ps={33.1u*k+2u}  pd={33.1u*k+2u}
 xrin   nrsk   vcmi   nrtl   nrtl  sg13_lv_pmos w={37.5u*k}  l=0.3u  ng={ceil(3.75*k-1e-6)}  as={11.25p*k} ad={11.25p*k} ps={37.5u*k+2u} pd={37.5u*k+2u}
 xrcn   vcmr   nrn    nrsk   vss   sg13_lv_nmos w={10u*k}    l=0.5u  ng={ceil(1*k-1e-6)}     as={3p*k}    ad={3p*k}    ps={10u*k+2u}    pd={10u*k+2u}
-xrsk   nrsk   vcmr   vss    vss   sg13_hv_nmos w={25u*k}    l=1u    ng={ceil(2.5*k-1e-6)}   as={7.5p*k}  ad={7.5p*k}  ps={25u*k+2u}    pd={25u*k+2u}
+xrsk   nrsk   vcmr   vss    vss   sg13_hv_nmos w={25u*k*(11+3*ks)/14} l=1u ng={ceil(2.5*k*(11+3*ks)/14-1e-6)} as={7.5p*k*(11+3*ks)/14} ad={7.5p*k*(11+3*ks)/14} ps={25u*k*(11+3*ks)/14+2u} pd={25u*k*(11+3*ks)/14+2u}
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB

@@ -98,3 +98,7 @@ def ota_scale(block):
 
 def ota_compensation(block):
     return netlist.OTA_COMPENSATION.get(block, 1.0)
+
+
+def ota_source(block):
+    return netlist.OTA_SOURCE.get(block, 1.0)

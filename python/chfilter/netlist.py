@@ -42,6 +42,12 @@ OTA_SCALE = {"cell1": 0.85, "cell3": 1.2, "cell4": 1.6, "cell2": 2.15,
 # common-mode loop at 53 deg at fast_hot with 1.0 and 59 deg with 1.36.
 OTA_COMPENSATION = {"cell5": 1.36}
 
+# Output source current multiplier per block. The sources alone pull an
+# output up while the OTA slews, and cell 1 takes the whole input, so a
+# full-scale tone at the stopband edge stepped its output by 0.7 V a phase
+# and slewed through most of each phase with the sources at 1.0.
+OTA_SOURCE = {"cell1": 2.0}
+
 OTHER = {"p": "n", "n": "p"}
 
 
@@ -252,9 +258,10 @@ def drivers(block):
     block.lines.append(f"XDR cmrst hr vdd vddh vss phase_driver k=1{driver_input(block)}")
 
 
-def amplifier(block, ota_scale, compensation=1.0):
+def amplifier(block, ota_scale, compensation=1.0, source=1.0):
     block.section("amplifier")
     extra = f" kc={compensation}" if compensation != 1.0 else ""
+    extra += f" ks={source}" if source != 1.0 else ""
     block.lines.append(f"XA vgp vgn outp outn ibias vcmi vcmo h1 h3 hr en vdd vss ota k={ota_scale}{extra}")
     block.section("common-mode reset of the virtual grounds")
     block.switch("vgp", "vcmi", "hr", 1e-12)
@@ -277,7 +284,7 @@ def numerator(name, file_name):
     sampling_branch(block, "C20", c["C20"], "out", polarity(cell, "C20"), ["h4"], ["h1"])
     sampling_branch(block, "C21", c["C21"], "out", polarity(cell, "C21"), ["h3"], ["h1"])
     feedback_branch(block, "C22", c["C22"], ["h1"], ["h2"])
-    amplifier(block, OTA_SCALE[name])
+    amplifier(block, OTA_SCALE[name], source=OTA_SOURCE.get(name, 1.0))
     ports = "inp inn outp outn h1 h2 h3 h4 l1 l2 l3 l4 hr ibias vcmi vcmo en vdd vss"
     return block, ports
 
