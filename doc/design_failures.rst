@@ -1931,3 +1931,206 @@ the change.
      - 64.67 deg
      - 64.67 deg
 
+
+61 Slewing of cell 1 on a full-scale stopband tone (R27)
+========================================================
+
+The review found a large tone at 400 kHz in the held output of the stopband
+bench at slow_hot, the third harmonic of the 1.2 MHz input aliased into the
+passband (15.6 mV beside a 189 uV stopband tone with the earlier 0.6 V
+input, 2.4 mV beside 275 uV at typical). A one-block bench was written to
+find the stage that makes it. benches/tone_cell1.sp drives cell 1 alone with
+the stopband tone at the passband's full-scale input (0.44 V peak
+differential) through the same 1 kohm per side, with the shared phase
+drivers and cell 3's C10 as its load, as the tap bench has them.
+python/chfilter/celltone.py reads the tone and its third harmonic over ten
+samples (three periods of the tone) at three places: the charge sampled on
+C10, read across it in phase 2 while both its plates float; the amplifier
+output at the end of phase 4, where the sample is first moved into C11; and
+the charge that the next stage takes, read across its C10 in phase 2. The
+held output at the end of phase 1 is printed as well, but it is not the
+value that the next stage keeps while the output still slews, because that
+stage's switches open a few nanoseconds later.
+
+61.1 Cause
+----------
+
+The input sampling is not the source. The charge on C10 carried 21 to
+154 uV of third harmonic over the four corners (-69 dBc at worst, at
+typical). At typical it read 117 uV with a 1 ohm source in place of the
+1 kohm one and 148 uV with input switches three times as wide, so neither
+the source resistance nor the switch resistance makes it. The harmonic is
+made in the amplifier. At slow_hot the first transfer carried 7.6 mV and
+the next stage took 4.8 mV (-36.6 dBc).
+
+At 1.2 MHz and 4 MS/s successive samples differ by 1.62 times the
+amplitude, and the cell's OTA moves a different sample in each phase, so
+its output steps by up to 0.7 V differential from one phase to the next.
+While it slews, the input pair steers the tail current to one side, the
+NMOS cascode of that side cuts off (its folding node rises from 0.2 V to
+0.75 V and its booster output falls to about 20 mV), and only the PMOS
+source, 38 uA in cell 1, pulls that output up. The CMFB capacitors hold the
+common mode, so the falling side follows at the same rate. At slow_hot the
+output slewed at about 7 V/us per side, took 40 to 50 ns of the 62.5 ns
+phase, and in phase 1 was still slewing when the phase ended. The time left
+to settle then depends on the size of the step, and the error is odd in
+the signal. The recovery of the collapsed booster adds to that time. A
+200 kHz tone of the same amplitude, whose steps are about a third as large,
+showed the fault as well at slow_hot (19.1 mV of third harmonic at 600 kHz
+in the charge taken, -26.7 dBc), so a full-scale passband input is hit too.
+
+61.2 Fix
+--------
+
+The OTA takes a multiplier ks on its output sources. The folding sinks and
+the CMFB replica are widened with the current that they then carry, so
+every density and the replica ratio stay as they were. Cell 1 runs with
+ks = 2 (OTA_SOURCE in python/chfilter/netlist.py), which doubles the
+current that pulls an output up while the OTA slews. Every other block
+keeps ks = 1, so the drawn pole cell is unchanged and its LVS still
+matches. The loop and noise benches pass ks to each block's OTA.
+
+Two other changes were tried on the one-block bench at slow_hot and not
+kept. Sources at ks = 3 brought the charge taken from 174 to 136 uV for
+another 67 uA, which the active-current budget does not hold. A tail cut to
+0.7 of its width with sources at 2.6, which adds about half the current of
+ks = 2, left 378 uV at the first transfer against 109 uV, because the
+pair's lower gm slows the settling that follows the slew.
+
+61.3 Results
+------------
+
+The table below gives the third harmonic (aliased to 400 kHz) and the
+stopband tone at each corner before and after the change, from the
+tone_cell1 bench on the schematic (signoff sim, benches/tones.toml). The
+supply current is the mean current of the bench's core rail over the read
+window, which includes the bias generator and the phase drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - C10 charge, before / after
+     - first transfer, before / after
+     - charge taken, before / after
+     - tone taken, before / after
+     - core current, before / after
+   * - typical
+     - 154.0 / 35.2 uV
+     - 595.2 / 6.8 uV
+     - 288.4 / 12.5 uV
+     - 348.2 / 347.7 mV
+     - 0.641 / 0.720 mA
+   * - slow_hot
+     - 59.3 / 49.0 uV
+     - 7583 / 108.6 uV
+     - 4779 / 174.1 uV
+     - 321.9 / 343.0 mV
+     - 0.558 / 0.627 mA
+   * - slow_cold
+     - 21.2 / 12.5 uV
+     - 16726 / 29.7 uV
+     - 6155 / 35.5 uV
+     - 318.7 / 347.3 mV
+     - 0.506 / 0.568 mA
+   * - fast_hot
+     - 27.3 / 29.1 uV
+     - 87.4 / 6.3 uV
+     - 109.7 / 13.9 uV
+     - 347.7 / 347.7 mV
+     - 0.755 / 0.849 mA
+
+The ideal tone taken is 349 mV. With the 200 kHz tone at slow_hot the
+charge taken carries 432 uV of third harmonic (-60.1 dBc) after the change,
+against 19.1 mV before, and 192 uV with the sources at ks = 3.
+
+The taps of cell 1 hold. The table below gives the tap_cell1 bench on the
+schematic (signoff sim, benches/taps.toml, read by benches/read_taps.py)
+before and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tap 0 error, before / after
+     - tap 1 error, before / after
+     - tap 2 error, before / after
+   * - typical
+     - -0.250 / -0.254 %
+     - -0.133 / -0.158 %
+     - -0.075 / -0.095 %
+   * - slow_hot
+     - -1.401 / -1.370 %
+     - -1.085 / -1.195 %
+     - -0.556 / -0.682 %
+   * - slow_cold
+     - -0.397 / -0.302 %
+     - -0.112 / -0.195 %
+     - -0.127 / -0.133 %
+   * - fast_hot
+     - -0.229 / -0.219 %
+     - -0.122 / -0.123 %
+     - -0.073 / -0.074 %
+
+The whole filter was run once before and once after the change, on the
+stopband bench at slow_hot (signoff sim, schematic with the extracted pole
+cell, 0.44 V input). The reader now prints the fitted tone and the fitted
+alias of the third harmonic beside the error. The table below gives both
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - stopband tone
+     - 195.4 uV
+     - 204.6 uV
+   * - third harmonic at 400 kHz
+     - 2654 uV
+     - 132.9 uV
+   * - stopband error
+     - 1.271 dB
+     - 0.874 dB
+   * - attenuation
+     - 67.05 dB
+     - 66.65 dB
+
+The harmonic fell by 26 dB but is still 0.65 of the stopband tone at
+slow_hot, not well below it. What is left comes from cell 1, whose next
+stage still takes 174 uV there, and it shrinks only slowly with more source
+current (136 uV at ks = 3). That points to the linear settling of the
+heavily loaded phase-1 transfer (Section 13.2) and the OTA's lower gain at
+that corner rather than to slewing, but the two were not separated. The
+other corners were not run on the whole filter.
+
+Cell 1's loops stay stable. The stability bench run on cell 1 alone
+(schematic loops, signoff sim) gives the least phase margin below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - differential, before / after
+     - common mode, before / after
+   * - typical
+     - 65.31 / 65.97 deg
+     - 81.54 / 81.65 deg
+   * - slow_hot
+     - 65.44 / 66.24 deg
+     - 80.35 / 80.50 deg
+   * - slow_cold
+     - 65.35 / 66.09 deg
+     - 81.00 / 81.15 deg
+   * - fast_hot
+     - 64.83 / 65.49 deg
+     - 80.29 / 80.49 deg
+
+The change adds 79 uA to the core rail at typical (94 uA at fast_hot).
+Added to the 4.89 mA of the last response run, the active current is about
+4.97 mA against the 5 mA limit. The sources and sinks of cell 1 carry more
+current and add to its noise. In the noise bench at slow_hot (signoff sim,
+OTA schematic, an estimate) the white input noise of cell 1's OTA rises
+from 7.80 to 8.63 nV/rtHz, the OTA part from 321.4 to 323.4 uVrms and the
+in-band output noise from 371.2 to 373.0 uVrms.

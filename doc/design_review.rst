@@ -343,8 +343,11 @@ stay open here.
        made inside the filter and aliased into the passband.
      - Find where it is made and repair that stage; read at the passband's
        full-scale input, fitting aliases to the seventh harmonic.
-     - stopband bench at every corner; the reader's tests
-     - open; the stopband row is pending
+     - stopband bench at every corner; the reader's tests; tone_cell1
+       bench at every corner
+     - partly covered: cell 1's slewing repaired (Design failures,
+       Section 61); at slow_hot the harmonic is still 0.65 of the tone,
+       and the stopband row is pending
    * - R28
      - medium
      - Wake-up is set by the common-mode step at release.
