@@ -1995,7 +1995,10 @@ kept. Sources at ks = 3 brought the charge taken from 174 to 136 uV for
 another 67 uA, which the active-current budget does not hold. A tail cut to
 0.7 of its width with sources at 2.6, which adds about half the current of
 ks = 2, left 378 uV at the first transfer against 109 uV, because the
-pair's lower gm slows the settling that follows the slew.
+pair's lower gm slows the settling that follows the slew. With ks = 2 and
+cell 1's output compensation cut to 0.7 and 0.5 (kc), the charge taken
+carried 126 and 114 uV against 174 uV. Its loop margins were not checked
+at those values, so it was not kept.
 
 61.3 Results
 ------------
