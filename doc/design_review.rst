@@ -292,7 +292,11 @@ stay open here.
      - Edge error before trim within 0.25 dB at every corner, slow_hot
        closed in the circuit; the datasheet says what the bank does.
      - edge bench at every corner; trim tests
-     - open
+     - open: the datasheet says what the bank does (Section 8 of the
+       datasheet); two attempts on slow_hot, a reference proportional to
+       temperature and OTA current moved to the summer, each predicted
+       from the tap benches (Design failures, Sections 63 and 64), left it
+       at 0.66 and 0.81 dB
    * - R22
      - high
      - Railed gain points, transient fallbacks of the operating point and
@@ -326,7 +330,10 @@ stay open here.
        excess noise factor and input-pair area.
      - noise bench; a test of the estimate against a charge-step
        computation
-     - open; the noise row is pending
+     - open: the estimate now shapes the storage capacitors' noise and
+       is tested against charge steps (Design failures, Section 59); the
+       attempts on current reuse, excess noise and input-pair area were
+       not made, and the noise row is pending
    * - R26
      - high
      - CI does not land on a 2-core machine within 120 minutes.
@@ -335,8 +342,9 @@ stay open here.
        its log and a table by bench; rows, corners and samples all kept.
      - .ci/run's own CPU figure, ``make cost`` and the README's table
      - open: CI at the converged options stays far above 200 CPU-minutes
-       (pending row ci_cost, doc/design_failures.rst Section 51); shared
-       bias lines and shorter records were not tried
+       (pending row ci_cost, doc/design_failures.rst Sections 51 and
+       62); the stopband record is 16.95 us instead of 25.95 us (Section
+       61); shared bias lines were not tried
    * - R27
      - high
      - The stopband reading at the slow corners fails on a third harmonic
