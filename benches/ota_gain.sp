@@ -2,7 +2,11 @@
 * ota_gain.sp : OTA differential DC gain over the output swing
 * ==============================================================================
 
-.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
+* Each op starts with gmin stepping (noopiter). A plain Newton start failed
+* at +0.3 V per side in one typical mismatch sample, and gmin, source and
+* transient stepping could not recover it. With noopiter every other point
+* at every corner and sample reads the same gain.
+.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14 noopiter
 
 * ------------------------------------------------------------------------------
 * Supplies and references
