@@ -122,15 +122,18 @@ common-mode reset always runs with the switch drivers powered.
 ===============
 
 The table below gives every row of the specification at every corner. The
-figures come from the clean-clone CI run of commit e53f899, on transistors
+figures come from the clean-clone CI run of commit 3075162, on transistors
 with the logic co-simulated through d_cosim and the denominator cell
 extracted from its drawn layout with its parallel fingers merged, every
 other block from its schematic. The tone benches ran at a 1 ns step limit
 and chgtol 1e-14, where the option ladder showed the edge figure converged
 (doc/design_failures.rst Section 50). "No figure" means that the bench ran
 but its reading refused the record, and every such row stands in the
-pending list. That run ended SIGNOFF FAIL on two faults of the project's
-own, mended after it (doc/design_failures.rst Sections 56 and 57).
+pending list. That run ended SIGNOFF FAIL on one fault of the project's own:
+the gain sweep's operating point failed at +0.3 V per side in the second
+mismatch sample, so that sample gave no figure. Commit 85b21f6 starts each
+operating point of the sweep with gmin stepping, which read the same gain at
+every other point, corner and sample of that run.
 
 .. list-table::
    :header-rows: 1
@@ -144,52 +147,52 @@ own, mended after it (doc/design_failures.rst Sections 56 and 57).
      - run
    * - passband error at fs/20 (function rows)
      - 0.3 dB
-     - 0.009
-     - 0.217
-     - 0.013
-     - 0.022
+     - 0.031
+     - 0.209
+     - 0.030
+     - 0.050
      - CI, response
    * - edge error after trim (code)
      - 0.3 dB
-     - 0.202 (5)
-     - 0.950 (7, missed)
-     - 0.006 (4)
-     - 0.194 (4)
+     - 0.273 (5)
+     - 0.934 (9, missed)
+     - 0.045 (4)
+     - 0.277 (4)
      - CI, edge
    * - edge error after trim, three typical mismatch samples
      - 0.3 dB
-     - 0.178, 0.195, 0.220
+     - 0.260, no figure, 0.263
      -
      -
      -
      - CI, edge
    * - edge error before trim, code 8 (stretch row)
      - 0.3 dB
-     - 0.203
-     - 0.949
-     - 0.009
-     - 0.200
+     - 0.283
+     - 0.931
+     - 0.061
+     - 0.291
      - CI, edge
    * - model against transistors at the edge
      - 0.2 dB
-     - 0.131
-     - 0.010
-     - 0.017
-     - 0.124
+     - 0.019
+     - 0.095
+     - 0.127
+     - 0.009
      - CI, edge
    * - stopband error at 1.2 MHz
      - 3 dB
-     - 0.73
+     - 0.21
+     - 0.74
      - no figure (fit refused)
-     - no figure (fit refused)
-     - 0.28
+     - 0.26
      - CI, stopband
    * - THD at 0.6 Vpp differential
      - -50 dBc
-     - -99.3
-     - -77.0
-     - -100.6
-     - -85.6
+     - -99.2
+     - -76.9
+     - -100.5
+     - -85.3
      - CI, model
    * - wake-up
      - 1000 ns
@@ -200,7 +203,7 @@ own, mended after it (doc/design_failures.rst Sections 56 and 57).
      - CI, wakeup
    * - active current, vdd
      - 5 mA
-     - 4.89
+     - 4.96
      -
      -
      -
@@ -221,10 +224,10 @@ own, mended after it (doc/design_failures.rst Sections 56 and 57).
      - CI, powerdown
    * - in-band output noise at 85 C (estimate)
      - 250 uVrms
-     - 374 (missed)
-     - 379 (missed)
-     - 379 (missed)
-     - 407 (missed)
+     - 368 (missed)
+     - 373 (missed)
+     - 373 (missed)
+     - 401 (missed)
      - CI, noise
    * - least phase margin, every OTA (schematic loops)
      - 55 deg
@@ -249,19 +252,22 @@ own, mended after it (doc/design_failures.rst Sections 56 and 57).
      - CI, startup
 
 The rows that are missed are wake-up and noise at every corner, the edge
-after trim at slow_hot and the stopband reading at slow_hot and slow_cold.
-Each stands in signoff/pending with its best figure. At slow_hot the edge
-reads 0.95 dB at code 8 at the converged options, against 0.72 dB at the
-looser options that CI ran before (option ladder); the trim moves the pole
-angle, and the edge gain is stationary in that angle, so the trim cannot
-restore the edge gain that the summer and cell 1 lose to settling at
-slow_hot (doc/design_failures.rst Section 47).
+after trim at slow_hot and the stopband reading at slow_cold. Each stands in
+signoff/pending with its best figure. At slow_hot the edge reads 0.93 dB
+before and after trim; the trim moves the pole angle, and the edge gain is
+stationary in that angle, so the trim cannot restore the edge gain that
+every cell and the summer lose to settling at slow_hot
+(doc/design_failures.rst Sections 47, 63 and 64). Cell 1's OTA has twice the
+output source current of the others, so that it no longer slews on a
+full-scale step (Section 65). That lowered the stopband's third harmonic by
+26 dB at slow_hot and raised the edge error at typical from 0.20 to 0.27 dB
+(clean-clone CI runs of e53f899 and 3075162).
 
 5 Response
 ==========
 
 The magnitude against the ideal is shown below, with the transistor points of
-the clean-clone CI run of e53f899 at each corner (denominator cell
+the clean-clone CI run of 3075162 at each corner (denominator cell
 extracted, fingers merged; plots by doc/plots.py from that run's records).
 The passband detail gives the error of those points against the ideal. The
 model sweep is that run's model at typical.
@@ -289,10 +295,12 @@ The noise figure is an estimate. It adds the OTA noise from .noise, folded
 from its white floor over each loop's noise bandwidth and taken from the
 in-band density below the passband edge, to the kT/C noise of the
 capacitors read from the netlists, each shaped by the ideal response from its
-node to the output. In the noise bench of the clean-clone CI run of e53f899
-(OTA schematic) the kT/C part is 200 uVrms at every corner and the OTAs add
-316 to 354 uVrms, mostly folded white noise of the input pair and
-the sinks.
+node to the output. The storage capacitors' noise is shaped by the charge
+that each keeps from one transfer to the next, from a charge-step
+computation of every cell (doc/design_failures.rst Section 59). In the
+noise bench of the clean-clone CI run of 3075162 (OTA schematic) the kT/C
+part is 186 uVrms at every corner and the OTAs add 318 to 356 uVrms, mostly
+folded white noise of the input pair and the sinks.
 
 7 Wake-up and power-down
 ========================
@@ -300,11 +308,11 @@ the sinks.
 In power-down every phase line is low, the bias generator opens the iref
 path, and every OTA current path passes a thick-oxide device, so the filter
 draws 1.26 uA at fast_hot with the clock running (powerdown bench,
-clean-clone CI run of e53f899, logic as transistors). After en rises, the phase
+clean-clone CI run of 3075162, logic as transistors). After en rises, the phase
 generator enables the bias, holds the common-mode reset for six gated cycles
 and then releases the filter. The output common modes then close at about
 0.45 of their error per sample, and wake-up takes 1064 ns at typical (wakeup
-bench, clean-clone CI run of e53f899). The waveform of that run is shown
+bench, clean-clone CI run of 3075162). The waveform of that run is shown
 below.
 
 .. image:: wakeup.png

@@ -2268,3 +2268,28 @@ current and add to its noise. In the noise bench at slow_hot (signoff sim,
 OTA schematic, an estimate) the white input noise of cell 1's OTA rises
 from 7.80 to 8.63 nV/rtHz, the OTA part from 321.4 to 323.4 uVrms and the
 in-band output noise from 371.2 to 373.0 uVrms.
+
+In the clean-clone CI run of 3075162, with cell 1 at twice the source
+current, the stopband read 0.21, 0.74 and 0.26 dB at typical, slow_hot and
+fast_hot, with the third harmonic's alias at 32, 130 and 62 uV. At
+slow_cold the fit was refused with a residual of 0.28 of the tone beside a
+third harmonic of 74 uV, so what is left there is not a harmonic. The same
+run read the edge error before trim at 0.283 dB at typical and 0.291 dB at
+fast_hot, against 0.203 and 0.200 dB in the run of e53f899, and the model
+followed it (0.019 dB apart at typical against 0.131). Cell 1's wider
+sources lower its gain, which the tap runs carry into the model. The edge
+rows stay met at those corners with less margin.
+
+66 Gain sweep operating point in a mismatch sample
+==================================================
+
+In the clean-clone CI run of 3075162 the OTA gain sweep of the second
+typical mismatch sample failed its operating point at +0.3 V per side. The
+plain Newton start, then gmin stepping, source stepping and the transient
+operating point all failed, so the edge bench of that sample gave no
+figure and the configuration ended SIGNOFF FAIL. The sweep now starts every
+operating point with gmin stepping (noopiter). On the decks that the run
+wrote, the failing sample then held every point from -0.4 to +0.4 V per
+side, and every other point at the four corners and the other two samples
+read the same gain to the last printed digit (ngspice run by hand on each
+deck).

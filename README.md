@@ -35,49 +35,49 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-The table gives the figure of every row from the clean-clone CI run of commit e53f899 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). It ended SIGNOFF FAIL for both configurations, for two faults of the project's own that the next commits mend: the planted C13 count slip was not caught, because the gain sweep behind the model no longer reached the swing that the fault drives (doc/design_failures.rst Section 57), and the drawn cell's stability bench gave no figure at three corners, because the CPU line of each run landed inside a printed figure (Section 56). Every other row was met or stands in the pending list, and the other two planted faults were caught. After the mends, `signoff run signoff/den_cell.toml` ended SIGNOFF PASS (the margins in the table), the model bench at every corner gave the same THD as the CI run (signoff sim), and the model with the count slip read -33.7 dBc at typical (the fault's own run inside `signoff run --only faults`, which was stopped before its clean baseline of every bench had run). A whole clean-clone run of the mended commit was not made. Every row that it missed stands in signoff/pending with its reason. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
+The table gives the figure of every row from the clean-clone CI run of commit 3075162 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). `signoff run signoff/den_cell.toml` ended SIGNOFF PASS and the channel_filter configuration SIGNOFF FAIL, on one fault of the project's own: in the second typical mismatch sample the gain sweep's operating point failed at +0.3 V per side, so that sample gave no edge figure. The next commit, 85b21f6, starts each operating point of the sweep with gmin stepping, which gave the same gain at every other point, corner and sample of that run (ngspice on the decks that the run wrote); its own clean-clone run is reported in Section 3.1. Every other row was met or stands in signoff/pending with its reason, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.009 | 0.217 | 0.013 | 0.022 | CI, response |
-| edge_trimmed, edge error after trim (code) | 0.3 dB | 0.202 (5) | 0.950 (7, missed) | 0.006 (4) | 0.194 (4) | CI, edge |
-| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.178, 0.195, 0.220 | | | | CI, edge |
-| edge_before_trim (stretch), at code 8 | 0.3 dB | 0.203 | 0.949 | 0.009 | 0.200 | CI, edge |
-| model_agreement, model against transistors at the edge | 0.2 dB | 0.131 | 0.010 | 0.017 | 0.124 | CI, edge |
-| stopband, error at 1.2 MHz | 3 dB | 0.73 | no figure (fit refused) | no figure (fit refused) | 0.28 | CI, stopband |
-| thd, from the model | -50 dBc | -99.3 | -77.0 | -100.6 | -85.6 | CI, model |
-| active_core, vdd current | 5 mA | 4.89 | | | | CI, response |
+| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.031 | 0.209 | 0.030 | 0.050 | CI, response |
+| edge_trimmed, edge error after trim (code) | 0.3 dB | 0.273 (5) | 0.934 (9, missed) | 0.045 (4) | 0.277 (4) | CI, edge |
+| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.260, no figure, 0.263 | | | | CI, edge |
+| edge_before_trim (stretch), at code 8 | 0.3 dB | 0.283 | 0.931 | 0.061 | 0.291 | CI, edge |
+| model_agreement, model against transistors at the edge | 0.2 dB | 0.019 | 0.095 | 0.127 | 0.009 | CI, edge |
+| stopband, error at 1.2 MHz and 0.44 V peak in | 3 dB | 0.21 | 0.74 | no figure (fit refused) | 0.26 | CI, stopband |
+| thd, from the model | -50 dBc | -99.2 | -76.9 | -100.5 | -85.3 | CI, model |
+| active_core, vdd current | 5 mA | 4.96 | | | | CI, response |
 | active_driver, vddh current | 0.3 mA | 0.189 | | | | CI, response |
 | wakeup | 1000 ns | 1064 (missed) | 1189 (missed) | 1689 (missed) | 1251 (missed) | CI, wakeup |
 | powerdown, both rails | 2 uA | | | | 1.26 | CI, powerdown |
-| noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 374 (missed) | 379 (missed) | 379 (missed) | 407 (missed) | CI, noise |
+| noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 368 (missed) | 373 (missed) | 373 (missed) | 401 (missed) | CI, noise |
 | stability, least phase margin of every OTA (schematic loops) | 55 deg | 61.8 | 60.7 | 62.3 | 62.1 | CI, stability |
 | startup, failures | 0 | 0 | 0 | 0 | 0 | CI, startup |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
 | flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
 | den_cell DRC (kit deck), LVS | 0, match | 0 errors, match | | | | CI, den_cell |
-| den_cell stability, extracted, fingers merged | 55 deg | 64.67 | 62.94 | 66.80 | 62.26 | signoff run of den_cell on the mended tree (slow_cold also in CI) |
+| den_cell stability, extracted, fingers merged | 55 deg | 64.67 | 62.94 | 66.80 | 62.26 | CI, den_cell |
 
 The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, on the phase lines loaded as built (doc/design_failures.rst Section 54), drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
 
 ### 3.1 Cost of CI
 
-The clean-clone run of e53f899 took 87.0 minutes on 8 cores and 545.5 CPU-minutes (.ci/run's own figures, with seven niced ladder runs beside it), against 86.3 and 496.6 for 0d9adf4, whose tone benches ran at looser options. That is 2.7 times the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44 and 51). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost` reads them; for this run a one-off reading, Section 51).
+The clean-clone run of 3075162 took 64.3 minutes on 8 cores and 389.9 CPU-minutes (.ci/run's own figures, with up to two simulations of the project's own runs beside it), against 87.0 and 545.5 for e53f899. The stopband record went from 25.95 to 16.95 us (doc/design_failures.rst Section 61), and one mismatch sample stopped early (Section 3). CI stays about twice the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44, 51, 61 and 62). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost`).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| edge | 60 (7 configurations) | 187.9 |
-| stopband | 4 | 154.7 |
-| response | 4 | 57.0 |
-| startup | 12 | 36.3 |
-| wakeup | 8 | 23.9 |
-| model | 28 | 16.0 |
-| fault c13_count_slip | 28 | 15.7 |
-| stability (both configurations) | 28 | 15.7 |
-| noise | 48 | 15.0 |
-| fault output_compensation_missing | 24 | 11.6 |
-| powerdown | 1 | 2.2 |
-| all simulations | 245 | 535.9 |
+| edge | 53 (7 configurations, one stopped early) | 141.4 |
+| stopband | 4 | 82.8 |
+| response | 4 | 44.9 |
+| startup | 12 | 33.0 |
+| wakeup | 8 | 18.9 |
+| noise | 48 | 13.0 |
+| stability (both configurations) | 28 | 12.8 |
+| model | 28 | 12.7 |
+| fault c13_count_slip | 28 | 12.1 |
+| fault output_compensation_missing | 24 | 9.1 |
+| powerdown | 1 | 1.9 |
+| all simulations | 238 | 382.6 |
 
 ## 4 Set-up and use
 
