@@ -122,18 +122,16 @@ common-mode reset always runs with the switch drivers powered.
 ===============
 
 The table below gives every row of the specification at every corner. The
-figures come from the clean-clone CI run of commit 3075162, on transistors
+figures come from the clean-clone CI run of commit 85b21f6, on transistors
 with the logic co-simulated through d_cosim and the denominator cell
 extracted from its drawn layout with its parallel fingers merged, every
 other block from its schematic. The tone benches ran at a 1 ns step limit
 and chgtol 1e-14, where the option ladder showed the edge figure converged
 (doc/design_failures.rst Section 50). "No figure" means that the bench ran
 but its reading refused the record, and every such row stands in the
-pending list. That run ended SIGNOFF FAIL on one fault of the project's own:
-the gain sweep's operating point failed at +0.3 V per side in the second
-mismatch sample, so that sample gave no figure. Commit 85b21f6 starts each
-operating point of the sweep with gmin stepping, which read the same gain at
-every other point, corner and sample of that run.
+pending list. That run ended SIGNOFF OPEN, and the run of 3075162 before it
+gave the same figures except for the second mismatch sample, whose gain
+sweep failed an operating point (doc/design_failures.rst Section 66).
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +159,7 @@ every other point, corner and sample of that run.
      - CI, edge
    * - edge error after trim, three typical mismatch samples
      - 0.3 dB
-     - 0.260, no figure, 0.263
+     - 0.260, 0.260, 0.263
      -
      -
      -
@@ -267,7 +265,7 @@ full-scale step (Section 65). That lowered the stopband's third harmonic by
 ==========
 
 The magnitude against the ideal is shown below, with the transistor points of
-the clean-clone CI run of 3075162 at each corner (denominator cell
+the clean-clone CI run of 85b21f6 at each corner (denominator cell
 extracted, fingers merged; plots by doc/plots.py from that run's records).
 The passband detail gives the error of those points against the ideal. The
 model sweep is that run's model at typical.
@@ -298,7 +296,7 @@ capacitors read from the netlists, each shaped by the ideal response from its
 node to the output. The storage capacitors' noise is shaped by the charge
 that each keeps from one transfer to the next, from a charge-step
 computation of every cell (doc/design_failures.rst Section 59). In the
-noise bench of the clean-clone CI run of 3075162 (OTA schematic) the kT/C
+noise bench of the clean-clone CI run of 85b21f6 (OTA schematic) the kT/C
 part is 186 uVrms at every corner and the OTAs add 318 to 356 uVrms, mostly
 folded white noise of the input pair and the sinks.
 
@@ -308,11 +306,11 @@ folded white noise of the input pair and the sinks.
 In power-down every phase line is low, the bias generator opens the iref
 path, and every OTA current path passes a thick-oxide device, so the filter
 draws 1.26 uA at fast_hot with the clock running (powerdown bench,
-clean-clone CI run of 3075162, logic as transistors). After en rises, the phase
+clean-clone CI run of 85b21f6, logic as transistors). After en rises, the phase
 generator enables the bias, holds the common-mode reset for six gated cycles
 and then releases the filter. The output common modes then close at about
 0.45 of their error per sample, and wake-up takes 1064 ns at typical (wakeup
-bench, clean-clone CI run of 3075162). The waveform of that run is shown
+bench, clean-clone CI run of 85b21f6). The waveform of that run is shown
 below.
 
 .. image:: wakeup.png

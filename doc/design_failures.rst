@@ -2293,3 +2293,6 @@ wrote, the failing sample then held every point from -0.4 to +0.4 V per
 side, and every other point at the four corners and the other two samples
 read the same gain to the last printed digit (ngspice run by hand on each
 deck).
+The clean-clone CI run of 85b21f6 then read 0.2601 dB for that sample and
+ended SIGNOFF OPEN, in 56.7 minutes and 378.2 CPU-minutes on 8 cores. Its
+stopband runs took 76.6 CPU-minutes against 154.7 in the run of e53f899.

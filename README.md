@@ -35,13 +35,13 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 
 ## 3 Results
 
-The table gives the figure of every row from the clean-clone CI run of commit 3075162 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). `signoff run signoff/den_cell.toml` ended SIGNOFF PASS and the channel_filter configuration SIGNOFF FAIL, on one fault of the project's own: in the second typical mismatch sample the gain sweep's operating point failed at +0.3 V per side, so that sample gave no edge figure. The next commit, 85b21f6, starts each operating point of the sweep with gmin stepping, which gave the same gain at every other point, corner and sample of that run (ngspice on the decks that the run wrote); its own clean-clone run is reported in Section 3.1. Every other row was met or stands in signoff/pending with its reason, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
+The table gives the figure of every row from the clean-clone CI run of commit 85b21f6 (.ci/run with an empty HOME, passed), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). `signoff run signoff/den_cell.toml` ended SIGNOFF PASS, and the channel_filter configuration SIGNOFF OPEN: every row that it missed stands in signoff/pending with its reason, and all four planted faults were caught. The run before it, of 3075162, gave the same figures but no edge figure for the second mismatch sample, whose gain sweep failed an operating point (doc/design_failures.rst Section 66). The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
 | function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.031 | 0.209 | 0.030 | 0.050 | CI, response |
 | edge_trimmed, edge error after trim (code) | 0.3 dB | 0.273 (5) | 0.934 (9, missed) | 0.045 (4) | 0.277 (4) | CI, edge |
-| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.260, no figure, 0.263 | | | | CI, edge |
+| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.260, 0.260, 0.263 | | | | CI, edge |
 | edge_before_trim (stretch), at code 8 | 0.3 dB | 0.283 | 0.931 | 0.061 | 0.291 | CI, edge |
 | model_agreement, model against transistors at the edge | 0.2 dB | 0.019 | 0.095 | 0.127 | 0.009 | CI, edge |
 | stopband, error at 1.2 MHz and 0.44 V peak in | 3 dB | 0.21 | 0.74 | no figure (fit refused) | 0.26 | CI, stopband |
@@ -62,22 +62,22 @@ The logic's supply current in the co-simulated benches comes from transistor run
 
 ### 3.1 Cost of CI
 
-The clean-clone run of 3075162 took 64.3 minutes on 8 cores and 389.9 CPU-minutes (.ci/run's own figures, with up to two simulations of the project's own runs beside it), against 87.0 and 545.5 for e53f899. The stopband record went from 25.95 to 16.95 us (doc/design_failures.rst Section 61), and one mismatch sample stopped early (Section 3). CI stays about twice the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44, 51, 61 and 62). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost`).
+The clean-clone run of 85b21f6 took 56.7 minutes on 8 cores and 378.2 CPU-minutes (.ci/run's own figures), against 87.0 and 545.5 for e53f899. The stopband record went from 25.95 to 16.95 us (doc/design_failures.rst Section 61). CI stays almost twice the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44, 51, 61 and 62). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost`).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| edge | 53 (7 configurations, one stopped early) | 141.4 |
-| stopband | 4 | 82.8 |
-| response | 4 | 44.9 |
-| startup | 12 | 33.0 |
-| wakeup | 8 | 18.9 |
-| noise | 48 | 13.0 |
-| stability (both configurations) | 28 | 12.8 |
-| model | 28 | 12.7 |
-| fault c13_count_slip | 28 | 12.1 |
-| fault output_compensation_missing | 24 | 9.1 |
+| edge | 60 (7 configurations) | 139.7 |
+| stopband | 4 | 76.6 |
+| response | 4 | 43.2 |
+| startup | 12 | 30.3 |
+| wakeup | 8 | 18.5 |
+| noise | 48 | 13.2 |
+| stability (both configurations) | 28 | 13.1 |
+| fault c13_count_slip | 28 | 12.6 |
+| model | 28 | 12.1 |
+| fault output_compensation_missing | 24 | 9.5 |
 | powerdown | 1 | 1.9 |
-| all simulations | 238 | 382.6 |
+| all simulations | 245 | 370.6 |
 
 ## 4 Set-up and use
 
