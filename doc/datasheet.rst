@@ -283,8 +283,11 @@ alias of its harmonics up to the seventh (0.4, 0.8, 1.6 and 2.0 MHz), over
 1.0 V the reading is refused, with the third harmonic's alias at 400 kHz at
 48 mV (signoff sim of the stopband deck at each input, tight1 options,
 schematic with the pole cell extracted, doc/design_failures.rst Section 61).
-At slow_hot and slow_cold the same alias is 2.6 mV at 0.44 V, and the
-reading is refused.
+Those runs were made before cell 1's OTA took twice the source current
+(doc/design_failures.rst Section 65) and were not repeated after it. At 0.44 V, in the clean-clone
+CI run of 85b21f6 (same view), the alias is 32, 130 and 62 uV at typical,
+slow_hot and fast_hot, and at slow_cold the reading is refused with a
+residual of 0.28 of the tone beside a 74 uV alias.
 
 6 Noise
 =======

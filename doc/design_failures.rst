@@ -1978,7 +1978,8 @@ extracted after Section 60 (signoff sim, one deck per input), it read
 2.15 mV at 0.6 V, 20.4 mV at 0.8 V and 48 mV at 1.0 V peak differential,
 and the stopband error 0.63 dB at 0.6 V and 2.65 dB at 0.8 V. At 1.0 V the
 fit was refused with a residual of 0.36 of the tone, where it would read
-4.9 dB.
+4.9 dB. These runs were made before cell 1's source change of Section 65
+and were not repeated after it.
 
 62 A 1 ns limit at chgtol 1e-13 (cost, R26)
 ===========================================
