@@ -2297,3 +2297,43 @@ deck).
 The clean-clone CI run of 85b21f6 then read 0.2601 dB for that sample and
 ended SIGNOFF OPEN, in 56.7 minutes and 378.2 CPU-minutes on 8 cores. Its
 stopband runs took 76.6 CPU-minutes against 154.7 in the run of e53f899.
+
+67 Trim bank steps in the drawn cell
+====================================
+
+The schematic bank steps exactly 1, 2, 4 and 8 units of 0.08/15 of C21
+(33.6 fF), but the drawn bank did not. The trim_bank bench of den_cell
+takes every element of the extracted netlist on the bank's bottom-plate
+nets, drives c21bp and c21bn differentially at 1 MHz with every other net
+held, and reads the differential C21 at each code. On the layout of
+ea4a50f (signoff sim, typical, extracted, fingers merged) codes 1, 2, 4
+and 8 added 46.4, 102.7, 174.7 and 297.5 fF (1.38, 3.06, 5.20 and 8.85
+units), code 12 read 1.3 fF less than code 11, and the largest departure
+of one step from the mean step was 1.035 mean steps against 0.5.
+
+The bank's units shared two capacitor rows with the OTA's capacitors, and
+the bottom-plate nets of all bits ran side by side in the channels and in
+the trunk field at the 0.5 um and 1.2 um track spaces. Extraction gave
+11.1 to 34.2 fF between the bottom-plate nets of adjacent bits, and
+15.5 fF from the n side's bit 0 to c21tn and 16.0 fF to an OTA common-mode
+node beside it. An off bit's bottom plate floats, so such a coupling puts
+its units in series with any bit that is on, and the top-plate couplings
+went with the length of each bit's wire rather than its units.
+
+The layout script now gives the bank one row a side with the units in bit
+order. In every channel each bottom-plate net takes one of the tracks
+farthest from its row between two vss shield tracks, so no strap of
+another net crosses it, and in the trunk field each bottom-plate trunk
+runs between two vss shield trunks. Each shield track is cut down to
+every shield trunk and to the vss trunk. In the signoff run of den_cell on
+the mended layout (extracted, fingers merged) the largest departure is
+0.040, 0.039, 0.039 and 0.042 mean steps at typical, slow_hot, slow_cold
+and fast_hot, and no step is below 0.98 mean steps. Codes 1, 2, 4 and 8
+add 34.16, 68.65, 136.84 and 273.80 fF at typical. The mean step is
+34.07 fF, 1.4 % above the unit, because each unit's bottom-plate strap
+crosses its side's c21t track, which adds about 0.69 fF per unit to every
+bit alike. Bottom-plate nets of different bits now couple by 0.16 to
+0.68 fF. The cell grew from 445.9 x 1327.3 um to 460.3 x 1351.2 um, and
+the least phase margin of its OTA moved from 64.67, 62.94, 66.80 and
+62.26 deg (clean-clone CI run of 85b21f6) to 64.73, 63.00, 66.85 and
+62.34 deg (same run of den_cell).

@@ -362,3 +362,10 @@ stay open here.
      - A reset that leaves each common-mode loop at its working point.
      - wake-up bench at every corner
      - open; the wakeup row is pending
+   * - R29
+     - low
+     - The drawn trim bank stepped 1.38, 3.06, 5.20 and 8.85 units because
+       off bits' floating plates coupled to other bits.
+     - Bottom-plate nets between vss shields, one row a side.
+     - trim_bank bench of den_cell, every corner
+     - covered

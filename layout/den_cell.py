@@ -48,6 +48,7 @@ STRAP_WIDTH     = 0.28
 CHANNEL_MARGIN  = 0.8
 CAP_GAP         = 2.5     # between MIM edges, for the TopMetal1 space
 POWER           = ("vss", "vdd", "vddh")
+SHIELD          = "vss shield"   # a track slot for a vss shield, never a net name
 
 # Pairs drawn as single-finger units in the order ABBA, so that both halves
 # see the same gradients.
@@ -368,37 +369,60 @@ def channel_height(nets):
     return sum(track_widths(nets)) + TRACK_SPACE * max(0, len(nets) - 1) + 2 * CHANNEL_MARGIN
 
 
-def stack(rows):
+def channel_order(row, side, shielded=()):
+    """Nets of a channel from the far track to the near one, with shield slots.
+
+    Shielded nets take the far tracks with a vss shield on each side, so
+    that no strap of another net crosses them.
+    """
+    nets = channel_nets(row, side)
+    guarded = [net for net in nets if net in shielded]
+    if not guarded:
+        return nets
+    order = [SHIELD]
+    for net in guarded:
+        order += [net, SHIELD]
+    return order + [net for net in nets if net not in shielded]
+
+
+def stack(rows, shielded=()):
     """Row positions and channel tracks, from the bottom up."""
     channels = []
     y = 0.0
     for row in rows:
         for side in ("down", "up"):
-            nets = channel_nets(row, side)
-            widths = track_widths(nets)
-            height = channel_height(nets)
-            channel = {"row": row, "side": side, "tracks": {}}
+            order = channel_order(row, side, shielded)
+            widths = track_widths(order)
+            height = channel_height(order)
+            channel = {"row": row, "side": side, "tracks": {}, "shields": []}
+
+            def place(net, cursor, width):
+                if net == SHIELD:
+                    channel["shields"].append((cursor + width / 2, width))
+                else:
+                    channel["tracks"][net] = (cursor + width / 2, width)
+
             if side == "down":
                 height = max(height, row.floor)
                 cursor = y + CHANNEL_MARGIN
-                for net, width in zip(nets, widths):
-                    channel["tracks"][net] = (cursor + width / 2, width)
+                for net, width in zip(order, widths):
+                    place(net, cursor, width)
                     cursor += width + TRACK_SPACE
-                y += height if nets else 0.0
+                y += height if order else 0.0
                 row.y = y - row.bottom
                 y = row.y + row.top
             else:
                 cursor = y + CHANNEL_MARGIN
-                for net, width in zip(reversed(nets), reversed(widths)):
-                    channel["tracks"][net] = (cursor + width / 2, width)
+                for net, width in zip(reversed(order), reversed(widths)):
+                    place(net, cursor, width)
                     cursor += width + TRACK_SPACE
-                y += height if nets else 0.0
+                y += height if order else 0.0
             channels.append(channel)
     return channels
 
 
-def draw(layout, top, kit, rows, ports):
-    channels = stack(rows)
+def draw(layout, top, kit, rows, ports, shielded=()):
+    channels = stack(rows, shielded)
     cell = layout.cell(top)
 
     def box(layer, x0, y0, x1, y1):
@@ -425,12 +449,21 @@ def draw(layout, top, kit, rows, ports):
     # rises beside its own terminals, which keeps local nets short.
     in_array = {net for number, channel in enumerate(channels) if channel["row"].kind == "cmim"
                 for net in channel["tracks"]}
-    trunks, x = {}, -3.0
+    # A run of shielded trunks has a vss shield trunk on each side of each.
+    trunks, shield_x, x, previous = {}, [], -3.0, False
     for net in vertical:
         if net in in_array:
+            guarded = net in shielded
+            if guarded and not previous:
+                shield_x.append(x - TRUNK_WIDTH / 2)
+                x -= TRUNK_WIDTH + TRUNK_SPACE
             width = POWER_TRUNK if net in POWER else TRUNK_WIDTH
             trunks[net] = (x - width / 2, width)
             x -= width + TRUNK_SPACE
+            if guarded:
+                shield_x.append(x - TRUNK_WIDTH / 2)
+                x -= TRUNK_WIDTH + TRUNK_SPACE
+            previous = guarded
     terminal_x = {}
     for row in rows:
         for terminal in row.terminals:
@@ -442,6 +475,7 @@ def draw(layout, top, kit, rows, ports):
         xs = sorted(terminal_x[net])
         trunks[net] = (riser_place(placed, xs[len(xs) // 2], width, min(ys) - 0.6, max(ys) + 0.6), width)
 
+    extents = {}
     for number, channel in enumerate(channels):
         row = channel["row"]
         strap_x = {}
@@ -471,6 +505,9 @@ def draw(layout, top, kit, rows, ports):
                 middle = snap((left + right) / 2)
                 left, right = middle - 0.4, middle + 0.4
             box("Metal3", left, track_y - width / 2, right, track_y + width / 2)
+            extents[number, net] = (left, right)
+
+    shields(box, channels, extents, shielded, shield_x, trunks, reach)
 
     for net, (trunk_x, width) in trunks.items():
         ys = [channels[number]["tracks"][net][0] for number in reach[net]]
@@ -481,6 +518,37 @@ def draw(layout, top, kit, rows, ports):
             cell.shapes(layout.layer(50, 2)).insert(pin)
             cell.shapes(layout.layer(50, 25)).insert(pya.DText(net, pya.DTrans(pin.center().x, pin.center().y)))
     return channels, trunks
+
+
+def shields(box, channels, extents, shielded, shield_x, trunks, reach):
+    """vss shield tracks beside the shielded tracks, and their trunks.
+
+    Each shield track runs under every shield trunk and the vss trunk, with
+    a cut at each, so that no shield floats.
+    """
+    ys = [y for channel in channels for y, _ in channel["shields"]]
+    if not ys:
+        return
+    if not shield_x or "vss" not in trunks:
+        raise LayoutError("shield tracks with no shield trunk or vss trunk to hold them")
+    low, high = min(ys) - 0.6, max(ys) + 0.6
+    for x in shield_x:
+        box("Metal4", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+    vss_x, vss_width = trunks["vss"]
+    vss_ys = [channels[number]["tracks"]["vss"][0] for number in reach["vss"]]
+    for number, channel in enumerate(channels):
+        if not channel["shields"]:
+            continue
+        spans = [extents[number, net] for net in channel["tracks"] if net in shielded]
+        left = min([span[0] for span in spans] + [min(shield_x) - TRUNK_WIDTH / 2])
+        right = max(span[1] for span in spans)
+        for y, width in channel["shields"]:
+            if not (left < vss_x < right and min(vss_ys) - 0.6 < y < max(vss_ys) + 0.6):
+                raise LayoutError(f"a shield track at y {y:.2f} um does not reach the vss trunk")
+            box("Metal3", left, y - width / 2, right, y + width / 2)
+            for x, cut_width in [(x, TRUNK_WIDTH) for x in shield_x] + [(vss_x, vss_width)]:
+                for vx in via_positions(x, cut_width):
+                    box("Via3", vx - VIA_SIZE / 2, y - VIA_SIZE / 2, vx + VIA_SIZE / 2, y + VIA_SIZE / 2)
 
 
 def riser_place(placed, preferred, width, low, high):
@@ -561,6 +629,8 @@ def build(cell_name, sources, out):
     groups, loose = array_groups(devices)
     if groups:
         rows += array_rows(kit, groups)
+    bank = [device for device in loose if device.block == "trim_bank"]
+    loose = [device for device in loose if device.block != "trim_bank"]
     if loose:
         loose.sort(key=lambda d: (-d.w, d.name))
         line, length = [], 0.0
@@ -572,6 +642,14 @@ def build(cell_name, sources, out):
             line.append(device)
             length += width
         rows.append(cap_row_loose(kit, line))
+
+    # The trim bank takes one row a side, its units in bit order. An off bit's
+    # bottom plate floats, so any coupling to another bit's bottom plate puts
+    # its units in series with that bit. Those nets are shielded in vss.
+    for side in sorted({device.name.split("/")[0] for device in bank}):
+        rows.append(cap_row_loose(kit, sorted((d for d in bank if d.name.split("/")[0] == side),
+                                              key=lambda d: d.name)))
+    shielded = {device.nets[1] for device in bank}
 
     # transistor rows of each block by kind and bulk, the switches next to
     # the capacitors and the amplifier last
@@ -600,7 +678,7 @@ def build(cell_name, sources, out):
     if resistors:
         rows.append(resistor_row(kit, resistors))
 
-    channels, trunks = draw(layout, top, kit, rows, ports)
+    channels, trunks = draw(layout, top, kit, rows, ports, shielded)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     schematic = out.with_name(f"{cell_name}_lvs.spice")
