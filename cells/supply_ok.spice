@@ -14,9 +14,10 @@ xenn  enb  en   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=
 * ------------------------------------------------------------------------------
 * Driver-rail sense
 * ------------------------------------------------------------------------------
-* xpr conducts once vddh is a thick-oxide threshold above vdd, about 2 V, and
-* lifts nrail against a pull-down that flows only while en is high. The
-* thick-oxide inverter on vdd takes nrail up to vddh on its gates.
+* xpr conducts once vddh exceeds vdd by a thick-oxide threshold, a vddh of
+* about 2.0 to 2.2 V over the corners, and lifts nrail against a pull-down
+* that flows only while en is high. The thick-oxide inverter on vdd takes
+* nrail up to vddh on its gates.
 xpr   nrail  vdd    vddh   vddh sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.3p  ad=0.3p  ps=3u   pd=3u
 xnr   nrail  en     vss    vss  sg13_hv_nmos w=0.3u l=2u    ng=1 as=0.09p ad=0.09p ps=2.3u pd=2.3u
 xsp   nsense nrail  vdd    vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.3p  ad=0.3p  ps=3u   pd=3u

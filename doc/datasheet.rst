@@ -74,6 +74,13 @@ listed below.
      - supply
      - core rail, switch-driver rail, ground
 
+Every figure in this datasheet comes from testbenches that drive each input
+through 1 kohm per side and load each output with 1 pF per side, taken on
+sample. Drive each input through 1 kohm or less per side, because cell 1
+samples the input on 4.3 pF per side within one 62.5 ns phase, and a source
+of several kilohms (an RC anti-alias stage, for example) leaves each sample
+unsettled.
+
 3 Operating conditions
 ======================
 
@@ -115,8 +122,9 @@ combine them as typical (tt, 1.20 V, 3.3 V, 27 C), slow_hot (ss, 1.08 V,
      -
 
 Either rail may come up first. The enable of the phase generator is held low
-until vddh is about 2 V (one thick-oxide threshold) above vdd, so the
-common-mode reset always runs with the switch drivers powered.
+until vddh exceeds vdd by about one thick-oxide threshold, which is a vddh of
+about 2.0 to 2.2 V over the corners, so the common-mode reset always runs
+with the switch drivers powered.
 
 4 Specification
 ===============

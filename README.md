@@ -33,6 +33,8 @@ The top cell is `channel_filter` (cells/channel_filter.spice).
 | iref | input | 10 uA reference current, sunk by the bias generator |
 | vdd, vddh, vss | supply | 1.08 to 1.32 V core, 3.0 to 3.6 V switch drivers, ground |
 
+The figures of Section 3 come from testbenches that drive each input through 1 kohm per side and load each output with 1 pF per side, taken on sample. Cell 1 samples the input on 4.3 pF per side within one 62.5 ns phase, so each input must be driven through 1 kohm or less per side.
+
 ## 3 Results
 
 The table gives the figure of every row from the clean-clone CI run of commit 85b21f6 (.ci/run with an empty HOME, passed), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). `signoff run signoff/den_cell.toml` ended SIGNOFF PASS, and the channel_filter configuration SIGNOFF OPEN: every row that it missed stands in signoff/pending with its reason, and all four planted faults were caught. The run before it, of 3075162, gave the same figures but no edge figure for the second mismatch sample, whose gain sweep failed an operating point (doc/design_failures.rst Section 66). The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
