@@ -2337,3 +2337,24 @@ bit alike. Bottom-plate nets of different bits now couple by 0.16 to
 the least phase margin of its OTA moved from 64.67, 62.94, 66.80 and
 62.26 deg (clean-clone CI run of 85b21f6) to 64.73, 63.00, 66.85 and
 62.34 deg (same run of den_cell).
+
+The edge bench ran at typical, slow_hot and fast_hot on the mended layout
+and, for typical and slow_hot, on the layout of 27cb5b0 (signoff sim, same
+machine). Before trim the transistor edge error moved from 0.2834 to
+0.2826 dB at typical and from 0.9305 to 0.9044 dB at slow_hot. The model
+moved more, from -3.7990 to -3.8173 dB at typical and from -4.8982 to
+-4.7676 dB at slow_hot, so its agreement with the transistors went from
+0.019 to 0.037 dB at typical and from 0.095 to 0.200 dB at slow_hot,
+where the limit is 0.2 dB. The model follows the tap run of the pole cell,
+whose second tap at slow_hot rose by 0.5 % with the new layout while the
+whole filter barely moved. The same shift is found at codes 0 and 15,
+where no bit floats, and adding the new wiring capacitance of the OTA's
+common-mode clock delay to the old netlist moved that tap by -0.08 %
+only, so neither the floating plates nor that node explain it. The tap
+fit of the extracted cell leaves 0.13 to 0.21 mV rms at slow_hot against
+0.0006 mV for the schematic cell, because its response differs between
+pulses of either sign by 0.5 to 0.7 % in the second tap, which a linear
+tap fit cannot follow (the tap bench of cell 5 at slow_hot, signoff sim
+of benches/taps.toml, old and new layout and schematic). The model's
+agreement at slow_hot therefore rests on a tap fit that the extracted
+cell does not fully obey, and it is met with no margin.
