@@ -17,7 +17,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     lines, held = trimbank.bank_elements(netlist)
     text = trimbank.deck(lines, held, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"]),
-                         os.environ["SIGNOFF_HEADER"])
+                         os.environ["SIGNOFF_HEADER"], ROOT / "benches" / "run_cpu.py")
     values = trimbank.capacitances(spice.run("trim_bank", text, folder))
     mean, dnl = trimbank.steps(values)
 

@@ -2320,41 +2320,50 @@ node beside it. An off bit's bottom plate floats, so such a coupling puts
 its units in series with any bit that is on, and the top-plate couplings
 went with the length of each bit's wire rather than its units.
 
-The layout script now gives the bank one row a side with the units in bit
-order. In every channel each bottom-plate net takes one of the tracks
-farthest from its row between two vss shield tracks, so no strap of
-another net crosses it, and in the trunk field each bottom-plate trunk
-runs between two vss shield trunks. Each shield track is cut down to
-every shield trunk and to the vss trunk. In the signoff run of den_cell on
-the mended layout (extracted, fingers merged) the largest departure is
-0.040, 0.039, 0.039 and 0.042 mean steps at typical, slow_hot, slow_cold
-and fast_hot, and no step is below 0.98 mean steps. Codes 1, 2, 4 and 8
-add 34.16, 68.65, 136.84 and 273.80 fF at typical. The mean step is
-34.07 fF, 1.4 % above the unit, because each unit's bottom-plate strap
-crosses its side's c21t track, which adds about 0.69 fF per unit to every
-bit alike. Bottom-plate nets of different bits now couple by 0.16 to
-0.68 fF. The cell grew from 445.9 x 1327.3 um to 460.3 x 1351.2 um, and
-the least phase margin of its OTA moved from 64.67, 62.94, 66.80 and
-62.26 deg (clean-clone CI run of 85b21f6) to 64.73, 63.00, 66.85 and
-62.34 deg (same run of den_cell).
+The layout script now draws the bank one row a side, next to the array,
+with the units in bit order. In every channel each bottom-plate net takes
+one of the tracks farthest from its row between two vss shield tracks, so
+no strap of another net crosses it, and in the trunk field each
+bottom-plate trunk runs between two vss shield trunks. Each shield track
+is cut down to every shield trunk and to the vss trunk. In the signoff run
+of den_cell on the mended layout (extracted, fingers merged) the largest
+departure is 0.038, 0.036, 0.036 and 0.039 mean steps at typical,
+slow_hot, slow_cold and fast_hot, and no step is below 0.98 mean steps.
+Codes 1, 2, 4 and 8 add 34.17, 68.66, 136.85 and 273.80 fF at typical.
+The mean step is 34.08 fF, 1.4 % above the unit, because each unit's
+bottom-plate strap crosses its side's c21t track, which adds about
+0.69 fF per unit to every bit alike. Bottom-plate nets of different bits
+now couple by 0.07 to 0.67 fF.
 
-The edge bench ran at typical, slow_hot and fast_hot on the mended layout
-and, for typical and slow_hot, on the layout of 27cb5b0 (signoff sim, same
-machine). Before trim the transistor edge error moved from 0.2834 to
-0.2826 dB at typical and from 0.9305 to 0.9044 dB at slow_hot. The model
-moved more, from -3.7990 to -3.8173 dB at typical and from -4.8982 to
--4.7676 dB at slow_hot, so its agreement with the transistors went from
-0.019 to 0.037 dB at typical and from 0.095 to 0.200 dB at slow_hot,
-where the limit is 0.2 dB. The model follows the tap run of the pole cell,
-whose second tap at slow_hot rose by 0.5 % with the new layout while the
-whole filter barely moved. The same shift is found at codes 0 and 15,
-where no bit floats, and adding the new wiring capacitance of the OTA's
-common-mode clock delay to the old netlist moved that tap by -0.08 %
-only, so neither the floating plates nor that node explain it. The tap
-fit of the extracted cell leaves 0.13 to 0.21 mV rms at slow_hot against
-0.0006 mV for the schematic cell, because its response differs between
-pulses of either sign by 0.5 to 0.7 % in the second tap, which a linear
-tap fit cannot follow (the tap bench of cell 5 at slow_hot, signoff sim
-of benches/taps.toml, old and new layout and schematic). The model's
-agreement at slow_hot therefore rests on a tap fit that the extracted
-cell does not fully obey, and it is met with no margin.
+The first mended layout (a6192c3) put the bank's rows between the OTA's
+capacitors and the transistor rows and moved the OTA's two clock delay
+capacitors into the row of its common-mode feedback capacitors. The clock
+delay net then ran beside a common-mode sampling node for 200 um
+(15.4 fF), and every common-mode net's trunk grew by the two bank rows. In
+the clean-clone CI run of 70d5c2c the bank read as above, but the model
+agreement failed at slow_cold, 0.282 dB against 0.2 (0.127 in the run of
+85b21f6), and stood at 0.200 dB at slow_hot (0.095). The transistor edge
+barely moved (0.0612 dB at slow_cold, 0.9305 to 0.9044 dB at slow_hot
+before trim). The model follows the tap run of the pole cell, whose
+second tap at slow_hot rose by 0.5 %. Tap runs of that cell on the short
+deck of the edge bench at slow_hot (ngspice runs of copies of the deck,
+outside signoff), on the old netlist with one group of its parasitic
+capacitors taken from the new one, found the cause. The bank's own
+capacitors moved the first tap by -0.35 % and the second by 0.02 %, which
+is the bank's mended code 8, while the capacitors of the two clock delay
+nets moved the second tap by +0.40 %. The clock delay capacitors now take
+a row of their own, starting where the OTA's row ends, and the bank's rows
+sit below the OTA's capacitors, so every common-mode net keeps its
+capacitance within 1 fF of the old layout, except the p side's first
+sampling node, which lost the 16 fF that it had to the bank. On the same
+deck the second tap then reads -0.004 % against -0.033 % on the old
+layout, and the edge that the taps predict at slow_hot is -0.896 dB
+against -0.899 dB. The tap fit of the extracted cell still leaves about
+0.2 mV rms at slow_hot, against 0.0006 mV for the schematic cell, because
+its response differs between pulses of either sign by about 0.5 % in the
+second tap (the tap bench of benches/taps.toml at slow_hot, signoff sim).
+
+The cell grew from 445.9 x 1327.3 um to 460.3 x 1363.4 um. In the signoff
+run of den_cell on the mended layout the least phase margin of its OTA is
+64.53, 62.83, 66.70 and 62.12 deg at the four corners, against 64.67, 62.94, 66.80 and 62.26 deg in the clean-clone CI
+run of 85b21f6.

@@ -61,6 +61,13 @@ BLOCK_ORDER = {"": 0, "trim_bank": 0, "ota": 2}
 # Capacitor families drawn common-centroid in one array with a dummy ring
 ARRAY_FAMILIES = ("c10", "c12", "c13", "c21", "c22")
 
+# The OTA's clock delay capacitors take a row of their own, so that their
+# 3.3 V clock tracks never run beside the common-mode feedback nets. Their
+# wiring is part of that clock delay, to which the pole cell's taps at the
+# slow corners are sensitive, so they start where the OTA's capacitor row
+# ends and keep tracks of about the length that they had beside it.
+OWN_ROW = ("xa/xcda", "xa/xcdb")
+
 
 class LayoutError(RuntimeError):
     pass
@@ -630,7 +637,19 @@ def build(cell_name, sources, out):
     if groups:
         rows += array_rows(kit, groups)
     bank = [device for device in loose if device.block == "trim_bank"]
-    loose = [device for device in loose if device.block != "trim_bank"]
+    apart = [device for device in loose if device.name in OWN_ROW]
+    loose = [device for device in loose if device.block != "trim_bank" and device.name not in OWN_ROW]
+
+    # The trim bank takes one row a side next to the array, its units in bit
+    # order. An off bit's bottom plate floats, so any coupling to another
+    # bit's bottom plate puts its units in series with that bit. Those nets
+    # are shielded in vss.
+    for side in sorted({device.name.split("/")[0] for device in bank}):
+        rows.append(cap_row_loose(kit, sorted((d for d in bank if d.name.split("/")[0] == side),
+                                              key=lambda d: d.name)))
+    shielded = {device.nets[1] for device in bank}
+
+    # the OTA's capacitors between the bank and the transistor rows
     if loose:
         loose.sort(key=lambda d: (-d.w, d.name))
         line, length = [], 0.0
@@ -642,14 +661,9 @@ def build(cell_name, sources, out):
             line.append(device)
             length += width
         rows.append(cap_row_loose(kit, line))
-
-    # The trim bank takes one row a side, its units in bit order. An off bit's
-    # bottom plate floats, so any coupling to another bit's bottom plate puts
-    # its units in series with that bit. Those nets are shielded in vss.
-    for side in sorted({device.name.split("/")[0] for device in bank}):
-        rows.append(cap_row_loose(kit, sorted((d for d in bank if d.name.split("/")[0] == side),
-                                              key=lambda d: d.name)))
-    shielded = {device.nets[1] for device in bank}
+    if apart:
+        start = length if loose else 0.0
+        rows.append(cap_row_loose(kit, sorted(apart, key=lambda d: d.name), start))
 
     # transistor rows of each block by kind and bulk, the switches next to
     # the capacitors and the amplifier last
@@ -692,9 +706,9 @@ def build(cell_name, sources, out):
     return layout
 
 
-def cap_row_loose(kit, devices):
+def cap_row_loose(kit, devices, x=0.0):
     row = Row("cmim")
-    x, tallest = 0.0, 0.0
+    tallest = 0.0
     for device in devices:
         w, l = snap(device.w), snap(device.l)
         cap_cell(row, kit, x, w, l, device.nets[0], device.nets[1])

@@ -98,8 +98,11 @@ def bank_elements(text, cell="den_cell"):
     return chosen, held
 
 
-def deck(lines, held, vdd, vddh, header=None):
-    """ngspice deck reading the bank's differential C21 at every code."""
+def deck(lines, held, vdd, vddh, header=None, cpu=None):
+    """ngspice deck reading the bank's differential C21 at every code.
+
+    cpu names a script that the run calls last to log its own CPU time.
+    """
     tops = [top for _, top, _ in SIDES]
     drives = {bottom: 0 if index == 0 else 180 for index, (_, _, bottom) in enumerate(SIDES)}
     out = ["trim bank differential C21 against code"]
@@ -128,6 +131,8 @@ def deck(lines, held, vdd, vddh, header=None):
         out.append(f"ac lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g}")
         out.append(f"let bank_c_{code} = (imag(i(vhold_{tops[0]})) - imag(i(vhold_{tops[1]}))) / (2 * pi * {FREQUENCY:.6g})")
         out.append(f"print bank_c_{code}")
+    if cpu:
+        out.append(f"shell python3 {cpu}")
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"

@@ -8,7 +8,8 @@ import pytest
 
 from chfilter import spice, trimbank
 
-CASES = Path(__file__).resolve().parents[1] / "cases"
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
 UNIT = 10e-15
 
 
@@ -17,8 +18,10 @@ def read_bank(cell, tmp_path):
     header = tmp_path / "models.spice"
     header.write_text(".model nsw nmos level=1 vto=0.7 kp=100u\n")
     lines, held = trimbank.bank_elements((CASES / "trim_bank.spice").read_text(), cell)
-    text = trimbank.deck(lines, held, 1.2, 3.3, header)
-    return trimbank.capacitances(spice.run(cell, text, tmp_path / cell))
+    text = trimbank.deck(lines, held, 1.2, 3.3, header, ROOT / "benches" / "run_cpu.py")
+    values = trimbank.capacitances(spice.run(cell, text, tmp_path / cell))
+    assert (tmp_path / cell / "run_cpu.txt").read_text().startswith("run_cpu_s = ")
+    return values
 
 
 # ---------------------------------------------------------------- through ngspice

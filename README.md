@@ -95,7 +95,7 @@ This command installs the Python packages, runs the Python tests, synthesises th
 
 Every whole-filter bench except the power-down one runs the phase generator in Icarus through ngspice's d_cosim (cells/phase_gen_cosim.spice in place of build/logic/phase_gen.spice). `make logic` compiles the gate netlist for it and writes one SDF file for each corner into build/logic/cosim. The delay scales in rtl/cosim_corners.txt and the edge times and currents in the cell file come from the logic_alone bench on transistors. A 5 us record at typical took 43 CPU seconds per simulated microsecond against 100 with the logic as transistors at a 0.5 ns step, and the held outputs of the two differed by 0.26 mV at most (`make logic-compare`, schematic with the first OTA, one machine, same load).
 
-The denominator cell is the one drawn block. `make layout` runs layout/den_cell.py, which reads the cell's device list from its SPICE files (flattened through ota, phase_driver, phase_delay and trim_bank), places the kit's PCells in rows by block and kind and wires them with one strap per terminal and one Metal3 track per net in the channel beside each row. A net that leaves its channel rises on Metal4 beside its own terminals, or in a trunk field left of the rows where it reaches the capacitor array. The plates of C10, C12, C13, C21 and C22 share one array inside a ring of dummy units. Every pair of slots mirrored through the array's centre holds two plates of one size from one side of one capacitor, so each side of every capacitor has its centroid on the centre. For this the 0.72-unit remainder of C21 and the odd unit of C22 are drawn as two half plates per side, each centred in its slot, and the array's rows are set at one pitch, since their wiring channels would otherwise differ in height with the nets of each row. The OTA's input pair and folding sinks are interdigitated. The trim bank's units take one row a side in bit order. An off bit's bottom plate floats, so every bit's bottom-plate net runs between vss shield tracks in each channel and between vss shield trunks in the trunk field, and the other nets of a channel never cross it. The script writes build/layout/den_cell.gds and build/layout/den_cell_lvs.spice, the schematic that LVS compares, which is the same SPICE with its wire and plate estimates left out. `make rules` measures LU.b and the wide-line spacing rules on the GDS with python/chfilter/rules.py and fails on any violation, and `make layout-picture` renews doc/den_cell_layout.png. `make extract` has signoff extract the drawn cell with Magic and merges the parallel fingers of that netlist into one device each (python/chfilter/fingers.py, every parasitic capacitor kept), writing build/layout/den_cell_merged.spice, which both configurations name as the cell's extracted netlist. Once drawn, the cell is simulated extracted in every whole-filter bench, and signoff/den_cell.toml checks its DRC, LVS, the phase margin of its OTA (benches/den_cell_loop.sp, each phase of the whole extracted cell held in turn) and the steps of its trim bank (benches/trim_bank.py, every element of the extracted netlist on the bank's bottom-plate nets, read at every code with the bottom C21 nets driven differentially and every other net held).
+The denominator cell is the one drawn block. `make layout` runs layout/den_cell.py, which reads the cell's device list from its SPICE files (flattened through ota, phase_driver, phase_delay and trim_bank), places the kit's PCells in rows by block and kind and wires them with one strap per terminal and one Metal3 track per net in the channel beside each row. A net that leaves its channel rises on Metal4 beside its own terminals, or in a trunk field left of the rows where it reaches the capacitor array. The plates of C10, C12, C13, C21 and C22 share one array inside a ring of dummy units. Every pair of slots mirrored through the array's centre holds two plates of one size from one side of one capacitor, so each side of every capacitor has its centroid on the centre. For this the 0.72-unit remainder of C21 and the odd unit of C22 are drawn as two half plates per side, each centred in its slot, and the array's rows are set at one pitch, since their wiring channels would otherwise differ in height with the nets of each row. The OTA's input pair and folding sinks are interdigitated. The trim bank's units take one row a side next to the array, in bit order. An off bit's bottom plate floats, so every bit's bottom-plate net runs between vss shield tracks in each channel and between vss shield trunks in the trunk field, and the other nets of a channel never cross it. The OTA's two clock delay capacitors take a row of their own, so that their 3.3 V clock tracks never run beside the common-mode feedback nets, starting where the OTA's capacitor row ends, since their wiring is part of that clock delay. The script writes build/layout/den_cell.gds and build/layout/den_cell_lvs.spice, the schematic that LVS compares, which is the same SPICE with its wire and plate estimates left out. `make rules` measures LU.b and the wide-line spacing rules on the GDS with python/chfilter/rules.py and fails on any violation, and `make layout-picture` renews doc/den_cell_layout.png. `make extract` has signoff extract the drawn cell with Magic and merges the parallel fingers of that netlist into one device each (python/chfilter/fingers.py, every parasitic capacitor kept), writing build/layout/den_cell_merged.spice, which both configurations name as the cell's extracted netlist. Once drawn, the cell is simulated extracted in every whole-filter bench, and signoff/den_cell.toml checks its DRC, LVS, the phase margin of its OTA (benches/den_cell_loop.sp, each phase of the whole extracted cell held in turn) and the steps of its trim bank (benches/trim_bank.py, every element of the extracted netlist on the bank's bottom-plate nets, read at every code with the bottom C21 nets driven differentially and every other net held).
 
 These make targets run records that CI leaves out: `make logic-alone` (the logic alone, on transistors and co-simulated, at every corner), `make taps` (the three taps of every cell and the summer at every corner, and the whole-filter errors that they predict), `make tones` (cell 1 alone on the stopband tone at every corner, with the third harmonic at its internal nodes), `make blocks` (the OTA, bias, driver and switch decks at every corner), `make crossings` (each block's shortest bench at the corner crossings that CI leaves out), `make ladder` (each whole-filter bench and the model's tap runs over a ladder of integration options, with stall checks at the tightest options over the first 3 us at the other corners; benches/ladder.py writes build/ladder/results.csv with each run's CPU time) and `make mismatch30` (the edge bench over 30 fixed-seed mismatch samples). `make plots` renews the datasheet plots from the records of a sign-off run, and `make cost` prints the CPU time of its simulations by bench and planted fault, from the run_cpu_s line that every deck prints (benches/run_cpu.py).
 
