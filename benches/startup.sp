@@ -51,11 +51,13 @@ Rsn  cm inn 1k
 XF inp inn outp outn clk en trim0 trim1 trim2 trim3 ready sample iref vdd vddh 0 channel_filter
 
 * chgtol stays at its default here, because 1e-13 left a 3 mV wander on the
-* common modes that these benches read.
+* common modes that these benches read. The step is held to 1 ns: at the
+* 2 ns of the output step the start-up at slow_cold stopped with 'timestep
+* too small' at 1.09 us.
 .options klu xmu=0.45
 .control
 save v(ready) v(outp) v(outn) v(xf.dp) v(xf.dn) v(xf.vcmo) i(vdd) i(vddh)
-tran 2n 3u uic
+tran 2n 3u 0 1n uic
 meas tran ready_v  avg v(ready)                  from=2.75u to=3u
 let outcm = (v(outp)+v(outn))/2
 let dencm = (v(xf.dp)+v(xf.dn))/2

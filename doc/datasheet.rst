@@ -130,16 +130,17 @@ with the switch drivers powered.
 ===============
 
 The table below gives every row of the specification at every corner. The
-figures come from the clean-clone CI run of commit 85b21f6, on transistors
+figures come from the clean-clone CI run of commit c04e8e6, on transistors
 with the logic co-simulated through d_cosim and the denominator cell
 extracted from its drawn layout with its parallel fingers merged, every
 other block from its schematic. The tone benches ran at a 1 ns step limit
 and chgtol 1e-14, where the option ladder showed the edge figure converged
 (doc/design_failures.rst Section 50). "No figure" means that the bench ran
 but its reading refused the record, and every such row stands in the
-pending list. That run ended SIGNOFF OPEN, and the run of 3075162 before it
-gave the same figures except for the second mismatch sample, whose gain
-sweep failed an operating point (doc/design_failures.rst Section 66).
+pending list. That run ended SIGNOFF FAIL only because its start-up bench
+stopped with 'timestep too small' at slow_cold. The bench now holds its step
+to 1 ns, and the start-up row comes from signoff sim of that bench at each
+corner (doc/design_failures.rst Section 68).
 
 .. list-table::
    :header-rows: 1
@@ -153,21 +154,21 @@ sweep failed an operating point (doc/design_failures.rst Section 66).
      - run
    * - passband error at fs/20 (function rows)
      - 0.3 dB
-     - 0.031
-     - 0.209
-     - 0.030
-     - 0.050
+     - 0.016
+     - 0.225
+     - 0.016
+     - 0.033
      - CI, response
    * - edge error after trim (code)
      - 0.3 dB
-     - 0.273 (5)
-     - 0.934 (9, missed)
-     - 0.045 (4)
-     - 0.277 (4)
+     - 0.273 (6)
+     - 0.933 (9, missed)
+     - 0.041 (4)
+     - 0.277 (5)
      - CI, edge
    * - edge error after trim, three typical mismatch samples
      - 0.3 dB
-     - 0.260, 0.260, 0.263
+     - 0.265, 0.254, 0.271
      -
      -
      -
@@ -175,36 +176,36 @@ sweep failed an operating point (doc/design_failures.rst Section 66).
    * - edge error before trim, code 8 (stretch row)
      - 0.3 dB
      - 0.283
-     - 0.931
-     - 0.061
-     - 0.291
+     - 0.934
+     - 0.077
+     - 0.292
      - CI, edge
    * - model against transistors at the edge
      - 0.2 dB
-     - 0.019
-     - 0.095
-     - 0.127
-     - 0.009
+     - 0.020
+     - 0.104
+     - 0.140
+     - 0.012
      - CI, edge
    * - stopband error at 1.2 MHz
      - 3 dB
-     - 0.21
-     - 0.74
-     - no figure (fit refused)
-     - 0.26
+     - 0.18
+     - 0.79
+     - 0.27
+     - 0.17
      - CI, stopband
    * - THD at 0.6 Vpp differential
      - -50 dBc
      - -99.2
-     - -76.9
-     - -100.5
+     - -76.8
+     - -100.4
      - -85.3
      - CI, model
    * - wake-up
      - 1000 ns
      - 1064 (missed)
      - 1189 (missed)
-     - 1689 (missed)
+     - 1689 or more (missed; the record ends before the common modes settle)
      - 1251 (missed)
      - CI, wakeup
    * - active current, vdd
@@ -244,21 +245,28 @@ sweep failed an operating point (doc/design_failures.rst Section 66).
      - CI, stability
    * - least phase margin, extracted pole cell, fingers merged
      - 55 deg
-     - 64.67
-     - 62.94
-     - 66.80
-     - 62.26
-     - signoff run of den_cell on the mended tree (slow_cold also in CI)
+     - 64.53
+     - 62.83
+     - 66.70
+     - 62.12
+     - CI, den_cell
+   * - trim bank, largest departure of a code step from the mean step, extracted pole cell
+     - 0.5 LSB
+     - 0.038
+     - 0.036
+     - 0.036
+     - 0.039
+     - CI, den_cell
    * - start-up failures, three supply orders
      - 0
      - 0
      - 0
      - 0
      - 0
-     - CI, startup
+     - signoff sim, startup
 
-The rows that are missed are wake-up and noise at every corner, the edge
-after trim at slow_hot and the stopband reading at slow_cold. Each stands in
+The rows that are missed are wake-up and noise at every corner and the edge
+after trim at slow_hot. Each stands in
 signoff/pending with its best figure. At slow_hot the edge reads 0.93 dB
 before and after trim; the trim moves the pole angle, and the edge gain is
 stationary in that angle, so the trim cannot restore the edge gain that
@@ -273,7 +281,7 @@ full-scale step (Section 65). That lowered the stopband's third harmonic by
 ==========
 
 The magnitude against the ideal is shown below, with the transistor points of
-the clean-clone CI run of 85b21f6 at each corner (denominator cell
+the clean-clone CI run of c04e8e6 at each corner (denominator cell
 extracted, fingers merged; plots by doc/plots.py from that run's records).
 The passband detail gives the error of those points against the ideal. The
 model sweep is that run's model at typical.
@@ -293,9 +301,8 @@ alias of its harmonics up to the seventh (0.4, 0.8, 1.6 and 2.0 MHz), over
 schematic with the pole cell extracted, doc/design_failures.rst Section 61).
 Those runs were made before cell 1's OTA took twice the source current
 (doc/design_failures.rst Section 65) and were not repeated after it. At 0.44 V, in the clean-clone
-CI run of 85b21f6 (same view), the alias is 32, 130 and 62 uV at typical,
-slow_hot and fast_hot, and at slow_cold the reading is refused with a
-residual of 0.28 of the tone beside a 74 uV alias.
+CI run of c04e8e6 (same view), the alias is 32, 149, 60 and 2 uV at
+typical, slow_hot, slow_cold and fast_hot.
 
 6 Noise
 =======
@@ -307,7 +314,7 @@ capacitors read from the netlists, each shaped by the ideal response from its
 node to the output. The storage capacitors' noise is shaped by the charge
 that each keeps from one transfer to the next, from a charge-step
 computation of every cell (doc/design_failures.rst Section 59). In the
-noise bench of the clean-clone CI run of 85b21f6 (OTA schematic) the kT/C
+noise bench of the clean-clone CI run of c04e8e6 (OTA schematic) the kT/C
 part is 186 uVrms at every corner and the OTAs add 318 to 356 uVrms, mostly
 folded white noise of the input pair and the sinks.
 
@@ -317,12 +324,15 @@ folded white noise of the input pair and the sinks.
 In power-down every phase line is low, the bias generator opens the iref
 path, and every OTA current path passes a thick-oxide device, so the filter
 draws 1.26 uA at fast_hot with the clock running (powerdown bench,
-clean-clone CI run of 85b21f6, logic as transistors). After en rises, the phase
+clean-clone CI run of c04e8e6, logic as transistors). After en rises, the phase
 generator enables the bias, holds the common-mode reset for six gated cycles
 and then releases the filter. The output common modes then close at about
 0.45 of their error per sample, and wake-up takes 1064 ns at typical (wakeup
-bench, clean-clone CI run of 85b21f6). The waveform of that run is shown
-below.
+bench, clean-clone CI run of c04e8e6). At slow_cold the same run gives
+1689 ns or more: the record ends 2.33 us after en while the common modes
+still shed only about half of their remaining error per sample, so the last
+value that the reading is taken against is not yet final. The waveform of
+the typical run is shown below.
 
 .. image:: wakeup.png
 
@@ -330,7 +340,12 @@ below.
 ================
 
 The 4-bit bank scales C21 of the pole cell from 0.96 to 1.04 times its
-nominal value in 16 equal steps, with code 8 at 1.0027. C21 sets the angle of
+nominal value in 16 equal steps, with code 8 at 1.0027. In the drawn cell
+(trim_bank bench of den_cell, extracted, clean-clone CI run of c04e8e6) no
+code step departs from the mean step by more than 0.039 mean steps at any
+corner, and the mean step is 34.08 fF at typical, 1.4 % above the unit of
+0.08/15 of C21, because each unit's bottom-plate strap crosses its side's
+top-plate track. C21 sets the angle of
 the pole pair, and the passband edge sits on the peak that the pole pair
 makes, so the bank moves the edge phase far more than the edge gain. On the
 ideal response with C21 nominal (python/chfilter/trim.py, computed, not
@@ -357,9 +372,12 @@ from a simulation.
 Only the pole cell is drawn (layout/den_cell.py). Its devices are the kit's
 PCells in rows, wired by one strap per terminal and one track per net, with
 the capacitor units in one common-centroid array inside a ring of dummies.
-In the den_cell configuration of the CI run of 3650c63 it is 556,910 um2,
-DRC-clean in the kit's deck and matched by LVS, and the project's own script
-(make rules, same run) finds no LU.b or wide-line spacing violation.
+The trim bank's units take one row a side next to the array, in bit order,
+and every bit's bottom-plate net runs between vss shields, since an off
+bit's bottom plate floats. In the den_cell configuration of the clean-clone
+CI run of c04e8e6 the cell is 460.3 x 1363.4 um, 627,510 um2, DRC-clean in
+the kit's deck and matched by LVS, and the project's own script (make
+rules, same run) finds no LU.b or wide-line spacing violation.
 
 .. image:: den_cell_layout.png
 

@@ -2365,5 +2365,34 @@ second tap (the tap bench of benches/taps.toml at slow_hot, signoff sim).
 
 The cell grew from 445.9 x 1327.3 um to 460.3 x 1363.4 um. In the signoff
 run of den_cell on the mended layout the least phase margin of its OTA is
-64.53, 62.83, 66.70 and 62.12 deg at the four corners, against 64.67, 62.94, 66.80 and 62.26 deg in the clean-clone CI
-run of 85b21f6.
+64.53, 62.83, 66.70 and 62.12 deg at the four corners, against 64.67,
+62.94, 66.80 and 62.26 deg in the clean-clone CI run of 85b21f6.
+
+The clean-clone CI run of c04e8e6 (schematic blocks, pole cell extracted)
+read the model agreement at 0.020, 0.104, 0.140 and 0.012 dB at typical,
+slow_hot, slow_cold and fast_hot, and the edge after trim at 0.273, 0.933,
+0.041 and 0.277 dB, against 0.019, 0.095, 0.127 and 0.009 dB and 0.273,
+0.934, 0.045 and 0.277 dB in the run of 85b21f6. The stopband at slow_cold
+then gave a figure, 0.27 dB with a third harmonic alias of 60 uV, where the
+run of 85b21f6 refused the fit. The start-up at slow_cold stopped in that
+run (Section 68).
+
+68 Start-up stall at slow_cold
+==============================
+
+In the clean-clone CI run of c04e8e6 the start-up bench at slow_cold,
+core rail first, stopped with 'timestep too small' at 1.09 us, so the
+configuration ended SIGNOFF FAIL. The run of 85b21f6 had passed the same
+bench, and the only change between them was the pole cell's layout
+(Section 67). The stop came from the integration and not from the circuit:
+on copies of the run's decks, ngspice with the signoff run's own start-up
+file (one thread), a 1 Tohm shunt on every node (rshunt) moved the stop to
+0.24 us in the driver-first order. With the step held to 1 ns instead of
+the 2 ns that the output step gives, all three orders ran at all four
+corners. The held outputs then agreed with the 2 ns runs within 0.5 mV
+of common mode and 1 % of supply current at typical, slow_hot and
+fast_hot, and each run took about 250 CPU-seconds against about 220. The
+bench now holds the step to 1 ns at every corner. Signoff sim of the
+start-up bench at each corner then found no failure in any order and read
+the same figures as those copies, in 228 to 275 CPU-seconds a run. The
+cause of the stop at 2 ns was not found.

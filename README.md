@@ -37,49 +37,51 @@ The figures of Section 3 come from testbenches that drive each input through 1 k
 
 ## 3 Results
 
-The table gives the figure of every row from the clean-clone CI run of commit 85b21f6 (.ci/run with an empty HOME, passed), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). `signoff run signoff/den_cell.toml` ended SIGNOFF PASS, and the channel_filter configuration SIGNOFF OPEN: every row that it missed stands in signoff/pending with its reason, and all four planted faults were caught. The run before it, of 3075162, gave the same figures but no edge figure for the second mismatch sample, whose gain sweep failed an operating point (doc/design_failures.rst Section 66). The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
+The table gives the figure of every row from the clean-clone CI run of commit c04e8e6 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). `signoff run signoff/den_cell.toml` ended SIGNOFF PASS and all four planted faults were caught. The channel_filter configuration ended SIGNOFF FAIL, because its start-up bench stopped with 'timestep too small' at slow_cold; the bench now holds its step to 1 ns, and the start-up row comes from `signoff sim` of that bench at each corner (doc/design_failures.rst Section 68). Every other row that the run missed stands in signoff/pending with its reason. The run before the trim bank was redrawn, of 85b21f6, read the edge rows within 0.02 dB of these and the model agreement within 0.013 dB, and refused the stopband fit at slow_cold. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.031 | 0.209 | 0.030 | 0.050 | CI, response |
-| edge_trimmed, edge error after trim (code) | 0.3 dB | 0.273 (5) | 0.934 (9, missed) | 0.045 (4) | 0.277 (4) | CI, edge |
-| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.260, 0.260, 0.263 | | | | CI, edge |
-| edge_before_trim (stretch), at code 8 | 0.3 dB | 0.283 | 0.931 | 0.061 | 0.291 | CI, edge |
-| model_agreement, model against transistors at the edge | 0.2 dB | 0.019 | 0.095 | 0.127 | 0.009 | CI, edge |
-| stopband, error at 1.2 MHz and 0.44 V peak in | 3 dB | 0.21 | 0.74 | no figure (fit refused) | 0.26 | CI, stopband |
-| thd, from the model | -50 dBc | -99.2 | -76.9 | -100.5 | -85.3 | CI, model |
+| function_typical, function_corners, passband error at fs/20 | 0.3 dB | 0.016 | 0.225 | 0.016 | 0.033 | CI, response |
+| edge_trimmed, edge error after trim (code) | 0.3 dB | 0.273 (6) | 0.933 (9, missed) | 0.041 (4) | 0.277 (5) | CI, edge |
+| edge_trimmed_mismatch, three typical samples | 0.3 dB | 0.265, 0.254, 0.271 | | | | CI, edge |
+| edge_before_trim (stretch), at code 8 | 0.3 dB | 0.283 | 0.934 | 0.077 | 0.292 | CI, edge |
+| model_agreement, model against transistors at the edge | 0.2 dB | 0.020 | 0.104 | 0.140 | 0.012 | CI, edge |
+| stopband, error at 1.2 MHz and 0.44 V peak in | 3 dB | 0.18 | 0.79 | 0.27 | 0.17 | CI, stopband |
+| thd, from the model | -50 dBc | -99.2 | -76.8 | -100.4 | -85.3 | CI, model |
 | active_core, vdd current | 5 mA | 4.96 | | | | CI, response |
 | active_driver, vddh current | 0.3 mA | 0.189 | | | | CI, response |
-| wakeup | 1000 ns | 1064 (missed) | 1189 (missed) | 1689 (missed) | 1251 (missed) | CI, wakeup |
+| wakeup | 1000 ns | 1064 (missed) | 1189 (missed) | 1689 or more (missed; the record ends before the common modes settle) | 1251 (missed) | CI, wakeup |
 | powerdown, both rails | 2 uA | | | | 1.26 | CI, powerdown |
 | noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 368 (missed) | 373 (missed) | 373 (missed) | 401 (missed) | CI, noise |
 | stability, least phase margin of every OTA (schematic loops) | 55 deg | 61.8 | 60.7 | 62.3 | 62.1 | CI, stability |
-| startup, failures | 0 | 0 | 0 | 0 | 0 | CI, startup |
+| startup, failures | 0 | 0 | 0 | 0 | 0 | signoff sim, startup |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
 | flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
 | den_cell DRC (kit deck), LVS | 0, match | 0 errors, match | | | | CI, den_cell |
-| den_cell stability, extracted, fingers merged | 55 deg | 64.67 | 62.94 | 66.80 | 62.26 | CI, den_cell |
+| den_cell stability, extracted, fingers merged | 55 deg | 64.53 | 62.83 | 66.70 | 62.12 | CI, den_cell |
+| den_cell trim_bank, largest departure of a code step from the mean step, extracted | 0.5 LSB | 0.038 | 0.036 | 0.036 | 0.039 | CI, den_cell |
 
 The logic's supply current in the co-simulated benches comes from transistor runs of the logic alone at the same corner, on the phase lines loaded as built (doc/design_failures.rst Section 54), drawn by a source in cells/phase_gen_cosim.spice, so the active-current figures include it. The power-down bench keeps the logic as transistors at a 0.5 ns step.
 
 ### 3.1 Cost of CI
 
-The clean-clone run of 85b21f6 took 56.7 minutes on 8 cores and 378.2 CPU-minutes (.ci/run's own figures), against 87.0 and 545.5 for e53f899. The stopband record went from 25.95 to 16.95 us (doc/design_failures.rst Section 61). CI stays almost twice the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44, 51, 61 and 62). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost`).
+The clean-clone run of c04e8e6 took 79.8 minutes on 8 cores and 523.2 CPU-minutes (.ci/run's own figures), against 56.7 and 378.2 for 85b21f6. Every bench took 23 to 57 % more CPU time than in the run of 85b21f6, the noise bench too (+37 %), which simulates no drawn cell, so most of that rise is the machine's. The start-up bench now holds its step to 1 ns, which adds about 30 CPU-seconds to each of its twelve runs (doc/design_failures.rst Section 68). CI stays more than twice the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44, 51, 61 and 62). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost`); the start-up bench's two missing runs are those at slow_cold that never started once the first had stopped.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| edge | 60 (7 configurations) | 139.7 |
-| stopband | 4 | 76.6 |
-| response | 4 | 43.2 |
-| startup | 12 | 30.3 |
-| wakeup | 8 | 18.5 |
-| noise | 48 | 13.2 |
-| stability (both configurations) | 28 | 13.1 |
-| fault c13_count_slip | 28 | 12.6 |
-| model | 28 | 12.1 |
-| fault output_compensation_missing | 24 | 9.5 |
-| powerdown | 1 | 1.9 |
-| all simulations | 245 | 370.6 |
+| edge | 60 (7 configurations) | 200.9 |
+| stopband | 4 | 109.3 |
+| response | 4 | 58.3 |
+| startup | 10 | 34.9 |
+| wakeup | 8 | 29.1 |
+| noise | 48 | 18.1 |
+| stability (both configurations) | 28 | 17.6 |
+| fault c13_count_slip | 28 | 16.4 |
+| model | 28 | 14.9 |
+| fault output_compensation_missing | 24 | 11.5 |
+| powerdown | 1 | 2.9 |
+| trim_bank (den_cell) | 4 | under 0.1 |
+| all simulations | 247 | 514.0 |
 
 ## 4 Set-up and use
 
