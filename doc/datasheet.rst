@@ -130,17 +130,13 @@ with the switch drivers powered.
 ===============
 
 The table below gives every row of the specification at every corner. The
-figures come from the clean-clone CI run of commit c04e8e6, on transistors
+figures come from the clean-clone CI run of commit 999c5c9, on transistors
 with the logic co-simulated through d_cosim and the denominator cell
 extracted from its drawn layout with its parallel fingers merged, every
 other block from its schematic. The tone benches ran at a 1 ns step limit
 and chgtol 1e-14, where the option ladder showed the edge figure converged
-(doc/design_failures.rst Section 50). "No figure" means that the bench ran
-but its reading refused the record, and every such row stands in the
-pending list. That run ended SIGNOFF FAIL only because its start-up bench
-stopped with 'timestep too small' at slow_cold. The bench now holds its step
-to 1 ns, and the start-up row comes from signoff sim of that bench at each
-corner (doc/design_failures.rst Section 68).
+(doc/design_failures.rst Section 50). That run ended SIGNOFF OPEN, with
+every row that it missed in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +259,7 @@ corner (doc/design_failures.rst Section 68).
      - 0
      - 0
      - 0
-     - signoff sim, startup
+     - CI, startup
 
 The rows that are missed are wake-up and noise at every corner and the edge
 after trim at slow_hot. Each stands in
@@ -281,7 +277,7 @@ full-scale step (Section 65). That lowered the stopband's third harmonic by
 ==========
 
 The magnitude against the ideal is shown below, with the transistor points of
-the clean-clone CI run of c04e8e6 at each corner (denominator cell
+the clean-clone CI run of 999c5c9 at each corner (denominator cell
 extracted, fingers merged; plots by doc/plots.py from that run's records).
 The passband detail gives the error of those points against the ideal. The
 model sweep is that run's model at typical.
@@ -301,7 +297,7 @@ alias of its harmonics up to the seventh (0.4, 0.8, 1.6 and 2.0 MHz), over
 schematic with the pole cell extracted, doc/design_failures.rst Section 61).
 Those runs were made before cell 1's OTA took twice the source current
 (doc/design_failures.rst Section 65) and were not repeated after it. At 0.44 V, in the clean-clone
-CI run of c04e8e6 (same view), the alias is 32, 149, 60 and 2 uV at
+CI run of 999c5c9 (same view), the alias is 32, 149, 60 and 2 uV at
 typical, slow_hot, slow_cold and fast_hot.
 
 6 Noise
@@ -314,7 +310,7 @@ capacitors read from the netlists, each shaped by the ideal response from its
 node to the output. The storage capacitors' noise is shaped by the charge
 that each keeps from one transfer to the next, from a charge-step
 computation of every cell (doc/design_failures.rst Section 59). In the
-noise bench of the clean-clone CI run of c04e8e6 (OTA schematic) the kT/C
+noise bench of the clean-clone CI run of 999c5c9 (OTA schematic) the kT/C
 part is 186 uVrms at every corner and the OTAs add 318 to 356 uVrms, mostly
 folded white noise of the input pair and the sinks.
 
@@ -324,11 +320,11 @@ folded white noise of the input pair and the sinks.
 In power-down every phase line is low, the bias generator opens the iref
 path, and every OTA current path passes a thick-oxide device, so the filter
 draws 1.26 uA at fast_hot with the clock running (powerdown bench,
-clean-clone CI run of c04e8e6, logic as transistors). After en rises, the phase
+clean-clone CI run of 999c5c9, logic as transistors). After en rises, the phase
 generator enables the bias, holds the common-mode reset for six gated cycles
 and then releases the filter. The output common modes then close at about
 0.45 of their error per sample, and wake-up takes 1064 ns at typical (wakeup
-bench, clean-clone CI run of c04e8e6). At slow_cold the same run gives
+bench, clean-clone CI run of 999c5c9). At slow_cold the same run gives
 1689 ns or more: the record ends 2.33 us after en while the common modes
 still shed only about half of their remaining error per sample, so the last
 value that the reading is taken against is not yet final. The waveform of
@@ -341,7 +337,7 @@ the typical run is shown below.
 
 The 4-bit bank scales C21 of the pole cell from 0.96 to 1.04 times its
 nominal value in 16 equal steps, with code 8 at 1.0027. In the drawn cell
-(trim_bank bench of den_cell, extracted, clean-clone CI run of c04e8e6) no
+(trim_bank bench of den_cell, extracted, clean-clone CI run of 999c5c9) no
 code step departs from the mean step by more than 0.039 mean steps at any
 corner, and the mean step is 34.08 fF at typical, 1.4 % above the unit of
 0.08/15 of C21, because each unit's bottom-plate strap crosses its side's
@@ -375,7 +371,7 @@ the capacitor units in one common-centroid array inside a ring of dummies.
 The trim bank's units take one row a side next to the array, in bit order,
 and every bit's bottom-plate net runs between vss shields, since an off
 bit's bottom plate floats. In the den_cell configuration of the clean-clone
-CI run of c04e8e6 the cell is 460.3 x 1363.4 um, 627,510 um2, DRC-clean in
+CI run of 999c5c9 the cell is 460.3 x 1363.4 um, 627,510 um2, DRC-clean in
 the kit's deck and matched by LVS, and the project's own script (make
 rules, same run) finds no LU.b or wide-line spacing violation.
 

@@ -2394,5 +2394,7 @@ of common mode and 1 % of supply current at typical, slow_hot and
 fast_hot, and each run took about 250 CPU-seconds against about 220. The
 bench now holds the step to 1 ns at every corner. Signoff sim of the
 start-up bench at each corner then found no failure in any order and read
-the same figures as those copies, in 228 to 275 CPU-seconds a run. The
-cause of the stop at 2 ns was not found.
+the same figures as those copies, in 228 to 275 CPU-seconds a run, and
+the clean-clone CI run of 999c5c9 passed it at every corner. ngspice named
+no node at the stop ('cause unrecorded'), and the cause of the stop at 2 ns
+was not found.

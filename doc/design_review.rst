@@ -355,7 +355,7 @@ all but R27 stay open here.
        bench at every corner
      - covered: cell 1's slewing repaired (Design failures, Section
        65); the stopband row is met at every corner (clean-clone CI run
-       of c04e8e6), with the alias at slow_hot still 0.72 of the tone
+       of 999c5c9), with the alias at slow_hot still 0.72 of the tone
    * - R28
      - medium
      - Wake-up is set by the common-mode step at release.

@@ -37,7 +37,7 @@ The figures of Section 3 come from testbenches that drive each input through 1 k
 
 ## 3 Results
 
-The table gives the figure of every row from the clean-clone CI run of commit c04e8e6 (.ci/run with an empty HOME), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). `signoff run signoff/den_cell.toml` ended SIGNOFF PASS and all four planted faults were caught. The channel_filter configuration ended SIGNOFF FAIL, because its start-up bench stopped with 'timestep too small' at slow_cold; the bench now holds its step to 1 ns, and the start-up row comes from `signoff sim` of that bench at each corner (doc/design_failures.rst Section 68). Every other row that the run missed stands in signoff/pending with its reason. The run before the trim bank was redrawn, of 85b21f6, read the edge rows within 0.02 dB of these and the model agreement within 0.013 dB, and refused the stopband fit at slow_cold. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
+The table gives the figure of every row from the clean-clone CI run of commit 999c5c9 (.ci/run with an empty HOME, passed), on transistors with the logic co-simulated and the denominator cell extracted from its drawn layout with its fingers merged, every other block from its schematic. The tone benches ran at a 1 ns step limit and chgtol 1e-14, where the option ladder showed the edge figure converged (doc/design_failures.rst Section 50). `signoff run signoff/den_cell.toml` ended SIGNOFF PASS, and the channel_filter configuration SIGNOFF OPEN: every row that it missed stands in signoff/pending with its reason, and all four planted faults were caught. The run before the trim bank was redrawn, of 85b21f6, read the edge rows within 0.02 dB of these and the model agreement within 0.013 dB, and refused the stopband fit at slow_cold. The datasheet (doc/datasheet.rst) gives the same figures with the runs outside CI.
 
 | row | limit | typical | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The table gives the figure of every row from the clean-clone CI run of commit c0
 | powerdown, both rails | 2 uA | | | | 1.26 | CI, powerdown |
 | noise, in band at 85 C (estimate from OTA .noise and kT/C) | 250 uVrms | 368 (missed) | 373 (missed) | 373 (missed) | 401 (missed) | CI, noise |
 | stability, least phase margin of every OTA (schematic loops) | 55 deg | 61.8 | 60.7 | 62.3 | 62.1 | CI, stability |
-| startup, failures | 0 | 0 | 0 | 0 | 0 | signoff sim, startup |
+| startup, failures | 0 | 0 | 0 | 0 | 0 | CI, startup |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | CI, logic (Icarus) |
 | flow rows: violations, setup and hold slack at the slow and fast Liberty corners | 0, 0 ns or more | 0 violations, setup 7.44 and 7.77 ns, hold 0.245 and 0.074 ns | | | | CI, flow |
 | den_cell DRC (kit deck), LVS | 0, match | 0 errors, match | | | | CI, den_cell |
@@ -65,23 +65,23 @@ The logic's supply current in the co-simulated benches comes from transistor run
 
 ### 3.1 Cost of CI
 
-The clean-clone run of c04e8e6 took 79.8 minutes on 8 cores and 523.2 CPU-minutes (.ci/run's own figures), against 56.7 and 378.2 for 85b21f6. Every bench took 23 to 57 % more CPU time than in the run of 85b21f6, the noise bench too (+37 %), which simulates no drawn cell, so most of that rise is the machine's. The start-up bench now holds its step to 1 ns, which adds about 30 CPU-seconds to each of its twelve runs (doc/design_failures.rst Section 68). CI stays more than twice the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44, 51, 61 and 62). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost`); the start-up bench's two missing runs are those at slow_cold that never started once the first had stopped.
+The clean-clone run of 999c5c9 took 79.2 minutes on 8 cores and 529.2 CPU-minutes (.ci/run's own figures), against 56.7 and 378.2 for 85b21f6. CI stays more than twice the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and it stands in the pending list with its attempts (doc/design_failures.rst Sections 20, 23, 44, 51, 61 and 62). Its simulations took the CPU time below, from the run_cpu_s line of each ngspice run (`make cost`). The start-up bench holds its step to 1 ns, which costs about 30 CPU-seconds more in each of its twelve runs (doc/design_failures.rst Section 68). Side by side on this machine, the wake-up bench at typical took 380 CPU-seconds with the pole cell as drawn in 85b21f6 and 383 as drawn now (signoff sim, extracted, both read 1063.6 ns), against 278 a corner on average in the CI run of 85b21f6, so the rise since that run comes from the machine and not from the redrawn cell.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| edge | 60 (7 configurations) | 200.9 |
-| stopband | 4 | 109.3 |
-| response | 4 | 58.3 |
-| startup | 10 | 34.9 |
-| wakeup | 8 | 29.1 |
-| noise | 48 | 18.1 |
-| stability (both configurations) | 28 | 17.6 |
-| fault c13_count_slip | 28 | 16.4 |
-| model | 28 | 14.9 |
-| fault output_compensation_missing | 24 | 11.5 |
-| powerdown | 1 | 2.9 |
+| edge | 60 (7 configurations) | 200.2 |
+| stopband | 4 | 108.1 |
+| response | 4 | 60.0 |
+| startup | 12 | 49.3 |
+| wakeup | 8 | 26.2 |
+| model | 28 | 16.8 |
+| fault c13_count_slip | 28 | 15.2 |
+| stability (both configurations) | 28 | 15.2 |
+| noise | 48 | 15.2 |
+| fault output_compensation_missing | 24 | 11.0 |
+| powerdown | 1 | 2.6 |
 | trim_bank (den_cell) | 4 | under 0.1 |
-| all simulations | 247 | 514.0 |
+| all simulations | 249 | 519.8 |
 
 ## 4 Set-up and use
 
